@@ -1,0 +1,45 @@
+# Cluvik build
+
+override PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := bootstrap_switch cdac comparator bias_bank
+SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
+NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
+
+.PHONY: all netlists rtl test pytest signoff convert clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: build/rtl/sar_control.vvp
+
+# Compile the logic for d_cosim
+build/rtl/sar_control.vvp: rtl/sar_control.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sar_control -o $@ $<
+
+# Netlist one leaf cell
+# Parallel xschem runs can lose their netlist without a ~/.xschem folder.
+build/design/%.spice: design/%.sch
+	@mkdir -p build/design $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/design -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Run the tests and the sign-off
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cluvik.toml
+
+# Convert four DC inputs in fast mode at typical
+convert: all
+	signoff sim signoff/cluvik.toml convert_fast --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+C-DAC code sweep
+* Both halves of the DAC with the real input path, bias bank and comparator load.
+* After one sample the DAC steps through the codes that show each bit's weight, the mid-scale transition and
+* every 32-code boundary, at zero input and at +-0.9 of full scale.
+
+.param tcode = 10n
+.param tstart = 40n
+.param tedge = 60p
+
+* Supplies and references
+vdda vdda 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 50
+ibias ibias 0 {ibias}
+vfast_source fast_in 0 {vdd}
+xfast fast fast_in vdda 0 sg13g2_buf_1
+xbias vdda 0 vref ibias fast vbp vcm bias_bank
+
+* Sampled input
+vinp vinp_source 0 0.5
+vinn vinn_source 0 0.5
+rinp vinp_source vinp 1k
+rinn vinn_source vinn 1k
+xswitchp vdda 0 vinp busp sample bootstrap_switch
+xswitchn vdda 0 vinn busn sample bootstrap_switch
+
+* Sample clocks
+vsample_top_source sample_top_in 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0)
+vsample_source sample_in 0 pwl(0 {vdd} 25n {vdd} {25n+tedge} 0)
+xsample_top sample_top sample_top_in vdda 0 sg13g2_buf_4
+xsample sample sample_in vdda 0 sg13g2_buf_4
+
+* Code sequence on the P side, complement on the N side
+* Slot 0 is code 0, slots 1 to 10 hold one bit each, slot 11 is code 1023, and slots 12 to 73 are the pairs
+* 32m-1 and 32m for m = 1 to 31.
+.param slots = 74
+.func slot(t) {min(max(floor((t-tstart)/tcode), 0), slots-1)}
+.func pair_code(s) {32*(floor((s-12)/2)+1)-1+(s-12)-2*floor((s-12)/2)}
+.func code(s) {s < 0.5 ? 0 : s < 10.5 ? pow(2, s-1) : s < 11.5 ? 1023 : pair_code(s)}
+.func code_bit(t, k) {floor(code(slot(t))/pow(2, k)) - 2*floor(code(slot(t))/pow(2, k+1))}
+bp9 p9_in 0 v = {vdd}*code_bit(time, 9)
+bn9 n9_in 0 v = {vdd}*(1-code_bit(time, 9))
+xbp9 dp9 p9_in vdda 0 sg13g2_buf_1
+xbn9 dn9 n9_in vdda 0 sg13g2_buf_1
+bp8 p8_in 0 v = {vdd}*code_bit(time, 8)
+bn8 n8_in 0 v = {vdd}*(1-code_bit(time, 8))
+xbp8 dp8 p8_in vdda 0 sg13g2_buf_1
+xbn8 dn8 n8_in vdda 0 sg13g2_buf_1
+bp7 p7_in 0 v = {vdd}*code_bit(time, 7)
+bn7 n7_in 0 v = {vdd}*(1-code_bit(time, 7))
+xbp7 dp7 p7_in vdda 0 sg13g2_buf_1
+xbn7 dn7 n7_in vdda 0 sg13g2_buf_1
+bp6 p6_in 0 v = {vdd}*code_bit(time, 6)
+bn6 n6_in 0 v = {vdd}*(1-code_bit(time, 6))
+xbp6 dp6 p6_in vdda 0 sg13g2_buf_1
+xbn6 dn6 n6_in vdda 0 sg13g2_buf_1
+bp5 p5_in 0 v = {vdd}*code_bit(time, 5)
+bn5 n5_in 0 v = {vdd}*(1-code_bit(time, 5))
+xbp5 dp5 p5_in vdda 0 sg13g2_buf_1
+xbn5 dn5 n5_in vdda 0 sg13g2_buf_1
+bp4 p4_in 0 v = {vdd}*code_bit(time, 4)
+bn4 n4_in 0 v = {vdd}*(1-code_bit(time, 4))
+xbp4 dp4 p4_in vdda 0 sg13g2_buf_1
+xbn4 dn4 n4_in vdda 0 sg13g2_buf_1
+bp3 p3_in 0 v = {vdd}*code_bit(time, 3)
+bn3 n3_in 0 v = {vdd}*(1-code_bit(time, 3))
+xbp3 dp3 p3_in vdda 0 sg13g2_buf_1
+xbn3 dn3 n3_in vdda 0 sg13g2_buf_1
+bp2 p2_in 0 v = {vdd}*code_bit(time, 2)
+bn2 n2_in 0 v = {vdd}*(1-code_bit(time, 2))
+xbp2 dp2 p2_in vdda 0 sg13g2_buf_1
+xbn2 dn2 n2_in vdda 0 sg13g2_buf_1
+bp1 p1_in 0 v = {vdd}*code_bit(time, 1)
+bn1 n1_in 0 v = {vdd}*(1-code_bit(time, 1))
+xbp1 dp1 p1_in vdda 0 sg13g2_buf_1
+xbn1 dn1 n1_in vdda 0 sg13g2_buf_1
+bp0 p0_in 0 v = {vdd}*code_bit(time, 0)
+bn0 n0_in 0 v = {vdd}*(1-code_bit(time, 0))
+xbp0 dp0 p0_in vdda 0 sg13g2_buf_1
+xbn0 dn0 n0_in vdda 0 sg13g2_buf_1
+
+* DAC halves
+xdacp vdda 0 vref vcm 0 busp topp xp sample_top sample dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cdac
+xdacn vdda 0 vref vcm vref busn topn xn sample_top sample dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
+
+* Wire loads
+xwire_topp topp 0 cparasitic c=30f
+xwire_topn topn 0 cparasitic c=30f
+xwire_busp busp 0 cparasitic c=50f
+xwire_busn busn 0 cparasitic c=50f
+xwire_xp xp 0 cparasitic c=10f
+xwire_xn xn 0 cparasitic c=10f
+
+* Comparator as the load
+vchop chop_in 0 0
+vlatch latch_in 0 0
+xchop chop chop_in vdda 0 sg13g2_buf_1
+xlatch latch latch_in vdda 0 sg13g2_buf_1
+xcomparator vdda 0 topp topn chop latch vbp outp outn comparator
+
+.save topp topn xp xn
+.tran 0.5n {tstart+slots*tcode}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Codes at zero input
+run
+wrdata sweep_zero.txt v(topp) v(topn) v(xp) v(xn)
+
+* Same codes at +0.9 of full scale
+alter vinp = 0.95
+alter vinn = 0.05
+tran 0.5n 780n
+wrdata sweep_plus.txt v(topp) v(topn) v(xp) v(xn)
+
+* Same codes at -0.9 of full scale
+alter vinp = 0.05
+alter vinn = 0.95
+tran 0.5n 780n
+wrdata sweep_minus.txt v(topp) v(topn) v(xp) v(xn)
+.endc
+.end

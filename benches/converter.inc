@@ -1,0 +1,33 @@
+* Converter with its supplies
+.include $ROOT/design/cluvik_core.spice
+.include $ROOT/design/cluvik.spice
+
+.param tedge = 100p
+.param tramp = 20n
+
+* Supplies and references
+* Everything ramps up from zero under reset, because the converter has no clean operating point before
+* the logic has come out of reset.
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vdd})
+vref_source vref_source 0 pwl(0 0 {tramp} {vref})
+rref vref_source vref 50
+vibias_sense ibias ibias_sink 0
+ibias ibias_sink 0 pwl(0 0 {tramp} {ibias})
+
+* The VCM divider settles in tens of microseconds, far longer than a fast bench, so it starts at its value.
+.ic v(xdut.x_core.vcm)={vref/3}
+
+* Input source resistance
+rinp vinp_source vinp 1k
+rinn vinn_source vinn 1k
+
+* Reset and start through kit buffers
+vrst rst_source 0 pwl(0 0 {tramp+2.5*tclk} 0 {tramp+2.5*tclk+tedge} {vdd})
+vstart start_source 0 pwl(0 0 {tramp} {vdd})
+xrst rst_n rst_source vddd 0 sg13g2_buf_1
+xstart start start_source vddd 0 sg13g2_buf_1
+
+* Converter
+xdut vdda 0 vddd 0 vinp vinn vref ibias clk rst_n start mode done
++ d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cluvik

@@ -1,0 +1,1 @@
+"""Cluvik bench measurements."""

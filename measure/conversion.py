@@ -1,0 +1,174 @@
+"""Words, errors and power of a whole-converter transient."""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
+
+BITS = 11
+FULL_WORD = 2046
+
+
+def clock_period(time, clock, threshold):
+    """Median period between rising clock edges."""
+    rising = crossings(time, clock, threshold, rising=True)
+    if len(rising) < 3:
+        raise MeasurementError("fewer than three clock edges")
+    return float(np.median(np.diff(rising)))
+
+
+def decode_words(data, threshold):
+    """Each word at the middle of its DONE pulse, with the pulse's rising edge."""
+    time = data["time"]
+    done = column(data, "v(done)")
+    rises = crossings(time, done, threshold, rising=True)
+    falls = crossings(time, done, threshold, rising=False)
+    words = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            break
+        middle = 0.5 * (rise + later[0])
+        word = 0
+        for bit in range(BITS):
+            level = sample(time, column(data, f"v(d{bit})"), middle)[0]
+            if abs(level - threshold) < 0.25 * threshold:
+                raise MeasurementError(f"bit d{bit} at {middle:.4g} s is {level:.3f} V, neither 0 nor 1")
+            word |= int(level > threshold) << bit
+        words.append((rise, word))
+    return words
+
+
+def sampling_edge(edges, done_rise, period):
+    """The SAMPLE_TOP falling edge that took the sample reported at this DONE."""
+    earlier = edges[edges < done_rise - 10 * period]
+    if len(earlier) == 0:
+        raise MeasurementError(f"no sampling edge before the DONE at {done_rise:.4g} s")
+    edge = earlier[-1]
+    if done_rise - edge > 30 * period:
+        raise MeasurementError(f"the sampling edge at {edge:.4g} s is too far before its DONE")
+    return edge
+
+
+def ideal_word(differential, reference):
+    """Ideal 11-bit word for a differential input."""
+    return 1023.0 + 1024.0 * differential / reference
+
+
+def error_lsb(word, ideal):
+    """Error of a word in 10-bit LSB."""
+    return (word - ideal) / 2.0
+
+
+def worst(values):
+    """Index and value of the largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("nothing to judge")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def mean_power(time, power, start, stop):
+    """Mean of a power waveform over a window, by the trapezoid rule."""
+    if not start < stop:
+        raise MeasurementError("empty power window")
+    window = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[window], [stop]))
+    values = np.concatenate((sample(time, power, start), power[window], sample(time, power, stop)))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def converter_results(data, reference, warmup, aperture=0.0):
+    """Measured words after the warm-up, with their ideal values."""
+    time = data["time"]
+    supply = float(np.median(column(data, "v(vdda)")))
+    threshold = 0.5 * supply
+    period = clock_period(time, column(data, "v(clk)"), threshold)
+    edges = crossings(time, column(data, "v(xdut.sample_top)"), threshold, rising=False)
+    words = decode_words(data, threshold)
+    if len(words) <= warmup:
+        raise MeasurementError(f"only {len(words)} words, {warmup} of them warm-up")
+    differential = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
+    results = []
+    for rise, word in words[warmup:]:
+        edge = sampling_edge(edges, rise, period)
+        applied = sample(time, differential, edge - aperture)[0]
+        results.append({"done": rise, "edge": edge, "word": word, "ideal": ideal_word(applied, reference)})
+    return results, words, period
+
+
+def analog_power(data, start, stop):
+    """Mean power into VDDA, VREF and IBIAS over a window, in W."""
+    time = data["time"]
+    power = (-column(data, "v(vdda)") * column(data, "i(vdda)")
+             - column(data, "v(vref)") * column(data, "i(vref_source)")
+             + column(data, "v(ibias)") * column(data, "i(vibias_sense)"))
+    return mean_power(time, power, start, stop)
+
+
+def vref_deviation(data, reference, threshold):
+    """Largest deviation of the VREF pin from the reference at the LATCH rising edges, in V."""
+    time = data["time"]
+    edges = crossings(time, column(data, "v(xdut.latch)"), threshold, rising=True)
+    if len(edges) == 0:
+        raise MeasurementError("no LATCH edges")
+    return float(np.max(np.abs(sample(time, column(data, "v(vref)"), edges) - reference)))
+
+
+def reference_voltage(value):
+    """The nominal reference, from the command line or the corner's parameter."""
+    if value is None:
+        value = os.environ.get("SIGNOFF_VREF")
+    if value is None:
+        raise MeasurementError("no reference voltage given (--vref or SIGNOFF_VREF)")
+    try:
+        reference = float(value)
+    except ValueError:
+        raise MeasurementError(f"bad reference voltage {value}") from None
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasurementError(f"bad reference voltage {value}")
+    return reference
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--file", default="conversion.txt")
+    parser.add_argument("--warmup", type=int, default=2)
+    parser.add_argument("--vref")
+    args = parser.parse_args(argv)
+
+    reference = reference_voltage(args.vref)
+    path = os.path.join(args.folder, args.file)
+    print(f"reading {path}", file=sys.stderr)
+    data = read_wrdata(path)
+    results, words, period = converter_results(data, reference, args.warmup)
+    print(f"{len(words)} words, clock period {period * 1e9:.3f} ns", file=sys.stderr)
+    errors = []
+    for index, result in enumerate(results):
+        errors.append(error_lsb(result["word"], result["ideal"]))
+        print(f"word{index} = {result['word']}")
+        print(f"ideal{index} = {result['ideal']:.3f}")
+        print(f"error{index}_lsb = {errors[-1]:.3f}")
+    _, largest = worst(errors)
+    print(f"error_lsb = {abs(largest):.4f}")
+
+    start, stop = words[args.warmup - 1][0], words[-1][0]
+    samples = len(words) - args.warmup
+    print(f"power window: {samples} whole samples from {start * 1e6:.4f} to {stop * 1e6:.4f} us", file=sys.stderr)
+    print(f"power_uw = {analog_power(data, start, stop) * 1e6:.4f}")
+    threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
+    print(f"vref_deviation_mv = {vref_deviation(data, reference, threshold) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,63 @@
+# Design notes
+
+Each entry is a failure met while building Cluvik, with its cause and the fix that was made.
+
+## Build and tools
+
+**xschem wrote netlists with no terminals.** The shell had `PDK=sky130A`, which a `PDK ?=` in the Makefile kept, so
+xschem loaded the sky130 settings and dropped every pin list. The Makefile now overrides PDK with ihp-sg13g2.
+
+**ngspice read an included file's title as a netlist line.** A plain first line in `design/cluvik.spice` became a
+capacitor. Included files start with a comment line instead.
+
+**The whole converter had no operating point.** With every supply at its full value at time zero, gmin and source
+stepping both failed and the transient started from NaN. The benches now ramp every supply, the reference and the
+bias current up from zero under reset, where the operating point is trivial.
+
+**The VCM divider outlasted a fast bench.** Its time constant is about 10 us, against 2.6 us for a whole fast bench.
+The benches start VCM at its value with an initial condition.
+
+**XSPICE devices cut the time step.** ngspice lowers trtol to 1 when a circuit has XSPICE devices, which made a
+fast sample about 1.5 times slower. The option `xtrtol=7` restores the usual value, and the bridges' own delays
+keep the events in order.
+
+**A full C-DAC code sweep took over ten CPU minutes.** Three sweeps of 1024 codes, each through kit buffers, ran at a
+50 ps step ceiling. The sweep at zero input now runs once with a 0.5 ns ceiling, and the sweeps at 0.9 of full scale
+run only the first 32 codes, which hold the extremes of X.
+
+**The bias current could not be written out.** ngspice 45 has no `i()` of a current source, so `wrdata` failed and
+left no file. A 0 V source in series senses it.
+
+## Logic view
+
+**adc_bridge passes an unknown between its thresholds.** Icarus counted 0 to x to 1 as two rising clock edges. CLK,
+RST_N, START and MODE use one threshold at 0.6 V; only the comparator bridge keeps a window, which the logic reads as
+0 unless it is a clean 1.
+
+**XSPICE delays default to 1 ns.** adc_bridge and d_cosim delays, not just dac_bridge edges, were 1 ns. The bridges
+now have 10 ps and d_cosim 0.3 ns, which stands for the flops' clock to output.
+
+**ivlng sets its inputs without an event at start.** A reset held from time zero acted only at the first CLK
+edges, and until then the outputs were unknown, so LATCH sat at 0.6 V. The output bridges drive 0 for an unknown,
+and the benches hold RST_N low for more than one CLK cycle.
+
+**ngspice lowers the case of d_cosim's sim_args.** signoff links the Icarus build into each run folder under a
+lower-case name, so `$ROOT/build/rtl/sar_control.vvp` is the path to give.
+
+## Bootstrapped switch
+
+**Load capacitors without a DC path stopped the operating point.** Their top plates on BUS left 32 internal series
+resistors on a floating node. The top plates go to the fixed side and the bottom plates to BUS, as in the DAC.
+
+**The gate pull-down saw 1.55 V.** A single device with its gate at VDDA, driven from a fast inverter, saw 1.55 V at
+tt and 1.67 V with the input at VDDA. Two stacked devices now share it, the upper one gated by the boost capacitor's
+top plate, each with its bulk on its source, fed through a current limit so the stack follows the gate down.
+
+**Body effect spread R_on.** With the main switch's bulk at VSSA, gate to bulk reached 2.3 V. The switch sits in an
+isolated p-well tied to the capacitor's bottom plate, which brings the spread of R_on to 1.9 to 3.6%.
+
+**A long pull-down driven straight from the clock kicked its node 0.12 V above VDDA.** A small switching device in
+series with a separate L = 1 um limiter, whose gate is tied to VDDA, replaced it.
+
+**A slow track inverter let the boost couple its node up to 1.65 V.** The track and low inverters are stiffer
+(2 um and 1 um) and the kick device smaller (0.5 um).
