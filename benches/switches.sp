@@ -18,7 +18,8 @@ xbias vdda 0 vref ibias fast vbp vcm bias_bank
 
 * Chopper with CHOP at chop (0 direct, 1 crossed), INP at VCM + swing and INN at VCM - swing.
 * With one pair of switches on, the other pair is off between INP and INN in parallel, so the
-* INP current is both off switches plus junction and preamp gate leakage.
+* INP current is both off switches plus the junctions and gate tunnelling on the INP side. The
+* on switch's NMOS gates at VDDA tunnel into a low input, and this is most of it at ff_hot.
 .subckt chopper_case vdda params: chop=0 swing=0.25
 xreferences vdda vref vbp vcm references
 vchop_in chop_in 0 {chop*vdd}
@@ -85,8 +86,8 @@ xreset_down vdda reset_case swing=-0.25
 
 .control
 set num_threads=1
-* Tighten reltol for these pA currents. At 1e-4 the reset current came out 18 pA off, while
-* 1e-5 and 1e-6 agree within 0.05 pA.
+* Tighten reltol for these pA currents. At 1e-4 the reset current comes out 18 pA off at tt,
+* and 1e-5 and 1e-6 agree within 0.05 pA.
 option reltol=1e-6
 echo "switches: transient of six cases"
 tran 1n 200n
