@@ -1,43 +1,54 @@
-C-DAC code sweep
-* Both halves of the DAC with the real input path, bias bank and comparator load.
-* After one sample the DAC steps through the codes that show each bit's weight, the mid-scale transition and
-* every 32-code boundary, at zero input and at +-0.9 of full scale.
+C-DAC thresholds
+* Both halves of the DAC with the real input path, bias bank and comparator load. Each slot samples the
+* input at one code's ideal threshold and then applies that code, so the top plates should come back to VCM.
+* What is left, over the top plates' step per LSB, is that code's threshold error. Working at the threshold
+* keeps the nonlinear top-plate parasitics out, as in a conversion.
 
-.param tcode = 10n
+.param tslot = 60n
 .param tstart = 40n
 .param tedge = 60p
+.param tramp = 20n
+.param lsb = {vref/512}
+
+* Slots
+* Slot 0 sets the step with code 512 at -16 LSB. Slot 1 is code 0, slots 2 to 11 hold one bit each, slot 12
+* is code 1023 and slots 13 to 74 are the pairs 32m-1 and 32m for m = 1 to 31. Slots 75 and 76 take the
+* first trial at +0.9 and -0.9 of full scale, where X reaches its extremes.
+.param slots = 77
+.func slot(t) {min(max(floor((t-tstart)/tslot), 0), slots-1)}
+.func code(s) {s < 0.5 ? 512 : s < 1.5 ? 0 : s < 11.5 ? pow(2, s-2) : s < 12.5 ? 1023 : s < 74.5 ? 32*floor((s-11)/2)-1+(s-13)-2*floor((s-13)/2) : 512}
+.func sampled(s) {s < 0.5 ? -16*lsb : s < 74.5 ? (code(s)-512)*lsb : s < 75.5 ? 0.9*vref : -0.9*vref}
+
+* DAC lines
+* The first trial code stands on the lines while the slot samples, as the logic does.
+.func applied(t) {t-tstart-slot(t)*tslot < 32n ? 512 : code(slot(t))}
+.func code_bit(t, k) {floor(applied(t)/pow(2, k)) - 2*floor(applied(t)/pow(2, k+1))}
 
 * Supplies and references
-vdda vdda 0 {vdd}
-vref_source vref_source 0 {vref}
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vref_source vref_source 0 pwl(0 0 {tramp} {vref})
 rref vref_source vref 50
-ibias ibias 0 {ibias}
-vfast_source fast_in 0 {vdd}
+ibias ibias 0 pwl(0 0 {tramp} {ibias})
+vfast_source fast_in 0 pwl(0 0 {tramp} {vdd})
 xfast fast fast_in vdda 0 sg13g2_buf_1
 xbias vdda 0 vref ibias fast vbp vcm bias_bank
+.ic v(vcm)={vref/3}
 
 * Sampled input
-vinp vinp_source 0 0.5
-vinn vinn_source 0 0.5
+bvinp vinp_source 0 v = min(time/{tramp}, 1)*({vref/2} + sampled(slot(time))/2)
+bvinn vinn_source 0 v = min(time/{tramp}, 1)*({vref/2} - sampled(slot(time))/2)
 rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
 xswitchp vdda 0 vinp busp sample bootstrap_switch
 xswitchn vdda 0 vinn busn sample bootstrap_switch
 
 * Sample clocks
-vsample_top_source sample_top_in 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0)
-vsample_source sample_in 0 pwl(0 {vdd} 25n {vdd} {25n+tedge} 0)
+vsample_top_source sample_top_in 0 pulse(0 {vdd} {tstart} {tedge} {tedge} 25n {tslot})
+vsample_source sample_in 0 pulse(0 {vdd} {tstart} {tedge} {tedge} 30n {tslot})
 xsample_top sample_top sample_top_in vdda 0 sg13g2_buf_4
 xsample sample sample_in vdda 0 sg13g2_buf_4
 
-* Code sequence on the P side, complement on the N side
-* Slot 0 is code 0, slots 1 to 10 hold one bit each, slot 11 is code 1023, and slots 12 to 73 are the pairs
-* 32m-1 and 32m for m = 1 to 31.
-.param slots = 74
-.func slot(t) {min(max(floor((t-tstart)/tcode), 0), slots-1)}
-.func pair_code(s) {32*(floor((s-12)/2)+1)-1+(s-12)-2*floor((s-12)/2)}
-.func code(s) {s < 0.5 ? 0 : s < 10.5 ? pow(2, s-1) : s < 11.5 ? 1023 : pair_code(s)}
-.func code_bit(t, k) {floor(code(slot(t))/pow(2, k)) - 2*floor(code(slot(t))/pow(2, k+1))}
+* P-side code and the N-side complement through kit buffers
 bp9 p9_in 0 v = {vdd}*code_bit(time, 9)
 bn9 n9_in 0 v = {vdd}*(1-code_bit(time, 9))
 xbp9 dp9 p9_in vdda 0 sg13g2_buf_1
@@ -99,27 +110,13 @@ xlatch latch latch_in vdda 0 sg13g2_buf_1
 xcomparator vdda 0 topp topn chop latch vbp outp outn comparator
 
 .save topp topn xp xn
-.tran 0.5n {tstart+slots*tcode}
+.tran 0.5n {tstart+slots*tslot}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-
-* Codes at zero input
 run
-wrdata sweep_zero.txt v(topp) v(topn) v(xp) v(xn)
-
-* Same codes at +0.9 of full scale
-alter vinp = 0.95
-alter vinn = 0.05
-tran 0.5n 780n
-wrdata sweep_plus.txt v(topp) v(topn) v(xp) v(xn)
-
-* Same codes at -0.9 of full scale
-alter vinp = 0.05
-alter vinn = 0.95
-tran 0.5n 780n
-wrdata sweep_minus.txt v(topp) v(topn) v(xp) v(xn)
+wrdata cdac.txt v(topp) v(topn) v(xp) v(xn)
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Tests of the C-DAC code sequence figures."""
+"""Tests of the C-DAC threshold figures."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,34 +8,43 @@ import numpy as np
 import pytest
 
 from measure import cdac
-from measure.cdac import code_levels, slot_codes, sweep_figures
+from measure.cdac import STEP_LSB, slot_codes, slot_residues, threshold_figures
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = 1.9e-3
 START = 40e-9
-PERIOD = 10e-9
+PERIOD = 60e-9
 CODES = np.array(slot_codes())
-SLOTS = len(CODES)
-NOMINAL = 2.0 ** np.arange(10)
+SLOTS = len(CODES) + 3
+MID = slot_codes().index(512)
+BUSY = 0.05
+VCM = 0.33
 
 
-def binary_levels(weights, offset):
-    """Differential level of each slot's code for the given bit weights, less an offset, in units."""
+def residues_for(errors, step=UNIT):
+    """Residue of the step slot and of each threshold slot for the given threshold errors in LSB.
+
+    The step slot applies code 512 16 LSB below its ideal threshold, so it also carries that code's error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    return step * np.concatenate([[STEP_LSB + errors[MID]], errors])
+
+
+def binary_errors(bit_errors, offset=0.0):
+    """Threshold error of each slot's code for the given bit weight errors and a common offset, in LSB."""
     bits = (CODES[:, None] >> np.arange(10)) & 1
-    return bits @ np.asarray(weights, dtype=float) - offset
+    return bits @ np.asarray(bit_errors, dtype=float) + offset
 
 
-def staircase(levels, before=0.0):
-    """Time and value of a sequence that settles to each level by 80% of its slot, ending with the last slot."""
+def staircase(levels):
+    """Time and value of slots that sit at a busy level for their first 55% and settle to each level by 70%."""
     time = [0.0, START - 1e-9]
-    values = [before, before]
-    previous = before
+    values = [0.0, 0.0]
     for slot, level in enumerate(levels):
         begin = START + slot * PERIOD
-        time += [begin + 0.2e-9, begin + 0.8 * PERIOD, begin + PERIOD - 0.2e-9]
-        values += [previous + 0.6 * (level - previous), level, level]
-        previous = level
+        time += [begin + 1e-9, begin + 0.55 * PERIOD, begin + 0.7 * PERIOD, begin + PERIOD - 1e-9]
+        values += [BUSY, BUSY, level, level]
     time.append(START + len(levels) * PERIOD)
     values.append(levels[-1])
     return np.array(time), np.array(values)
@@ -49,149 +59,194 @@ def test_slot_codes():
     assert codes[12:16] == [31, 32, 63, 64]
     assert codes[-2:] == [991, 992]
     assert codes[12:] == [code for m in range(1, 32) for code in (32 * m - 1, 32 * m)]
+    assert MID == 10
 
 
-# Levels
+# Residues
 
-def test_code_levels_late_in_each_slot():
-    time, values = staircase(np.arange(SLOTS) * 1e-3)
-    levels = code_levels(time, values, START, PERIOD)
-    assert levels.shape == (SLOTS,)
-    assert np.allclose(levels, np.arange(SLOTS) * 1e-3, rtol=0, atol=1e-15)
+def test_slot_residues_late_in_each_slot():
+    levels = np.arange(SLOTS) * 1e-3 - 0.02
+    time, values = staircase(levels)
+    residues = slot_residues(time, values, START, PERIOD, SLOTS)
+    assert residues.shape == (SLOTS,)
+    assert np.allclose(residues, levels, rtol=0, atol=1e-15)
 
 
-@pytest.mark.parametrize("slots", [20, 73.5])
-def test_code_levels_past_the_data_fails(slots):
+@pytest.mark.parametrize("slots", [20, 76.5])
+def test_slot_residues_past_the_data_fail(slots):
     time, values = staircase(np.arange(SLOTS) * 1e-3)
     keep = time < START + slots * PERIOD
     with pytest.raises(MeasurementError, match="outside"):
-        code_levels(time[keep], values[keep], START, PERIOD)
+        slot_residues(time[keep], values[keep], START, PERIOD, SLOTS)
 
 
 # Figures
 
-def test_ideal_sequence():
-    figures = sweep_figures((CODES - 512) * UNIT)
+def test_ideal_thresholds():
+    figures = threshold_figures(residues_for(np.zeros(len(CODES))))
     assert figures["step_mv"] == pytest.approx(1.9, rel=1e-12)
-    assert np.allclose(figures["weight_error_lsb"], 0, atol=1e-9)
-    assert figures["transition_512_lsb"] == pytest.approx(0, abs=1e-9)
-    assert figures["step32_min_lsb"] == pytest.approx(1, abs=1e-9)
-    assert figures["step32_max_lsb"] == pytest.approx(1, abs=1e-9)
+    assert np.allclose(figures["weight_error_lsb"], 0, atol=1e-12)
+    assert figures["transition_512_lsb"] == pytest.approx(0, abs=1e-12)
+    assert figures["step32_min_lsb"] == pytest.approx(1, abs=1e-12)
+    assert figures["step32_max_lsb"] == pytest.approx(1, abs=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(0, abs=1e-12)
     assert set(figures) == {"step_mv", "weight_error_lsb", "transition_512_lsb", "step32_min_lsb",
-                            "step32_max_lsb"}
-
-
-def test_one_heavy_bit():
-    weights = NOMINAL.copy()
-    weights[3] += 0.3
-    figures = sweep_figures(binary_levels(weights, 512) * UNIT)
-    step = 1023.3 / 1023
-    assert figures["step_mv"] == pytest.approx(1.9 * step, rel=1e-12)
-    assert figures["weight_error_lsb"] == pytest.approx(weights / step - NOMINAL, abs=1e-9)
-    assert figures["weight_error_lsb"][3] == pytest.approx(0.2976, abs=1e-4)
-    assert np.argmax(np.abs(figures["weight_error_lsb"])) == 3
-    # Bit 3 falls at every 32-code boundary, so each of those steps is 0.3 short
-    assert figures["step32_min_lsb"] == pytest.approx(0.7 / step, abs=1e-9)
-    assert figures["step32_max_lsb"] == pytest.approx(0.7 / step, abs=1e-9)
-
-
-def test_one_light_msb():
-    weights = NOMINAL.copy()
-    weights[9] -= 0.3
-    figures = sweep_figures(binary_levels(weights, 512) * UNIT)
-    step = 1022.7 / 1023
-    assert figures["weight_error_lsb"] == pytest.approx(weights / step - NOMINAL, abs=1e-9)
-    assert figures["weight_error_lsb"][9] == pytest.approx(-0.1499, abs=1e-4)
-    assert figures["transition_512_lsb"] == pytest.approx(-0.3 / step, abs=1e-9)
-    assert figures["step32_min_lsb"] == pytest.approx(0.7 / step, abs=1e-9)
-    assert figures["step32_max_lsb"] == pytest.approx(1 / step, abs=1e-9)
+                            "step32_max_lsb", "threshold_error_lsb"}
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("offset", [0.25, -0.4])
-def test_mid_scale_transition_offset(sign, offset):
-    figures = sweep_figures(sign * (CODES - 512 + offset) * UNIT)
-    assert figures["transition_512_lsb"] == pytest.approx(offset, abs=1e-9)
-    assert figures["step_mv"] == pytest.approx(sign * 1.9, rel=1e-12)
+def test_one_bit_against_code_zero(sign):
+    errors = np.zeros(len(CODES))
+    errors[slot_codes().index(8)] = sign * 0.3
+    errors[0] = -sign * 0.1
+    figures = threshold_figures(residues_for(errors))
+    expected = np.full(10, sign * 0.1)
+    expected[3] = sign * 0.4
+    assert figures["weight_error_lsb"] == pytest.approx(expected, abs=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(0.3, abs=1e-12)
+    assert figures["transition_512_lsb"] == pytest.approx(0, abs=1e-12)
+    assert figures["step_mv"] == pytest.approx(1.9, rel=1e-12)
 
 
-@pytest.mark.parametrize("at64, at512", [(1.5, 0.7), (0.7, 1.5)])
-def test_steps_at_32_code_boundaries(at64, at512):
-    # A long step between codes 100 and 101 is no 32-code boundary and must not count
-    levels = CODES + (at64 - 1) * (CODES >= 64) + (at512 - 1) * (CODES >= 512) + 2.0 * (CODES >= 101)
-    step = (1023 + 0.5 - 0.3 + 2.0) / 1023
-    figures = sweep_figures(levels * UNIT)
-    assert figures["step32_min_lsb"] == pytest.approx(0.7 / step, abs=1e-9)
-    assert figures["step32_max_lsb"] == pytest.approx(1.5 / step, abs=1e-9)
+@pytest.mark.parametrize("step", [UNIT, 2 * UNIT, 0.5e-3])
+def test_errors_do_not_scale_with_the_step(step):
+    figures = threshold_figures(residues_for(binary_errors([0, 0, 0, 0.3, 0, 0, 0, 0, 0, -0.2]), step))
+    assert figures["step_mv"] == pytest.approx(step * 1e3, rel=1e-12)
+    assert figures["weight_error_lsb"][3] == pytest.approx(0.3, abs=1e-12)
+    assert figures["weight_error_lsb"][9] == pytest.approx(-0.2, abs=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(0.3, abs=1e-12)
 
 
-@pytest.mark.parametrize("levels", [
+@pytest.mark.parametrize("offset", [0.25, -0.4, 2.5])
+def test_mid_scale_residue(offset):
+    # The step slot carries the same error, and the step must not take it in
+    errors = np.zeros(len(CODES))
+    errors[MID] = offset
+    figures = threshold_figures(residues_for(errors))
+    assert figures["step_mv"] == pytest.approx(1.9, rel=1e-12)
+    assert figures["transition_512_lsb"] == pytest.approx(offset, abs=1e-12)
+    assert figures["weight_error_lsb"][9] == pytest.approx(offset, abs=1e-12)
+    assert np.allclose(figures["weight_error_lsb"][:9], 0, atol=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(abs(offset), abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [0.6, -0.35])
+def test_common_offset_is_no_weight_error(offset):
+    figures = threshold_figures(residues_for(np.full(len(CODES), offset)))
+    assert figures["step_mv"] == pytest.approx(1.9, rel=1e-12)
+    assert np.allclose(figures["weight_error_lsb"], 0, atol=1e-12)
+    assert figures["transition_512_lsb"] == pytest.approx(offset, abs=1e-12)
+    assert figures["step32_min_lsb"] == pytest.approx(1, abs=1e-12)
+    assert figures["step32_max_lsb"] == pytest.approx(1, abs=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(abs(offset), abs=1e-12)
+
+
+@pytest.mark.parametrize("short, long", [(64, 512), (512, 64), (32, 992), (992, 32)])
+def test_steps_at_32_code_boundaries(short, long):
+    errors = -0.3 * (CODES >= short) + 0.5 * (CODES >= long)
+    figures = threshold_figures(residues_for(errors))
+    assert figures["step32_min_lsb"] == pytest.approx(0.7, abs=1e-12)
+    assert figures["step32_max_lsb"] == pytest.approx(1.5, abs=1e-12)
+    assert figures["transition_512_lsb"] == pytest.approx(errors[MID], abs=1e-12)
+    assert figures["threshold_error_lsb"] == pytest.approx(np.max(np.abs(errors)), abs=1e-12)
+
+
+def test_heavy_bit_shortens_every_boundary():
+    # Bit 3 is set in 32m-1 and clear in 32m, so each 32-code step loses its error
+    figures = threshold_figures(residues_for(binary_errors([0, 0, 0, 0.3, 0, 0, 0, 0, 0, 0])))
+    assert figures["step32_min_lsb"] == pytest.approx(0.7, abs=1e-12)
+    assert figures["step32_max_lsb"] == pytest.approx(0.7, abs=1e-12)
+
+
+@pytest.mark.parametrize("residues", [
+    np.concatenate([[-STEP_LSB * UNIT], np.zeros(len(CODES))]),
+    np.zeros(len(CODES) + 1),
+    np.full(len(CODES) + 1, 0.3 * UNIT),
+    -residues_for(binary_errors([0, 0, 0, 0.3, 0, 0, 0, 0, 0, 0], 0.2)),
+], ids=["wrong way", "zero", "stuck", "inverted"])
+def test_bad_step_slot_fails(residues):
+    with pytest.raises(MeasurementError, match="wrong way or not at all"):
+        threshold_figures(residues)
+
+
+@pytest.mark.parametrize("residues", [
+    residues_for(np.zeros(len(CODES)))[:-1],
+    np.append(residues_for(np.zeros(len(CODES))), 0.0),
     np.zeros(SLOTS),
-    np.full(SLOTS, 0.3),
-    np.arange(SLOTS - 1) * UNIT,
-    np.arange(SLOTS + 1) * UNIT,
-    np.arange(1024) * UNIT,
-    np.arange(SLOTS)[:, None] * UNIT,
-], ids=["zero", "flat", "short", "long", "whole sweep", "column"])
-def test_bad_sequence_fails(levels):
-    with pytest.raises(MeasurementError):
-        sweep_figures(levels)
+    np.array([]),
+    residues_for(np.zeros(len(CODES)))[:, None],
+], ids=["short", "long", "whole run", "empty", "column"])
+def test_wrong_residue_count_fails(residues):
+    with pytest.raises(MeasurementError, match="slot residues"):
+        threshold_figures(residues)
 
 
 # Whole run
 
-X_RANGES = {"zero": (0.2, 0.8), "plus": (0.25, 0.97), "minus": (0.1, 0.7)}
+X_LOW = 0.05
+X_HIGH = 0.97
 
 
-def write_sequences(write_wrdata, levels, x_ranges=X_RANGES, short=None, end=None):
-    """Sequence files with X over the given ranges after START, the plus and minus runs at other levels."""
-    shifts = {"zero": 0.0, "plus": 40.0, "minus": -40.0}
-    for name, (low, high) in x_ranges.items():
-        time, difference = staircase((levels * (1 + shifts[name] / 400) + shifts[name]) * UNIT, before=0.3)
-        x = np.full_like(time, 0.5 * (low + high))
-        x[(time > START + 20 * PERIOD) & (time < START + 21 * PERIOD)] = low
-        x[(time > START + 50 * PERIOD) & (time < START + 51 * PERIOD)] = high
-        x[time < START] = [-0.3, 1.5]
-        keep = time <= end if name == short else np.ones_like(time, dtype=bool)
-        write_wrdata(f"sweep_{name}.txt", {
-            "time": time[keep],
-            "v(topp)": (0.5 + difference / 2)[keep],
-            "v(topn)": (0.5 - difference / 2)[keep],
-            "v(xp)": x[keep],
-            "v(xn)": x[keep] - 0.05,
-        })
+def run_columns(errors, step=UNIT, end=None):
+    """Columns of a whole run with X at its extremes in the two full-scale slots and outside before START."""
+    levels = np.concatenate([residues_for(errors, step), [0.4, -0.4]])
+    time, difference = staircase(levels)
+    slot = np.floor((time - START) / PERIOD)
+    xp = np.full_like(time, 0.5)
+    xn = np.full_like(time, 0.55)
+    xp[slot == SLOTS - 2] = X_LOW
+    xn[slot == SLOTS - 1] = X_HIGH
+    xp[time < START] = -0.3
+    xn[time < START] = 1.5
+    keep = np.ones_like(time, dtype=bool) if end is None else time <= end
+    return {
+        "time": time[keep],
+        "v(topp)": (VCM + difference / 2)[keep],
+        "v(topn)": (VCM - difference / 2)[keep],
+        "v(xp)": xp[keep],
+        "v(xn)": xn[keep],
+    }
+
+
+MAIN_ERRORS = binary_errors([0, 0, 0, 0.3, 0, 0, 0, 0, 0, -0.2], 0.1)
 
 
 def test_main_prints_figures(write_wrdata, tmp_path, capsys):
-    weights = NOMINAL.copy()
-    weights[3] += 0.3
-    write_sequences(write_wrdata, binary_levels(weights, 511.75))
+    write_wrdata("cdac.txt", run_columns(MAIN_ERRORS))
     assert cdac.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in printed)}
-    assert len(printed) == len(figures) == 17
-    step = 1023.3 / 1023
-    assert figures["step_mv"] == pytest.approx(1.9 * step, rel=1e-5)
-    assert figures["bit3_error_lsb"] == pytest.approx(0.2976, abs=1e-4)
-    assert figures["bit9_error_lsb"] == pytest.approx(-512 * 0.3 / 1023.3, abs=1e-4)
-    assert figures["bit0_error_lsb"] == pytest.approx(-0.3 / 1023.3, abs=1e-4)
-    assert figures["weight_error_lsb"] == pytest.approx(0.2976, abs=1e-4)
-    assert figures["transition_512_lsb"] == pytest.approx(0.25 / step, abs=1e-4)
-    assert figures["step32_min_lsb"] == pytest.approx(0.7 / step, abs=1e-4)
-    assert figures["step32_max_lsb"] == pytest.approx(0.7 / step, abs=1e-4)
-    assert figures["x_min_v"] == pytest.approx(0.05, abs=1e-9)
-    assert figures["x_max_v"] == pytest.approx(0.97, abs=1e-9)
+    assert len(printed) == len(figures) == 18
+    assert figures["step_mv"] == pytest.approx(1.9, rel=1e-6)
+    assert figures["bit3_error_lsb"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["bit9_error_lsb"] == pytest.approx(-0.2, abs=1e-4)
+    assert [figures[f"bit{bit}_error_lsb"] for bit in (0, 1, 2, 4, 5, 6, 7, 8)] == pytest.approx([0] * 8, abs=1e-4)
+    assert figures["weight_error_lsb"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["transition_512_lsb"] == pytest.approx(-0.1, abs=1e-4)
+    # Bit 9 joins bit 3 at the 511 to 512 boundary
+    assert figures["step32_min_lsb"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["step32_max_lsb"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["threshold_error_lsb"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["x_min_v"] == pytest.approx(X_LOW, abs=1e-9)
+    assert figures["x_max_v"] == pytest.approx(X_HIGH, abs=1e-9)
 
 
-@pytest.mark.parametrize("short", ["zero", "plus", "minus"])
-def test_main_short_run_fails(write_wrdata, tmp_path, short):
-    write_sequences(write_wrdata, CODES - 512.0, short=short, end=START + 73.5 * PERIOD)
+def test_main_reads_the_named_file(write_wrdata, tmp_path, capsys):
+    write_wrdata("other.txt", run_columns(np.zeros(len(CODES))))
+    assert cdac.main([str(tmp_path), "--file", "other.txt"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["threshold_error_lsb"]) == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("slots", [20, 74.5, 76.5])
+def test_main_short_run_fails(write_wrdata, tmp_path, slots):
+    write_wrdata("cdac.txt", run_columns(MAIN_ERRORS, end=START + slots * PERIOD))
     with pytest.raises(MeasurementError, match="outside"):
         cdac.main([str(tmp_path)])
 
 
 def test_main_short_run_exits_nonzero(write_wrdata, tmp_path):
-    write_sequences(write_wrdata, CODES - 512.0, short="minus", end=START + 20 * PERIOD)
+    write_wrdata("cdac.txt", run_columns(MAIN_ERRORS, end=START + 76.5 * PERIOD))
     result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
@@ -199,13 +254,41 @@ def test_main_short_run_exits_nonzero(write_wrdata, tmp_path):
     assert "outside" in result.stderr
 
 
-def test_main_missing_sequence_fails(write_wrdata, tmp_path):
-    write_sequences(write_wrdata, CODES - 512.0, {"zero": (0.2, 0.8), "plus": (0.2, 0.8)})
-    with pytest.raises(MeasurementError, match="sweep_minus"):
+def test_main_bad_step_exits_nonzero(write_wrdata, tmp_path):
+    write_wrdata("cdac.txt", run_columns(MAIN_ERRORS, step=-UNIT))
+    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "wrong way" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["v(topp)", "v(topn)", "v(xp)", "v(xn)"])
+def test_main_missing_column_fails(write_wrdata, tmp_path, name):
+    columns = run_columns(MAIN_ERRORS)
+    del columns[name]
+    write_wrdata("cdac.txt", columns)
+    with pytest.raises(MeasurementError, match=re.escape(name)):
         cdac.main([str(tmp_path)])
 
 
-def test_main_missing_files_exit_nonzero(tmp_path):
+def test_main_missing_column_exits_nonzero(write_wrdata, tmp_path):
+    columns = run_columns(MAIN_ERRORS)
+    del columns["v(xn)"]
+    write_wrdata("cdac.txt", columns)
+    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "v(xn)" in result.stderr
+
+
+def test_main_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        cdac.main([str(tmp_path)])
+
+
+def test_main_missing_file_exits_nonzero(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1

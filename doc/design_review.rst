@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan for Cluvik was reviewed before any design work, by reading and hand calculation against the
+specification and the locked limits. A second reading of the plan added one more case. Each finding below has its
+failing case, its severity, the fix that the design carries, and the test or run that covers it with its present
+result. Results name the run that made them: **dev** is a ``signoff sim`` run of one bench on the schematic while the
+first cut was built, and **CI** is the run of ``.ci/run`` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR-1
+     - An LSB half that samples the input against X reset to VCM drives X to about -0.4 V and 1.4 V at 0.9 of full
+       scale, so junctions and the reset switch leak charge that the chopper cannot cancel.
+     - fatal
+     - Only the MSB half and one extra unit sample. X resets to XREF (VSSA on P, VREF on N) while the LSB half holds
+       the first trial code, and the extra unit goes to XREF after sampling.
+     - cdac bench, range of X over every slot including the first trial at +-0.9 of full scale:
+       RESULT_DR1. fast_dc_error and slow_dc_error at every corner: RESULT_DC.
+   * - DR-2
+     - A termination at the wrong level shifts the transitions by 0.5 to 1 LSB, and a 10 fF wire load on X with the
+       attenuation cap left at 32/31 unit makes every 32-code step about 0.5 LSB short.
+     - serious
+     - XREF fixes both levels, X carries a cparasitic load in the core, and the attenuation cap is sized against it,
+       (32 + Cx/unit)/31 units.
+     - cdac bench, 511 to 512 transition and the step at every 32-code boundary: RESULT_DR2.
+   * - DR-3
+     - The input path lags the pin by about 1 to 2 ns, up to 6 LSB for a full-scale sine at 1.2 MHz, so a perfect
+       converter fails the sine row against the pin's value at the SAMPLE_TOP edge.
+     - fatal
+     - The ideal is taken at the SAMPLE_TOP edge less the aperture delay. The agreement bench measures that delay on
+       its own two warm-up samples, from the charge that the top plates froze, and uses it for the four measured
+       samples. The sine runs at 15/32 of the sample rate with a phase that spreads the samples over the range.
+     - agreement bench: RESULT_DR3. input_path bench, delay of the bootstrapped switch alone: RESULT_INPUT.
+   * - DR-4
+     - With no VREF source impedance set, a trial's 0.3 pC droop on 5 pF through 1 kohm stays at about 6 LSB at the
+       next LATCH edge.
+     - serious
+     - Benches feed VREF through 50 ohm, and each DAC half has 10 pF of decoupling.
+     - convert benches print the largest VREF deviation at the LATCH edges: RESULT_DR4.
+   * - DR-5
+     - With FAST reset to 0, the first fast samples convert on the slow bias or while VBP settles, and a bench with no
+       warm-up counts them.
+     - fatal
+     - FAST and its synchronizer reset to 1. Every transistor bench starts with two warm-up samples (the offset
+       bench with one).
+     - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); the logic reset row
+       itself is pending. agreement bench: RESULT_DR3.
+   * - DR-6
+     - FAST taken only at the start of a sample leaves the third word after a change at slow cycle 23 on a settling
+       VBP.
+     - serious
+     - FAST follows the synchronized MODE on every cycle. The bench switches MODE and CLK one cycle before a slow DONE.
+     - mode_change row at every corner: RESULT_DR6.
+   * - DR-7
+     - Early trials in slow mode put up to 0.9 V between the top plates for microseconds, across the off chopper
+       and reset switches, and lv switches at ff_hot leak more than the 120 pA that half an LSB allows.
+     - serious
+     - Each chopper and reset switch was to leak at most 20 pA at ff_hot with 0.5 V across. The first cut uses stacked
+       minimum-length devices, because longer channels leak more in this kit.
+     - switches bench at ff_hot: RESULT_DR7. slow_dc_error at ff_hot: RESULT_SLOW_FF.
+   * - DR-8
+     - A logic that samples the comparator on the edge that resets it reads every bit as 0 in silicon, while d_cosim
+       still passes.
+     - serious
+     - An SR latch after the StrongARM holds each decision while LATCH is low.
+     - comparator bench prints whether the outputs held through LATCH low: RESULT_DR8. setup_slack is pending with the
+       flow.
+   * - DR-9
+     - At ff_hot with VIN at 1.05 V the boosted gate reaches about 2.3 V, and a cascoded pull-down sees about 1.4 V,
+       1.7 V with the input at VDDA.
+     - serious
+     - The gate pull-down is a stack whose upper device is gated by the boost capacitor's top plate, fed through a
+       current limit, and the switch sits in an isolated p-well tied to the capacitor's bottom plate.
+     - input_path bench, largest voltage across any two terminals of a bootstrap device at ff_hot: RESULT_DR9.
+   * - DR-10
+     - A PMOS pair with a low VCM puts the top plates near -0.12 V at 0.9 of full scale, where the switches leak.
+     - serious
+     - VCM is VREF/3 and a fixed 16-unit capacitor on each top plate shrinks the first-trial swing to about +-0.3 V,
+       with the gain left exact.
+     - decision_time at ss_cold at VCM +- 100 mV: RESULT_DR12. The DC rows at every corner: RESULT_DC.
+   * - DR-11
+     - The offset bench with eight inputs made most of the CPU time, and a slow run capped at TSTEP took over a
+       million steps.
+     - serious
+     - One warm-up and four inputs in the offset bench, a 10 ns step ceiling in slow decks, and xtrtol=7 so that the
+       XSPICE devices do not cut every step.
+     - CPU time of each bench in the README and of the CI run: RESULT_CPU.
+   * - DR-12
+     - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
+     - serious
+     - The comparator is sized at ss, 1.08 V and 70 C at the worst common mode.
+     - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C, on the schematic: RESULT_DR12.
+   * - DR-13
+     - A common-mode step between multiplexed channels disturbs VCM.
+     - minor
+     - VCM has 12 pF of decoupling, and the comparator is checked at VCM +- 100 mV.
+     - comparator bench: RESULT_DR12.
+   * - DR-14
+     - Near either end of the range one of the two codes clips, so the chop does not cancel there.
+     - minor
+     - None needed, because the DC rows stop at 0.9 of full scale. The README says so.
+     - README.
+   * - DR-15
+     - adc_bridge passes an unknown between its thresholds.
+     - minor
+     - The logic reads any comparator output that is not a clean 1 as 0.
+     - Icarus check of the logic in its first cut with the comparator at x and z (word 1023, no unknown output); the
+       logic bench row is pending.
+   * - DR-16
+     - START had no synchronizer, and RST_N is not in the specification's pin list.
+     - minor
+     - START passes two flops like MODE. RST_N stays, listed as the one added pin.
+     - Icarus check of the logic in its first cut with START asynchronous to CLK; the logic bench row is pending.
+   * - DR-17
+     - The chopper crosses with the comparator offset across the top plates, and the preamp's gate charge carries a
+       few percent of it.
+     - minor
+     - About 0.1 LSB was added to the offset budget.
+     - offset row, 30 mismatch samples at tt: RESULT_OFFSET.
+   * - R2-1
+     - The decision-time row is of kind models and its bench simulates the schematic, so a comparator at 2.7 ns on the
+       schematic and 3.4 ns after extraction would pass against the 3 ns limit, and nothing checks the comparator's
+       DRC and LVS.
+     - serious
+     - The comparator gets a configuration of kind analog of its own, with DRC, LVS and the decision_time row on the
+       extracted netlist, keeping bias_bank as the schematic driver. Until it is drawn, the row stays on the pending
+       list.
+     - Not built yet: ``comparator_layout`` and ``comparator_analog_configuration`` on the pending list.
