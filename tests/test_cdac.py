@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import cdac
-from measure.cdac import STEP_LSB, slot_codes, slot_residues, threshold_figures
+from measure.cdac import slot_codes, slot_residues, threshold_figures
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +18,7 @@ PERIOD = 60e-9
 CODES = np.array(slot_codes())
 SLOTS = len(CODES) + 3
 MID = slot_codes().index(512)
+STEP_LSB = 16
 BUSY = 0.05
 VCM = 0.33
 
@@ -25,7 +26,7 @@ VCM = 0.33
 def residues_for(errors, step=UNIT):
     """Residue of the step slot and of each threshold slot for the given threshold errors in LSB.
 
-    The step slot applies code 512 16 LSB below its ideal threshold, so it also carries that code's error.
+    The step slot applies code 512 with the input 16 LSB below its threshold, so it also carries that error.
     """
     errors = np.asarray(errors, dtype=float)
     return step * np.concatenate([[STEP_LSB + errors[MID]], errors])

@@ -61,3 +61,32 @@ series with a separate L = 1 um limiter, whose gate is tied to VDDA, replaced it
 
 **A slow track inverter let the boost couple its node up to 1.65 V.** The track and low inverters are stiffer
 (2 um and 1 um) and the kick device smaller (0.5 um).
+
+## C-DAC
+
+**The code sweep showed bit weights off by up to 1.5 LSB.** Stepping every code after one sample at zero input
+swings the top plates by +-0.3 V, where the preamp's gate capacitance and the switches' junctions change with
+voltage, so the far codes read compressed. A conversion decides with the top plates near VCM, where these
+parasitics hold the charge they had while sampling. The bench now samples each code's ideal threshold and reads the
+residue, which puts every threshold within 0.02 LSB at tt.
+
+**ngspice's .func lost a subcircuit parameter of the same name.** A code line built as a subcircuit with a parameter
+k, passed to a function whose own argument was also k, gave wrong bits. The code lines are now written out at the
+top level, and the nested function is written inline, since a three-deep call failed to find it.
+
+## Switch leakage
+
+**Longer channels leak more in sg13_lv.** Reverse short-channel effect raises the threshold of minimum-length
+devices, so at ff_hot an L = 0.3 um switch leaks several times more than an L = 0.13 um one. Leakage is cut by
+stacking, narrower devices or a higher source level, not by length.
+
+**Picoamp currents came out wrong at reltol = 1e-4.** The reset switch read 21.9 pA against 3.8 pA. The switch bench
+tightens reltol to 1e-6 for its own run, where 1e-5 and 1e-6 agree within 0.05 pA.
+
+**The top-plate reset and chopper switches miss 20 pA at ff_hot.** With the top plate held 0.25 V below VCM = 0.3 V,
+the off NMOS source sits only 50 mV above its gate, and the reset pair leaks 174 pA. On the chopper input, gate
+tunnelling of the on switch's NMOS adds to the off stacks, 137 pA in all. A higher VCM or a narrower, taller stack
+would meet it, against the preamp's headroom at ss_cold and the reset's settling. It stays open.
+
+**Floating nodes made the leakage bench's operating point fail silently.** X with the reset off and the SR latch
+both sat undefined. The bench gives them initial conditions and checks that VCM does not drift.
