@@ -287,180 +287,188 @@ C {lab_pin.sym} 1060 2510 0 1 {name=l178 lab=pre_n}
 C {lab_pin.sym} 1060 2570 0 1 {name=l179 lab=VSSA}
 C {lab_pin.sym} 1060 2540 0 1 {name=l180 lab=VSSA}
 T {0.6 of the diode raises the gain to about 4} 1110 2500 0 0 0.2 0.2 {}
-T {StrongARM latch} 0 2800 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MLIN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2860 0 0 {name=l181 lab=LATCH}
-C {lab_pin.sym} 20 2830 0 1 {name=l182 lab=latch_b}
-C {lab_pin.sym} 20 2890 0 1 {name=l183 lab=VSSA}
-C {lab_pin.sym} 20 2860 0 1 {name=l184 lab=VSSA}
-T {drives the tail and four resets} 70 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2860 0 0 {name=MLIP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 2860 0 0 {name=l185 lab=LATCH}
-C {lab_pin.sym} 540 2830 0 1 {name=l186 lab=VDDA}
-C {lab_pin.sym} 540 2890 0 1 {name=l187 lab=latch_b}
-C {lab_pin.sym} 540 2860 0 1 {name=l188 lab=VDDA}
-T {drives the tail and four resets} 590 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2860 0 0 {name=MSAT format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2860 0 0 {name=l189 lab=latch_b}
-C {lab_pin.sym} 1060 2830 0 1 {name=l190 lab=VDDA}
-C {lab_pin.sym} 1060 2890 0 1 {name=l191 lab=sa_tail}
-C {lab_pin.sym} 1060 2860 0 1 {name=l192 lab=VDDA}
-T {sized for 1.4 ns at ss_cold, 100 fJ a decision} 1110 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2860 0 0 {name=MSAP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1540 2860 0 0 {name=l193 lab=pre_p}
-C {lab_pin.sym} 1580 2830 0 1 {name=l194 lab=sa_tail}
-C {lab_pin.sym} 1580 2890 0 1 {name=l195 lab=sa_int_p}
-C {lab_pin.sym} 1580 2860 0 1 {name=l196 lab=VDDA}
-T {half the tail width} 1630 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=MSAN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3060 0 0 {name=l197 lab=pre_n}
-C {lab_pin.sym} 20 3030 0 1 {name=l198 lab=sa_tail}
-C {lab_pin.sym} 20 3090 0 1 {name=l199 lab=sa_int_n}
-C {lab_pin.sym} 20 3060 0 1 {name=l200 lab=VDDA}
-T {half the tail width} 70 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3060 0 0 {name=MSCP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 3060 0 0 {name=l201 lab=dec_n}
-C {lab_pin.sym} 540 3030 0 1 {name=l202 lab=sa_int_p}
-C {lab_pin.sym} 540 3090 0 1 {name=l203 lab=dec_p}
-C {lab_pin.sym} 540 3060 0 1 {name=l204 lab=VDDA}
-T {twice the nmos width} 590 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=MSCN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 3060 0 0 {name=l205 lab=dec_p}
-C {lab_pin.sym} 1060 3030 0 1 {name=l206 lab=sa_int_n}
-C {lab_pin.sym} 1060 3090 0 1 {name=l207 lab=dec_n}
-C {lab_pin.sym} 1060 3060 0 1 {name=l208 lab=VDDA}
-T {twice the nmos width} 1110 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3060 0 0 {name=MSNP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 3060 0 0 {name=l209 lab=dec_n}
-C {lab_pin.sym} 1580 3030 0 1 {name=l210 lab=dec_p}
-C {lab_pin.sym} 1580 3090 0 1 {name=l211 lab=VSSA}
-C {lab_pin.sym} 1580 3060 0 1 {name=l212 lab=VSSA}
-T {regenerates once dec nodes pass Vtn} 1630 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=MSNN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3260 0 0 {name=l213 lab=dec_p}
-C {lab_pin.sym} 20 3230 0 1 {name=l214 lab=dec_n}
-C {lab_pin.sym} 20 3290 0 1 {name=l215 lab=VSSA}
-C {lab_pin.sym} 20 3260 0 1 {name=l216 lab=VSSA}
-T {regenerates once dec nodes pass Vtn} 70 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3260 0 0 {name=MRDP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 3260 0 0 {name=l217 lab=latch_b}
-C {lab_pin.sym} 540 3230 0 1 {name=l218 lab=dec_p}
-C {lab_pin.sym} 540 3290 0 1 {name=l219 lab=VSSA}
-C {lab_pin.sym} 540 3260 0 1 {name=l220 lab=VSSA}
-T {minimum load, resets in the low phase} 590 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3260 0 0 {name=MRDN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3260 0 0 {name=l221 lab=latch_b}
-C {lab_pin.sym} 1060 3230 0 1 {name=l222 lab=dec_n}
-C {lab_pin.sym} 1060 3290 0 1 {name=l223 lab=VSSA}
-C {lab_pin.sym} 1060 3260 0 1 {name=l224 lab=VSSA}
-T {minimum load, resets in the low phase} 1110 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3260 0 0 {name=MRIP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 3260 0 0 {name=l225 lab=latch_b}
-C {lab_pin.sym} 1580 3230 0 1 {name=l226 lab=sa_int_p}
-C {lab_pin.sym} 1580 3290 0 1 {name=l227 lab=VSSA}
-C {lab_pin.sym} 1580 3260 0 1 {name=l228 lab=VSSA}
-T {minimum load, resets in the low phase} 1630 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3460 0 0 {name=MRIN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3460 0 0 {name=l229 lab=latch_b}
-C {lab_pin.sym} 20 3430 0 1 {name=l230 lab=sa_int_n}
-C {lab_pin.sym} 20 3490 0 1 {name=l231 lab=VSSA}
-C {lab_pin.sym} 20 3460 0 1 {name=l232 lab=VSSA}
-T {minimum load, resets in the low phase} 70 3420 0 0 0.2 0.2 {}
-T {Decision hold} 0 3720 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3780 0 0 {name=MSIPN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3780 0 0 {name=l233 lab=dec_p}
-C {lab_pin.sym} 20 3750 0 1 {name=l234 lab=set_b}
-C {lab_pin.sym} 20 3810 0 1 {name=l235 lab=VSSA}
-C {lab_pin.sym} 20 3780 0 1 {name=l236 lab=VSSA}
-T {strong pull-down} 70 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3780 0 0 {name=MSIPP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 3780 0 0 {name=l237 lab=dec_p}
-C {lab_pin.sym} 540 3750 0 1 {name=l238 lab=VDDA}
-C {lab_pin.sym} 540 3810 0 1 {name=l239 lab=set_b}
-C {lab_pin.sym} 540 3780 0 1 {name=l240 lab=VDDA}
-T {weak pull-up keeps the threshold above the common-mode rise} 590 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3780 0 0 {name=MSINN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3780 0 0 {name=l241 lab=dec_n}
-C {lab_pin.sym} 1060 3750 0 1 {name=l242 lab=reset_b}
-C {lab_pin.sym} 1060 3810 0 1 {name=l243 lab=VSSA}
-C {lab_pin.sym} 1060 3780 0 1 {name=l244 lab=VSSA}
-T {strong pull-down} 1110 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3780 0 0 {name=MSINP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1540 3780 0 0 {name=l245 lab=dec_n}
-C {lab_pin.sym} 1580 3750 0 1 {name=l246 lab=VDDA}
-C {lab_pin.sym} 1580 3810 0 1 {name=l247 lab=reset_b}
-C {lab_pin.sym} 1580 3780 0 1 {name=l248 lab=VDDA}
-T {weak pull-up keeps the threshold above the common-mode rise} 1630 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3980 0 0 {name=MHPNA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3980 0 0 {name=l249 lab=set_b}
-C {lab_pin.sym} 20 3950 0 1 {name=l250 lab=hold_sp}
-C {lab_pin.sym} 20 4010 0 1 {name=l251 lab=VSSA}
-C {lab_pin.sym} 20 3980 0 1 {name=l252 lab=VSSA}
-T {series pair at double width} 70 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3980 0 0 {name=MHPNB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 3980 0 0 {name=l253 lab=OUTN}
-C {lab_pin.sym} 540 3950 0 1 {name=l254 lab=OUTP}
-C {lab_pin.sym} 540 4010 0 1 {name=l255 lab=hold_sp}
-C {lab_pin.sym} 540 3980 0 1 {name=l256 lab=VSSA}
-T {series pair at double width} 590 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3980 0 0 {name=MHPPA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 3980 0 0 {name=l257 lab=set_b}
-C {lab_pin.sym} 1060 3950 0 1 {name=l258 lab=VDDA}
-C {lab_pin.sym} 1060 4010 0 1 {name=l259 lab=OUTP}
-C {lab_pin.sym} 1060 3980 0 1 {name=l260 lab=VDDA}
-T {drives the output load} 1110 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3980 0 0 {name=MHPPB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1540 3980 0 0 {name=l261 lab=OUTN}
-C {lab_pin.sym} 1580 3950 0 1 {name=l262 lab=VDDA}
-C {lab_pin.sym} 1580 4010 0 1 {name=l263 lab=OUTP}
-C {lab_pin.sym} 1580 3980 0 1 {name=l264 lab=VDDA}
-T {drives the output load} 1630 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4180 0 0 {name=MHNNA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 4180 0 0 {name=l265 lab=reset_b}
-C {lab_pin.sym} 20 4150 0 1 {name=l266 lab=hold_sn}
-C {lab_pin.sym} 20 4210 0 1 {name=l267 lab=VSSA}
-C {lab_pin.sym} 20 4180 0 1 {name=l268 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1560 2540 0 0 {name=CNP model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2510 0 1 {name=l181 lab=gate_p}
+C {lab_pin.sym} 1560 2570 0 1 {name=l182 lab=pre_n}
+T {18 fF cancels most of the pair Miller load, halving the gate settling time} 1630 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2740 0 0 {name=CNN model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2710 0 1 {name=l183 lab=gate_n}
+C {lab_pin.sym} 0 2770 0 1 {name=l184 lab=pre_p}
+T {18 fF cancels most of the pair Miller load, halving the gate settling time} 70 2700 0 0 0.2 0.2 {}
+T {StrongARM latch} 0 3000 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3060 0 0 {name=MLIN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3060 0 0 {name=l185 lab=LATCH}
+C {lab_pin.sym} 20 3030 0 1 {name=l186 lab=latch_b}
+C {lab_pin.sym} 20 3090 0 1 {name=l187 lab=VSSA}
+C {lab_pin.sym} 20 3060 0 1 {name=l188 lab=VSSA}
+T {drives the tail and four resets} 70 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3060 0 0 {name=MLIP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 3060 0 0 {name=l189 lab=LATCH}
+C {lab_pin.sym} 540 3030 0 1 {name=l190 lab=VDDA}
+C {lab_pin.sym} 540 3090 0 1 {name=l191 lab=latch_b}
+C {lab_pin.sym} 540 3060 0 1 {name=l192 lab=VDDA}
+T {drives the tail and four resets} 590 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=MSAT format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3060 0 0 {name=l193 lab=latch_b}
+C {lab_pin.sym} 1060 3030 0 1 {name=l194 lab=VDDA}
+C {lab_pin.sym} 1060 3090 0 1 {name=l195 lab=sa_tail}
+C {lab_pin.sym} 1060 3060 0 1 {name=l196 lab=VDDA}
+T {sized for 1.4 ns at ss_cold, 100 fJ a decision} 1110 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3060 0 0 {name=MSAP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 3060 0 0 {name=l197 lab=pre_p}
+C {lab_pin.sym} 1580 3030 0 1 {name=l198 lab=sa_tail}
+C {lab_pin.sym} 1580 3090 0 1 {name=l199 lab=sa_int_p}
+C {lab_pin.sym} 1580 3060 0 1 {name=l200 lab=VDDA}
+T {half the tail width} 1630 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MSAN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 3260 0 0 {name=l201 lab=pre_n}
+C {lab_pin.sym} 20 3230 0 1 {name=l202 lab=sa_tail}
+C {lab_pin.sym} 20 3290 0 1 {name=l203 lab=sa_int_n}
+C {lab_pin.sym} 20 3260 0 1 {name=l204 lab=VDDA}
+T {half the tail width} 70 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3260 0 0 {name=MSCP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 3260 0 0 {name=l205 lab=dec_n}
+C {lab_pin.sym} 540 3230 0 1 {name=l206 lab=sa_int_p}
+C {lab_pin.sym} 540 3290 0 1 {name=l207 lab=dec_p}
+C {lab_pin.sym} 540 3260 0 1 {name=l208 lab=VDDA}
+T {twice the nmos width} 590 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3260 0 0 {name=MSCN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3260 0 0 {name=l209 lab=dec_p}
+C {lab_pin.sym} 1060 3230 0 1 {name=l210 lab=sa_int_n}
+C {lab_pin.sym} 1060 3290 0 1 {name=l211 lab=dec_n}
+C {lab_pin.sym} 1060 3260 0 1 {name=l212 lab=VDDA}
+T {twice the nmos width} 1110 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3260 0 0 {name=MSNP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 3260 0 0 {name=l213 lab=dec_n}
+C {lab_pin.sym} 1580 3230 0 1 {name=l214 lab=dec_p}
+C {lab_pin.sym} 1580 3290 0 1 {name=l215 lab=VSSA}
+C {lab_pin.sym} 1580 3260 0 1 {name=l216 lab=VSSA}
+T {regenerates once dec nodes pass Vtn} 1630 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3460 0 0 {name=MSNN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3460 0 0 {name=l217 lab=dec_p}
+C {lab_pin.sym} 20 3430 0 1 {name=l218 lab=dec_n}
+C {lab_pin.sym} 20 3490 0 1 {name=l219 lab=VSSA}
+C {lab_pin.sym} 20 3460 0 1 {name=l220 lab=VSSA}
+T {regenerates once dec nodes pass Vtn} 70 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3460 0 0 {name=MRDP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 3460 0 0 {name=l221 lab=latch_b}
+C {lab_pin.sym} 540 3430 0 1 {name=l222 lab=dec_p}
+C {lab_pin.sym} 540 3490 0 1 {name=l223 lab=VSSA}
+C {lab_pin.sym} 540 3460 0 1 {name=l224 lab=VSSA}
+T {minimum load, resets in the low phase} 590 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3460 0 0 {name=MRDN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3460 0 0 {name=l225 lab=latch_b}
+C {lab_pin.sym} 1060 3430 0 1 {name=l226 lab=dec_n}
+C {lab_pin.sym} 1060 3490 0 1 {name=l227 lab=VSSA}
+C {lab_pin.sym} 1060 3460 0 1 {name=l228 lab=VSSA}
+T {minimum load, resets in the low phase} 1110 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3460 0 0 {name=MRIP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 3460 0 0 {name=l229 lab=latch_b}
+C {lab_pin.sym} 1580 3430 0 1 {name=l230 lab=sa_int_p}
+C {lab_pin.sym} 1580 3490 0 1 {name=l231 lab=VSSA}
+C {lab_pin.sym} 1580 3460 0 1 {name=l232 lab=VSSA}
+T {minimum load, resets in the low phase} 1630 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3660 0 0 {name=MRIN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3660 0 0 {name=l233 lab=latch_b}
+C {lab_pin.sym} 20 3630 0 1 {name=l234 lab=sa_int_n}
+C {lab_pin.sym} 20 3690 0 1 {name=l235 lab=VSSA}
+C {lab_pin.sym} 20 3660 0 1 {name=l236 lab=VSSA}
+T {minimum load, resets in the low phase} 70 3620 0 0 0.2 0.2 {}
+T {Decision hold} 0 3920 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3980 0 0 {name=MSIPN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3980 0 0 {name=l237 lab=dec_p}
+C {lab_pin.sym} 20 3950 0 1 {name=l238 lab=set_b}
+C {lab_pin.sym} 20 4010 0 1 {name=l239 lab=VSSA}
+C {lab_pin.sym} 20 3980 0 1 {name=l240 lab=VSSA}
+T {strong pull-down} 70 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3980 0 0 {name=MSIPP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 3980 0 0 {name=l241 lab=dec_p}
+C {lab_pin.sym} 540 3950 0 1 {name=l242 lab=VDDA}
+C {lab_pin.sym} 540 4010 0 1 {name=l243 lab=set_b}
+C {lab_pin.sym} 540 3980 0 1 {name=l244 lab=VDDA}
+T {weak pull-up keeps the threshold above the common-mode rise} 590 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3980 0 0 {name=MSINN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3980 0 0 {name=l245 lab=dec_n}
+C {lab_pin.sym} 1060 3950 0 1 {name=l246 lab=reset_b}
+C {lab_pin.sym} 1060 4010 0 1 {name=l247 lab=VSSA}
+C {lab_pin.sym} 1060 3980 0 1 {name=l248 lab=VSSA}
+T {strong pull-down} 1110 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3980 0 0 {name=MSINP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 3980 0 0 {name=l249 lab=dec_n}
+C {lab_pin.sym} 1580 3950 0 1 {name=l250 lab=VDDA}
+C {lab_pin.sym} 1580 4010 0 1 {name=l251 lab=reset_b}
+C {lab_pin.sym} 1580 3980 0 1 {name=l252 lab=VDDA}
+T {weak pull-up keeps the threshold above the common-mode rise} 1630 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4180 0 0 {name=MHPNA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4180 0 0 {name=l253 lab=set_b}
+C {lab_pin.sym} 20 4150 0 1 {name=l254 lab=hold_sp}
+C {lab_pin.sym} 20 4210 0 1 {name=l255 lab=VSSA}
+C {lab_pin.sym} 20 4180 0 1 {name=l256 lab=VSSA}
 T {series pair at double width} 70 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4180 0 0 {name=MHNNB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 4180 0 0 {name=l269 lab=OUTP}
-C {lab_pin.sym} 540 4150 0 1 {name=l270 lab=OUTN}
-C {lab_pin.sym} 540 4210 0 1 {name=l271 lab=hold_sn}
-C {lab_pin.sym} 540 4180 0 1 {name=l272 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4180 0 0 {name=MHPNB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 4180 0 0 {name=l257 lab=OUTN}
+C {lab_pin.sym} 540 4150 0 1 {name=l258 lab=OUTP}
+C {lab_pin.sym} 540 4210 0 1 {name=l259 lab=hold_sp}
+C {lab_pin.sym} 540 4180 0 1 {name=l260 lab=VSSA}
 T {series pair at double width} 590 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4180 0 0 {name=MHNPA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 4180 0 0 {name=l273 lab=reset_b}
-C {lab_pin.sym} 1060 4150 0 1 {name=l274 lab=VDDA}
-C {lab_pin.sym} 1060 4210 0 1 {name=l275 lab=OUTN}
-C {lab_pin.sym} 1060 4180 0 1 {name=l276 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4180 0 0 {name=MHPPA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 4180 0 0 {name=l261 lab=set_b}
+C {lab_pin.sym} 1060 4150 0 1 {name=l262 lab=VDDA}
+C {lab_pin.sym} 1060 4210 0 1 {name=l263 lab=OUTP}
+C {lab_pin.sym} 1060 4180 0 1 {name=l264 lab=VDDA}
 T {drives the output load} 1110 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4180 0 0 {name=MHNPB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1540 4180 0 0 {name=l277 lab=OUTP}
-C {lab_pin.sym} 1580 4150 0 1 {name=l278 lab=VDDA}
-C {lab_pin.sym} 1580 4210 0 1 {name=l279 lab=OUTN}
-C {lab_pin.sym} 1580 4180 0 1 {name=l280 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4180 0 0 {name=MHPPB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 4180 0 0 {name=l265 lab=OUTN}
+C {lab_pin.sym} 1580 4150 0 1 {name=l266 lab=VDDA}
+C {lab_pin.sym} 1580 4210 0 1 {name=l267 lab=OUTP}
+C {lab_pin.sym} 1580 4180 0 1 {name=l268 lab=VDDA}
 T {drives the output load} 1630 4140 0 0 0.2 0.2 {}
-T {Wire loads} 0 4440 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4500 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4470 0 1 {name=l281 lab=gate_p}
-C {lab_pin.sym} 0 4530 0 1 {name=l282 lab=VSSA}
-T {estimated wire} 70 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 4500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 4470 0 1 {name=l283 lab=gate_n}
-C {lab_pin.sym} 520 4530 0 1 {name=l284 lab=VSSA}
-T {estimated wire} 590 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 4500 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 4470 0 1 {name=l285 lab=pre_p}
-C {lab_pin.sym} 1040 4530 0 1 {name=l286 lab=VSSA}
-T {estimated wire} 1110 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 4500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 4470 0 1 {name=l287 lab=pre_n}
-C {lab_pin.sym} 1560 4530 0 1 {name=l288 lab=VSSA}
-T {estimated wire} 1630 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4700 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 4670 0 1 {name=l289 lab=dec_p}
-C {lab_pin.sym} 0 4730 0 1 {name=l290 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4380 0 0 {name=MHNNA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4380 0 0 {name=l269 lab=reset_b}
+C {lab_pin.sym} 20 4350 0 1 {name=l270 lab=hold_sn}
+C {lab_pin.sym} 20 4410 0 1 {name=l271 lab=VSSA}
+C {lab_pin.sym} 20 4380 0 1 {name=l272 lab=VSSA}
+T {series pair at double width} 70 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=MHNNB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 4380 0 0 {name=l273 lab=OUTP}
+C {lab_pin.sym} 540 4350 0 1 {name=l274 lab=OUTN}
+C {lab_pin.sym} 540 4410 0 1 {name=l275 lab=hold_sn}
+C {lab_pin.sym} 540 4380 0 1 {name=l276 lab=VSSA}
+T {series pair at double width} 590 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4380 0 0 {name=MHNPA format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 4380 0 0 {name=l277 lab=reset_b}
+C {lab_pin.sym} 1060 4350 0 1 {name=l278 lab=VDDA}
+C {lab_pin.sym} 1060 4410 0 1 {name=l279 lab=OUTN}
+C {lab_pin.sym} 1060 4380 0 1 {name=l280 lab=VDDA}
+T {drives the output load} 1110 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4380 0 0 {name=MHNPB format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 4380 0 0 {name=l281 lab=OUTP}
+C {lab_pin.sym} 1580 4350 0 1 {name=l282 lab=VDDA}
+C {lab_pin.sym} 1580 4410 0 1 {name=l283 lab=OUTN}
+C {lab_pin.sym} 1580 4380 0 1 {name=l284 lab=VDDA}
+T {drives the output load} 1630 4340 0 0 0.2 0.2 {}
+T {Wire loads} 0 4640 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4700 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 4670 0 1 {name=l285 lab=gate_p}
+C {lab_pin.sym} 0 4730 0 1 {name=l286 lab=VSSA}
 T {estimated wire} 70 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 4700 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 4670 0 1 {name=l291 lab=dec_n}
-C {lab_pin.sym} 520 4730 0 1 {name=l292 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 520 4700 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 4670 0 1 {name=l287 lab=gate_n}
+C {lab_pin.sym} 520 4730 0 1 {name=l288 lab=VSSA}
 T {estimated wire} 590 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 4700 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 4670 0 1 {name=l289 lab=pre_p}
+C {lab_pin.sym} 1040 4730 0 1 {name=l290 lab=VSSA}
+T {estimated wire} 1110 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 4700 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 4670 0 1 {name=l291 lab=pre_n}
+C {lab_pin.sym} 1560 4730 0 1 {name=l292 lab=VSSA}
+T {estimated wire} 1630 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4900 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 4870 0 1 {name=l293 lab=dec_p}
+C {lab_pin.sym} 0 4930 0 1 {name=l294 lab=VSSA}
+T {estimated wire} 70 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 4900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 520 4870 0 1 {name=l295 lab=dec_n}
+C {lab_pin.sym} 520 4930 0 1 {name=l296 lab=VSSA}
+T {estimated wire} 590 4860 0 0 0.2 0.2 {}
