@@ -32,7 +32,7 @@ ibias ibias 0 pwl(0 0 {tramp} {ibias})
 vfast_source fast_in 0 pwl(0 0 {tramp} {vdd})
 xfast fast fast_in vdda 0 sg13g2_buf_1
 xbias vdda 0 vref ibias fast vbp vcm bias_bank
-.ic v(vcm)={vref/3}
+.ic v(vcm)={0.3*vref}
 
 * Sampled input
 bvinp vinp_source 0 v = min(time/{tramp}, 1)*({vref/2} + sampled(slot(time))/2)

@@ -15,8 +15,9 @@ rref vref_source vref 50
 vibias_sense ibias ibias_sink 0
 ibias ibias_sink 0 pwl(0 0 {tramp} {ibias})
 
-* The VCM divider settles in tens of microseconds, far longer than a fast bench, so it starts at its value.
-.ic v(xdut.x_core.vcm)={vref/3}
+* The VCM divider, 3 of 10 segments, settles in tens of microseconds, far longer than a fast bench, so
+* it starts at its value.
+.ic v(xdut.x_core.vcm)={0.3*vref}
 
 * Input source resistance
 rinp vinp_source vinp 1k

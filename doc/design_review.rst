@@ -83,7 +83,7 @@ first cut was built, and **CI** is the run of ``.ci/run`` recorded in the README
    * - DR-10
      - A PMOS pair with a low VCM puts the top plates near -0.12 V at 0.9 of full scale, where the switches leak.
      - serious
-     - VCM is VREF/3 and a fixed 16-unit capacitor on each top plate shrinks the first-trial swing to about +-0.3 V,
+     - VCM is 0.3 VREF and a fixed 16-unit capacitor on each top plate shrinks the first-trial swing to about +-0.3 V,
        with the gain left exact.
      - decision_time at ss_cold at VCM +- 100 mV: RESULT_DR12. The DC rows at every corner: RESULT_DC.
    * - DR-11
