@@ -90,3 +90,11 @@ would meet it, against the preamp's headroom at ss_cold and the reset's settling
 
 **Floating nodes made the leakage bench's operating point fail silently.** X with the reset off and the SR latch
 both sat undefined. The bench gives them initial conditions and checks that VCM does not drift.
+
+## Convergence
+
+**A slow conversion at ss_cold stopped with "timestep too small".** It failed at one comparator decision, 21.7 us into
+the run, while runs with any small change of option passed the same point. The top plates and X float on
+capacitors and off switches during a conversion, which leaves the matrix with no DC path there. The options now add
+`rshunt=1e12`, a 1 Tohm path from every node to ground, which moves at most 0.7 pA at any node, and `itl4=50`, which
+lets Newton iterate longer before the step is cut. The failing run then converted exactly.
