@@ -94,7 +94,16 @@ both sat undefined. The bench gives them initial conditions and checks that VCM 
 ## Convergence
 
 **A slow conversion at ss_cold stopped with "timestep too small".** It failed at one comparator decision, 21.7 us into
-the run, while runs with any small change of option passed the same point. The top plates and X float on
-capacitors and off switches during a conversion, which leaves the matrix with no DC path there. The options now add
-`rshunt=1e12`, a 1 Tohm path from every node to ground, which moves at most 0.7 pA at any node, and `itl4=50`, which
-lets Newton iterate longer before the step is cut. The failing run then converted exactly.
+the run, while the same netlist passed that point with any small change of option. The options now add `itl4=50`,
+which lets Newton iterate longer before the step is cut, and the same conversion at ss_cold then converted
+exactly.
+
+**Code 512 stands apart at ss_cold.** The threshold bench at ss_cold puts both code-512 slots 0.53 mV, 0.46 LSB,
+above every other code, whose thresholds agree within 0.03 LSB, while at tt and ff_hot all agree within 0.04 LSB.
+Code 512 is the first trial, the one code with no DAC step after sampling, so something that every step moves at
+ss_cold shifts the others. The DC rows at ss_cold convert exactly, but none of their inputs is near mid-scale. The
+cause is not found yet, and the case stays open.
+
+**A 1 Tohm shunt on every node stopped the comparator bench's operating point.** `rshunt=1e12` was tried first for
+the failing slow conversion, but it made the comparator bench's operating point fail at ss_cold and 0 C in the CI
+run. The options keep `itl4=50` alone, with which both pass.
