@@ -8,6 +8,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
 .PHONY: all netlists rtl test pytest signoff convert clean
+.DELETE_ON_ERROR:
 
 all: netlists rtl
 
