@@ -1,5 +1,11 @@
 """Synthetic converter runs."""
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 RISE = 2e-9
@@ -49,3 +55,8 @@ def converter_columns(words, period):
     }
     columns.update(word_lines(time, done, words, period / 2))
     return columns
+
+
+def run_module(module, *arguments):
+    """Run a measurement module from the command line, as a bench's post script does."""
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True)

@@ -1,7 +1,4 @@
 """Tests of the aperture delay and sine agreement."""
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,9 +6,8 @@ import pytest
 from measure import agreement
 from measure.agreement import aperture_delay, frozen_input
 from measure.waveform import MeasurementError
-from synthetic import RISE, conversion_starts, converter_columns, sampling_edges
+from synthetic import RISE, conversion_starts, converter_columns, sampling_edges, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 20e-9
 DELAY = 1.2e-9
 AMPLITUDE = 0.9
@@ -175,8 +171,7 @@ def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.agreement", str(tmp_path), "--vref", "1.0"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.agreement", str(tmp_path), "--vref", "1.0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -186,8 +181,7 @@ def test_main_still_top_plate_exits_nonzero(write_wrdata, tmp_path):
     columns = agreement_run()
     columns["v(xdut.x_core.topn)"] = columns["v(xdut.x_core.vcm)"].copy()
     write_wrdata("agreement.txt", columns)
-    result = subprocess.run([sys.executable, "-m", "measure.agreement", str(tmp_path), "--vref", "1.0"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.agreement", str(tmp_path), "--vref", "1.0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "top plate" in result.stderr

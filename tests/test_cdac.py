@@ -1,17 +1,14 @@
 """Tests of the C-DAC threshold figures."""
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from synthetic import run_module
 from measure import cdac
 from measure.cdac import slot_codes, slot_residues, threshold_figures
 from measure.waveform import MeasurementError
 
-ROOT = Path(__file__).resolve().parents[1]
 UNIT = 1.9e-3
 START = 40e-9
 PERIOD = 60e-9
@@ -248,8 +245,7 @@ def test_main_short_run_fails(write_wrdata, tmp_path, slots):
 
 def test_main_short_run_exits_nonzero(write_wrdata, tmp_path):
     write_wrdata("cdac.txt", run_columns(MAIN_ERRORS, end=START + 76.5 * PERIOD))
-    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.cdac", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "outside" in result.stderr
@@ -257,8 +253,7 @@ def test_main_short_run_exits_nonzero(write_wrdata, tmp_path):
 
 def test_main_bad_step_exits_nonzero(write_wrdata, tmp_path):
     write_wrdata("cdac.txt", run_columns(MAIN_ERRORS, step=-UNIT))
-    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.cdac", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "wrong way" in result.stderr
@@ -277,8 +272,7 @@ def test_main_missing_column_exits_nonzero(write_wrdata, tmp_path):
     columns = run_columns(MAIN_ERRORS)
     del columns["v(xn)"]
     write_wrdata("cdac.txt", columns)
-    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.cdac", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "v(xn)" in result.stderr
@@ -290,8 +284,7 @@ def test_main_missing_file_fails(tmp_path):
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.cdac", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.cdac", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr

@@ -1,7 +1,4 @@
 """Tests of the whole-converter measurements."""
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,9 +7,8 @@ from measure import conversion
 from measure.conversion import (analog_power, clock_period, converter_results, decode_words, error_lsb,
                                 ideal_word, mean_power, reference_voltage, sampling_edge, vref_deviation, worst)
 from measure.waveform import MeasurementError
-from synthetic import RISE, VDD, conversion_starts, converter_columns, digital
+from synthetic import RISE, VDD, conversion_starts, converter_columns, digital, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 20e-9
 LSB = 2 * 1.0 / 1024
 
@@ -270,8 +266,7 @@ def test_main_missing_current_fails(write_wrdata, tmp_path):
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.conversion", str(tmp_path), "--vref", "1.0"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.conversion", str(tmp_path), "--vref", "1.0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr

@@ -1,7 +1,4 @@
 """Tests of the slow-to-fast mode change."""
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,9 +6,8 @@ import pytest
 from measure import mode_change
 from measure.mode_change import fast_words
 from measure.waveform import MeasurementError
-from synthetic import VDD, digital, word_lines
+from synthetic import VDD, digital, word_lines, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 SLOW = 100e-9
 FAST = 10e-9
 SWITCH = 57 * SLOW
@@ -99,8 +95,7 @@ def test_main_prints_figures(write_wrdata, tmp_path, capsys, words, error):
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.mode_change", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.mode_change", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -111,8 +106,7 @@ def test_main_missing_column_exits_nonzero(write_wrdata, tmp_path, name):
     columns = mode_run()
     del columns[name]
     write_wrdata("mode_change.txt", columns)
-    result = subprocess.run([sys.executable, "-m", "measure.mode_change", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.mode_change", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert f"no vector {name}" in result.stderr
@@ -123,8 +117,7 @@ def test_main_garbled_file_exits_nonzero(write_wrdata, tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = lines[500].rsplit(" ", 2)[0] + " 1.2e+0x"
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, "-m", "measure.mode_change", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.mode_change", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert "garbled" in result.stderr

@@ -1,7 +1,4 @@
 """Tests of the front-end offset over both chop phases."""
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,9 +6,8 @@ import pytest
 from measure import offset
 from measure.offset import dac_code, phase_results, residue
 from measure.waveform import MeasurementError
-from synthetic import VDD, conversion_starts, converter_columns, digital, sampling_edges
+from synthetic import VDD, conversion_starts, converter_columns, digital, sampling_edges, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 20e-9
 LSB = 2 * 1.0 / 1024
 VCM = 0.45
@@ -165,8 +161,7 @@ def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.offset", str(tmp_path), "--vref", "1.0"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.offset", str(tmp_path), "--vref", "1.0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -176,8 +171,7 @@ def test_main_codes_that_do_not_add_up_exit_nonzero(write_wrdata, tmp_path):
     words = [first + second for first, second in zip(CODE1, CODE2)]
     words[2] -= 1
     write_wrdata("offset.txt", offset_run(words=words))
-    result = subprocess.run([sys.executable, "-m", "measure.offset", str(tmp_path), "--vref", "1.0"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_module("measure.offset", str(tmp_path), "--vref", "1.0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "do not add up" in result.stderr

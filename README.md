@@ -26,35 +26,39 @@ figure is yet from an extracted layout or from the model.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Fast mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | R_FAST_DC | tt, ss_cold, ff_hot | schematic |
-| Slow mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | R_SLOW_DC | tt, ss_cold, ff_hot | schematic |
-| Fast-mode sine near 1.2 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | R_SINE | tt | schematic |
-| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | R_OFFSET | tt | schematic |
-| Comparator decision time at 1 mV, fast bias | at most 3 ns | R_DECISION | ss_cold at 0 and 70 C | schematic (the limit is for the extracted layout, which is not drawn yet) |
-| Slow-mode analog power, 100 kS/s | at most 15 uW (stretch 8) | R_PSLOW | tt | schematic |
-| Fast-mode analog power, 2.4 MS/s | at most 400 uW | R_PFAST | tt | schematic |
-| Third fast sample after a slow-to-fast mode change | at most 1 LSB | R_MODE | tt, ss_cold, ff_hot | schematic |
+| Fast mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | schematic |
+| Slow mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | 0.5 LSB worst (ff_hot) | tt, ss_cold, ff_hot | schematic |
+| Fast-mode sine near 1.2 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 0.84 LSB | tt | schematic |
+| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | 0.61 LSB | tt | schematic |
+| Comparator decision time at 1 mV, fast bias | at most 3 ns | 1.21 ns (0 C), 0.87 ns (70 C) | ss_cold at 0 and 70 C | schematic (the limit is for the extracted layout, which is not drawn yet) |
+| Slow-mode analog power, 100 kS/s | at most 15 uW (stretch 8) | 4.76 uW | tt | schematic |
+| Fast-mode analog power, 2.4 MS/s | at most 400 uW | 56.0 uW | tt | schematic |
+| Third fast sample after a slow-to-fast mode change | at most 1 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | schematic |
 | Fast-mode SNDR near 1.2 MHz | at least 55 dB | not built | | model |
 | Slow-mode SNDR (stretch) | at least 59 dB | not built | | model |
 | Model against transistors, four sine samples | at most 1 LSB | not built | | model |
 | Logic bench, reset test, setup and hold slack, routing | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | flow |
 
 The chopper is what holds the offset row. Over the same 30 mismatch samples the first conversion alone is off by
-R_PHASE1, and the second by R_PHASE2, while their sum stays within R_OFFSET_RANGE.
+up to 6.5 LSB (sigma 3.5 LSB), and the second by up to 6.0 LSB (sigma 3.2 LSB), while their sum stays within
+-0.5 and +0.25 LSB.
 Near either end of the range one of the two codes clips, so the chop no longer cancels there, and the DC rows stop
 at 90% of full scale for that reason.
 
 Power counts VDDA, the VREF pin and the IBIAS pin over whole samples of a transient after the warm-up. At tt the
-fast mode draws R_PFAST and the slow mode R_PSLOW; across the corners fast mode spans R_PFAST_RANGE.
+fast mode draws 56.0 uW and the slow mode 4.76 uW. Across the corners the fast mode spans 48.6 uW at ss_cold to
+64.1 uW at ff_hot.
 The input path lags the pin, so the sine row takes the ideal at the SAMPLE_TOP edge less the aperture delay, which
-the agreement bench measures on its own warm-up samples: R_APERTURE at tt, most of it the top plates' reset path.
-The bootstrapped switch alone lags by R_BOOT_DELAY.
+the agreement bench measures on its own warm-up samples: 1.82 ns at tt, most of it the top plates' reset path.
+The bootstrapped switch alone lags by 0.74 ns at tt.
 
 What is not met or not built stands in `signoff/pending`, which CI prints. Besides the model, the logic's own
-rows, the comparator's layout and the planted faults, two guards of the block benches are open there. The
-top-plate reset and chopper switches leak more than 20 pA at ff_hot, and a bootstrap device sees up to 1.386 V
-for under 0.14 ns a sample at ff_hot with the input at 1.05 V. The slow DC row at ff_hot, where leakage would
-show, is R_SLOW_FF.
+rows, the comparator's layout and the planted faults, three findings of the block benches are open there:
+- the top-plate reset and chopper switches leak more than 20 pA at ff_hot (the slow DC row at ff_hot, where
+  leakage would show, is met at 0.5 LSB);
+- a bootstrap device sees up to 1.386 V, above the 1.32 V aim, for under 0.14 ns a sample at ff_hot with the input
+  at 1.05 V;
+- at ss_cold the C-DAC bench puts code 512's threshold 0.46 LSB above the other codes.
 
 ## Pins
 
@@ -67,8 +71,8 @@ show, is R_SLOW_FF.
 | IBIAS | input | 1 uA sunk from the pin by the system |
 | CLK | input | 24 times the sample rate: 57.6 MHz in fast mode, 2.4 MHz in slow mode |
 | RST_N | input | Power-on reset, active low, held for at least one CLK cycle |
-| START | input | Taken on a rising CLK edge when idle; held high, the converter runs back to back |
-| MODE | input | High for fast mode, low for slow mode; change it together with CLK |
+| START | input | Taken on a rising CLK edge when idle. Held high, it converts back to back |
+| MODE | input | High for fast mode, low for slow mode, changed together with CLK |
 | D[10:0] | output | Sum of the two codes, 0 to 2046 in half-LSB steps, valid from DONE until the next DONE |
 | DONE | output | High for one CLK cycle when a new word is on D |
 
@@ -102,28 +106,29 @@ Pass the tests (the measurement code's own tests, then `signoff run signoff/cluv
 | benches/ | Plain ngspice decks, one for each bench |
 | measure/ | Python that turns a bench's waveforms into figures |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code |
+| tests/ | pytest tests of the measurement code, and the logic's Icarus testbench |
 | doc/ | The design review table and the design notes |
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, fed through 1 kohm a side on the inputs, 50 ohm on VREF and a
-{ibias} sink on IBIAS, with every digital input through a kit buffer. Every converter bench runs the whole IP
+1 uA sink on IBIAS, with every digital input through a kit buffer. Every converter bench runs the whole IP
 (`design/cluvik.spice`, with the logic in Icarus through d_cosim) and starts with two warm-up samples, the offset
 bench with one. A `post` script in `measure/` turns the waveforms into figures.
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
-| convert_fast | four DC inputs at code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | C_FAST |
-| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | C_SLOW |
-| agreement | four fast samples of a 1.125 MHz sine at 0.9 of full scale | sine_error (model_agreement later) | C_AGREE |
-| offset | one warm-up and four inputs half an LSB apart around zero, with mismatch | offset | C_OFFSET |
-| mode_change | two slow samples, MODE and CLK to fast one cycle before a slow DONE, six fast samples | mode_change | C_MODE |
-| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | C_CMP |
-| cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | C_CDAC |
-| input_path | bootstrapped switch with its load: aperture delay, R_on, device stress | none | C_INPUT |
-| switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | C_SWITCH |
+| convert_fast | four DC inputs at code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 300 to 314 s |
+| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | about 300 s |
+| agreement | four fast samples of a 1.125 MHz sine at 0.9 of full scale | sine_error (model_agreement later) | 357 s |
+| offset | one warm-up and four inputs half an LSB apart around zero, with mismatch | offset | 335 s a sample, 30 samples |
+| mode_change | two slow samples, MODE and CLK to fast one cycle before a slow DONE, six fast samples | mode_change | 560 to 595 s |
+| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | about 40 s |
+| cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | about 300 s |
+| input_path | bootstrapped switch with its load: aperture delay, R_on, device stress | none | about 18 s |
+| switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | about 6 s |
 
-The CPU times are the wall times of single-thread runs in the CI run, eight at a time on eight cores. The whole
-CI run took R_CI_TIME. The block benches without a row are not run by `signoff run`; run them with, for example,
+The CPU times are the wall times of single-thread runs, eight at a time on eight cores, in the CI run, and for the
+three block benches in their own `signoff sim` runs at tt. The whole CI run took R_CI_TIME.
+`signoff run` leaves out the block benches, because no row uses them. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
