@@ -74,6 +74,13 @@ residue, which puts every threshold within 0.02 LSB at tt.
 k, passed to a function whose own argument was also k, gave wrong bits. The code lines are now written out at the
 top level, and the nested function is written inline, since a three-deep call failed to find it.
 
+**The bus switches and the DAC drivers changed on the same edge.** At SAMPLE falling, each MSB driver turned on while
+its bus switch was still open to BUS, so the drivers of the bits at VREF and of the bits at ground shorted through
+BUS for the length of the edge. One offset sample in a CI run and an early C-DAC bench stopped there with "timestep
+too small" at node VREF, 0.2 cycles after SAMPLE fell. The C-DAC now opens the bus with SAMPLE and enables the
+drivers only from a copy of SAMPLE delayed by an L = 0.5 um inverter pair, and at SAMPLE rising it disables the
+drivers first and closes the bus late.
+
 ## Switch leakage
 
 **Longer channels leak more in sg13_lv.** Reverse short-channel effect raises the threshold of minimum-length
