@@ -4,8 +4,8 @@ Design review
 The plan for Cluvik was reviewed before any design work, by reading and hand calculation against the
 specification and the locked limits. A second reading of the plan added one more case. Each finding below has its
 failing case, its severity, the fix that the design carries, and the test or run that covers it with its present
-result. Results name the run that made them: **dev** is a ``signoff sim`` run of one bench on the schematic while the
-first cut was built, and **CI** is the run of ``.ci/run`` recorded in the README.
+result. Results name the run that made them. **dev** is a ``signoff sim`` run of one bench on the schematic, made
+on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,14 @@ first cut was built, and **CI** is the run of ``.ci/run`` recorded in the README
      - Only the MSB half and one extra unit sample. X resets to XREF (VSSA on P, VREF on N) while the LSB half holds
        the first trial code, and the extra unit goes to XREF after sampling.
      - cdac bench, range of X over every slot including the first trial at +-0.9 of full scale:
-       X stays between -0.036 and 1.042 V at tt, -0.031 and 1.036 V at ss_cold and -0.043 and 1.048 V at ff_hot (dev). fast_dc_error and slow_dc_error at every corner: fast mode 0 LSB at tt, ss_cold and ff_hot, slow mode 0, 0 and 0.5 LSB (CI), met.
+       X stays between -0.036 and 1.040 V at tt, -0.030 and 1.031 V at ss_cold and -0.043 and 1.047 V at ff_hot (dev). fast_dc_error and slow_dc_error at every corner: fast mode 0 LSB at tt, ss_cold and ff_hot, slow mode 0, 0 and 0.5 LSB (CI), met.
    * - DR-2
      - A termination at the wrong level shifts the transitions by 0.5 to 1 LSB, and a 10 fF wire load on X with the
        attenuation cap left at 32/31 unit makes every 32-code step about 0.5 LSB short.
      - serious
      - XREF fixes both levels, X carries a cparasitic load in the core, and the attenuation cap is sized against it,
        (32 + Cx/unit)/31 units.
-     - cdac bench, 511 to 512 transition and the step at every 32-code boundary: at tt and ff_hot the 511 to 512 transition is within 0.01 LSB, every 32-code step lies between 0.991 and 0.998 LSB and every threshold within 0.04 LSB (dev). At ss_cold the 32-code steps lie between 0.966 and 0.988 LSB, but code 512 sits 0.46 LSB above the others, which is open as cdac_mid_scale_ss_cold on the pending list.
+     - cdac bench, 511 to 512 transition and the step at every 32-code boundary: at tt and ff_hot the 511 to 512 transition is within 0.01 LSB, every 32-code step lies between 0.990 and 0.999 LSB and every threshold within 0.04 LSB (dev). At ss_cold the 32-code steps lie between 0.972 and 1.006 LSB, but code 512 sits 0.38 LSB above the others, which is open as cdac_mid_scale_ss_cold on the pending list.
    * - DR-3
      - The input path lags the pin by about 1 to 2 ns, up to 6 LSB for a full-scale sine at 1.2 MHz, so a perfect
        converter fails the sine row against the pin's value at the SAMPLE_TOP edge.

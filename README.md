@@ -58,7 +58,7 @@ rows, the comparator's layout and the planted faults, three findings of the bloc
   leakage would show, is met at 0.5 LSB);
 - a bootstrap device sees up to 1.386 V, above the 1.32 V aim, for under 0.14 ns a sample at ff_hot with the input
   at 1.05 V;
-- at ss_cold the C-DAC bench puts code 512's threshold 0.46 LSB above the other codes.
+- at ss_cold the C-DAC bench puts code 512's threshold 0.38 LSB above the other codes.
 
 ## Pins
 

@@ -105,8 +105,9 @@ the run, while the same netlist passed that point with any small change of optio
 which lets Newton iterate longer before the step is cut, and the same conversion at ss_cold then converted
 exactly.
 
-**Code 512 stands apart at ss_cold.** The threshold bench at ss_cold puts both code-512 slots 0.53 mV, 0.46 LSB,
+**Code 512 stands apart at ss_cold.** The threshold bench at ss_cold puts both code-512 slots 0.44 mV, 0.38 LSB,
 above every other code, whose thresholds agree within 0.03 LSB, while at tt and ff_hot all agree within 0.04 LSB.
+It was 0.46 LSB before the bus got its break-before-make, so the crowbar through BUS was not the cause.
 Code 512 is the first trial, the one code with no DAC step after sampling, so something that every step moves at
 ss_cold shifts the others. The DC rows at ss_cold convert exactly, but none of their inputs is near mid-scale. The
 cause is not found yet, and the case stays open.
