@@ -38,13 +38,13 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - The ideal is taken at the SAMPLE_TOP edge less the aperture delay. The agreement bench measures that delay on
        its own two warm-up samples, from the charge that the top plates froze, and uses it for the four measured
        samples. The sine runs at 15/32 of the sample rate with a phase that spreads the samples over the range.
-     - agreement bench: sine_error 0.84 LSB at tt with a measured aperture delay of 1.82 ns (CI), met. input_path bench, delay of the bootstrapped switch alone: 0.74 ns at tt, 0.83 ns at ss_cold and 0.67 ns at ff_hot (dev).
+     - agreement bench: sine_error 0.75 LSB at tt with a measured aperture delay of 1.85 ns (CI), met. input_path bench, delay of the bootstrapped switch alone: 0.74 ns at tt, 0.83 ns at ss_cold and 0.67 ns at ff_hot (dev).
    * - DR-4
      - With no VREF source impedance set, a trial's 0.3 pC droop on 5 pF through 1 kohm stays at about 6 LSB at the
        next LATCH edge.
      - serious
      - Benches feed VREF through 50 ohm, and each DAC half has 10 pF of decoupling.
-     - convert benches print the largest VREF deviation at the LATCH edges: at most 0.04 mV, 0.02 LSB, in fast mode at every corner (CI).
+     - convert benches print the largest VREF deviation at the LATCH edges: at most 0.05 mV, 0.03 LSB, in fast mode at every corner (CI).
    * - DR-5
      - With FAST reset to 0, the first fast samples convert on the slow bias or while VBP settles, and a bench with no
        warm-up counts them.
@@ -52,7 +52,7 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - FAST and its synchronizer reset to 1. Every transistor bench starts with two warm-up samples (the offset
        bench with one).
      - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); the logic reset row
-       itself is pending. agreement bench: sine_error 0.84 LSB at tt with a measured aperture delay of 1.82 ns (CI), met.
+       itself is pending. agreement bench: sine_error 0.75 LSB at tt with a measured aperture delay of 1.85 ns (CI), met.
    * - DR-6
      - FAST taken only at the start of a sample leaves the third word after a change at slow cycle 23 on a settling
        VBP.
@@ -92,7 +92,7 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - serious
      - One warm-up and four inputs in the offset bench, a 10 ns step ceiling in slow decks, and xtrtol=7 so that the
        XSPICE devices do not cut every step.
-     - CPU time of each bench in the README and of the CI run: the CI run took 32 minutes on 8 cores and 233 CPU minutes, 72% of them in the 30 offset samples.
+     - CPU time of each bench in the README and of the CI run: the CI run took 35 minutes on 8 cores and 238 CPU minutes, 70% of them in the 30 offset samples, against the 30 minutes aimed at.
    * - DR-12
      - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
      - serious
@@ -124,7 +124,7 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
        few percent of it.
      - minor
      - About 0.1 LSB was added to the offset budget.
-     - offset row, 30 mismatch samples at tt: 3 sigma of 0.61 LSB with a mean of 0.02 LSB, against a sigma of 3.3 LSB for either conversion alone (CI), met.
+     - offset row, 30 mismatch samples at tt: 3 sigma about the mean from -0.52 to +0.45 LSB, a sigma of 0.16 LSB, against 3.1 to 3.3 LSB for either conversion alone (CI), met.
    * - R2-1
      - The decision-time row is of kind models and its bench simulates the schematic, so a comparator at 2.7 ns on the
        schematic and 3.4 ns after extraction would pass against the 3 ns limit, and nothing checks the comparator's

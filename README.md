@@ -21,18 +21,18 @@ the two 10-bit codes, carries no comparator offset.
 ## Results
 
 Every figure below is from the schematic, with the kit's estimated wire loads, and comes from the run of
-`.ci/run` on a clean clone of commit RUNCOMMIT (`signoff run signoff/cluvik.toml`, its `spec/table.md`). No
+`.ci/run` on a clean clone of commit d4b26fa (`signoff run signoff/cluvik.toml`, its `spec/table.md`). No
 figure is yet from an extracted layout or from the model.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Fast mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | schematic |
 | Slow mode DC error, four inputs across 90% of full scale | at most 1.5 LSB | 0.5 LSB worst (ff_hot) | tt, ss_cold, ff_hot | schematic |
-| Fast-mode sine near 1.2 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 0.84 LSB | tt | schematic |
-| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | 0.61 LSB | tt | schematic |
+| Fast-mode sine near 1.2 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 0.75 LSB | tt | schematic |
+| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | -0.52 to +0.45 LSB | tt | schematic |
 | Comparator decision time at 1 mV, fast bias | at most 3 ns | 1.21 ns (0 C), 0.87 ns (70 C) | ss_cold at 0 and 70 C | schematic (the limit is for the extracted layout, which is not drawn yet) |
-| Slow-mode analog power, 100 kS/s | at most 15 uW (stretch 8) | 4.76 uW | tt | schematic |
-| Fast-mode analog power, 2.4 MS/s | at most 400 uW | 56.0 uW | tt | schematic |
+| Slow-mode analog power, 100 kS/s | at most 15 uW (stretch 8) | 4.78 uW | tt | schematic |
+| Fast-mode analog power, 2.4 MS/s | at most 400 uW | 56.3 uW | tt | schematic |
 | Third fast sample after a slow-to-fast mode change | at most 1 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | schematic |
 | Fast-mode SNDR near 1.2 MHz | at least 55 dB | not built | | model |
 | Slow-mode SNDR (stretch) | at least 59 dB | not built | | model |
@@ -40,16 +40,16 @@ figure is yet from an extracted layout or from the model.
 | Logic bench, reset test, setup and hold slack, routing | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | flow |
 
 The chopper is what holds the offset row. Over the same 30 mismatch samples the first conversion alone is off by
-up to 6.5 LSB (sigma 3.5 LSB), and the second by up to 6.0 LSB (sigma 3.2 LSB), while their sum stays within
--0.5 and +0.25 LSB.
+up to 9.5 LSB (sigma 3.3 LSB), and the second by up to 9.0 LSB (sigma 3.1 LSB), while their sum stays within
++-0.25 LSB (sigma 0.16 LSB).
 Near either end of the range one of the two codes clips, so the chop no longer cancels there, and the DC rows stop
 at 90% of full scale for that reason.
 
 Power counts VDDA, the VREF pin and the IBIAS pin over whole samples of a transient after the warm-up. At tt the
-fast mode draws 56.0 uW and the slow mode 4.76 uW. Across the corners the fast mode spans 48.6 uW at ss_cold to
-64.1 uW at ff_hot.
+fast mode draws 56.3 uW and the slow mode 4.78 uW. Across the corners the fast mode spans 50.1 uW at ss_cold to
+64.6 uW at ff_hot.
 The input path lags the pin, so the sine row takes the ideal at the SAMPLE_TOP edge less the aperture delay, which
-the agreement bench measures on its own warm-up samples: 1.82 ns at tt, most of it the top plates' reset path.
+the agreement bench measures on its own warm-up samples: 1.85 ns at tt, most of it the top plates' reset path.
 The bootstrapped switch alone lags by 0.74 ns at tt.
 
 What is not met or not built stands in `signoff/pending`, which CI prints. Besides the model, the logic's own
@@ -118,17 +118,19 @@ bench with one. A `post` script in `measure/` turns the waveforms into figures.
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
-| convert_fast | four DC inputs at code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 300 to 314 s |
-| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | about 300 s |
-| agreement | four fast samples of a 1.125 MHz sine at 0.9 of full scale | sine_error (model_agreement later) | 357 s |
+| convert_fast | four DC inputs at code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 551 to 572 s |
+| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 546 to 565 s |
+| agreement | four fast samples of a 1.125 MHz sine at 0.9 of full scale | sine_error (model_agreement later) | 620 s |
 | offset | one warm-up and four inputs half an LSB apart around zero, with mismatch | offset | 335 s a sample, 30 samples |
-| mode_change | two slow samples, MODE and CLK to fast one cycle before a slow DONE, six fast samples | mode_change | 560 to 595 s |
-| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | about 40 s |
+| mode_change | two slow samples, MODE and CLK to fast one cycle before a slow DONE, six fast samples | mode_change | 482 to 519 s |
+| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 24 to 26 s |
 | cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | about 300 s |
 | input_path | bootstrapped switch with its load: aperture delay, R_on, device stress | none | about 18 s |
 | switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | about 6 s |
 
 The CPU times are the wall times of single-thread runs, eight at a time on eight cores, in the CI run, and for the
-three block benches in their own `signoff sim` runs at tt. The whole CI run took R_CI_TIME.
+three block benches in their own `signoff sim` runs at tt. The CI run shared the machine with a few block-bench runs
+for its first half, which slowed the convert benches, and an earlier run on an idle machine took about 300 s for
+each of them. The whole CI run took 35 minutes and 238 CPU minutes, 70% of them in the 30 offset samples.
 `signoff run` leaves out the block benches, because no row uses them. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
