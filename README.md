@@ -42,6 +42,11 @@ figure is yet from an extracted layout or from the model.
 The chopper is what holds the offset row. Over the same 30 mismatch samples the first conversion alone is off by
 up to 9.5 LSB (sigma 3.3 LSB), and the second by up to 9.0 LSB (sigma 3.1 LSB), while their sum stays within
 +-0.25 LSB (sigma 0.16 LSB).
+![Offset of each conversion and of the word over 30 mismatch samples](doc/plots/offset.png)
+
+The plot is made by `doc/plots/offset_plot.py` (it needs matplotlib) from the offset bench's folder of that run,
+`build/signoff/cluvik/spec/offset`.
+
 Near either end of the range one of the two codes clips, so the chop no longer cancels there, and the DC rows stop
 at 90% of full scale for that reason.
 
