@@ -22,7 +22,8 @@ the two 10-bit codes, carries no comparator offset.
 
 Every figure below is from the schematic, with the kit's estimated wire loads, and comes from the run of
 `.ci/run` on a clean clone of commit d4b26fa (`signoff run signoff/cluvik.toml`, its `spec/table.md`). No
-figure is yet from an extracted layout or from the model.
+figure is yet from an extracted layout or from the model. That run ended SIGNOFF FAIL only because the pending
+list still named a stretch row, which fails nothing, and the list was corrected after it.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
