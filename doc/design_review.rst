@@ -92,7 +92,7 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - serious
      - One warm-up and four inputs in the offset bench, a 10 ns step ceiling in slow decks, and xtrtol=7 so that the
        XSPICE devices do not cut every step.
-     - CPU time of each bench in the README and of the CI run: the CI run took 35 minutes on 8 cores and 238 CPU minutes, 70% of them in the 30 offset samples, against the 30 minutes aimed at.
+     - CPU time of each bench in the README and of the CI run: the CI run of e78abcd took 29.5 minutes on 8 cores and 212 CPU minutes, most of them in the 30 offset samples.
    * - DR-12
      - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
      - serious

@@ -21,9 +21,8 @@ the two 10-bit codes, carries no comparator offset.
 ## Results
 
 Every figure below is from the schematic, with the kit's estimated wire loads, and comes from the run of
-`.ci/run` on a clean clone of commit d4b26fa (`signoff run signoff/cluvik.toml`, its `spec/table.md`). No
-figure is yet from an extracted layout or from the model. That run ended SIGNOFF FAIL only because the pending
-list still named a stretch row, which fails nothing, and the list was corrected after it.
+`.ci/run` on a clean clone of commit e78abcd (`signoff run signoff/cluvik.toml`, its `spec/table.md`), which
+ended SIGNOFF OPEN. No figure is yet from an extracted layout or from the model.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -134,9 +133,10 @@ bench with one. A `post` script in `measure/` turns the waveforms into figures.
 | input_path | bootstrapped switch with its load: aperture delay, R_on, device stress | none | about 18 s |
 | switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | about 6 s |
 
-The CPU times are the wall times of single-thread runs, eight at a time on eight cores, in the CI run, and for the
-three block benches in their own `signoff sim` runs at tt. The CI run shared the machine with a few block-bench runs
-for its first half, which slowed the convert benches, and an earlier run on an idle machine took about 300 s for
-each of them. The whole CI run took 35 minutes and 238 CPU minutes, 70% of them in the 30 offset samples.
+The CPU times are the wall times of single-thread runs, eight at a time on eight cores, in the CI run of d4b26fa
+(the same circuits as e78abcd), and for the three block benches in their own `signoff sim` runs at tt. That run
+shared the machine with a few block-bench runs for its first half, which slowed the convert benches, and an earlier
+run on an idle machine took about 300 s for each of them. The CI run of e78abcd, alone on the machine, took
+29.5 minutes and 212 CPU minutes, most of them in the 30 offset samples.
 `signoff run` leaves out the block benches, because no row uses them. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
