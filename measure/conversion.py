@@ -20,6 +20,18 @@ def clock_period(time, clock, threshold):
     return float(np.median(np.diff(rising)))
 
 
+def read_word(data, node, bits, at, threshold):
+    """Binary word on the nodes node.format(0) (LSB) to node.format(bits - 1) at one instant."""
+    word = 0
+    for bit in range(bits):
+        name = node.format(bit)
+        level = sample(data["time"], column(data, f"v({name})"), at)[0]
+        if abs(level - threshold) < 0.25 * threshold:
+            raise MeasurementError(f"bit {name} at {at:.4g} s is {level:.3f} V, neither 0 nor 1")
+        word |= int(level > threshold) << bit
+    return word
+
+
 def decode_words(data, threshold):
     """Each word at the middle of its DONE pulse, with the pulse's rising edge."""
     time = data["time"]
@@ -32,13 +44,7 @@ def decode_words(data, threshold):
         if len(later) == 0:
             break
         middle = 0.5 * (rise + later[0])
-        word = 0
-        for bit in range(BITS):
-            level = sample(time, column(data, f"v(d{bit})"), middle)[0]
-            if abs(level - threshold) < 0.25 * threshold:
-                raise MeasurementError(f"bit d{bit} at {middle:.4g} s is {level:.3f} V, neither 0 nor 1")
-            word |= int(level > threshold) << bit
-        words.append((rise, word))
+        words.append((rise, read_word(data, "d{}", BITS, middle, threshold)))
     return words
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure.conversion import converter_results, error_lsb, reference_voltage
+from measure.conversion import converter_results, error_lsb, read_word, reference_voltage
 from measure.waveform import MeasurementError, column, read_wrdata, sample
 
 DAC_BITS = 10
@@ -16,14 +16,7 @@ CODE2_CYCLES = 21.75
 
 def dac_code(data, at, threshold):
     """P-side DAC code at one instant."""
-    time = data["time"]
-    code = 0
-    for bit in range(DAC_BITS):
-        level = sample(time, column(data, f"v(xdut.dp{bit})"), at)[0]
-        if abs(level - threshold) < 0.25 * threshold:
-            raise MeasurementError(f"dp{bit} at {at:.4g} s is {level:.3f} V, neither 0 nor 1")
-        code |= int(level > threshold) << bit
-    return code
+    return read_word(data, "xdut.dp{}", DAC_BITS, at, threshold)
 
 
 def residue(data, at):
