@@ -1,15 +1,17 @@
-Four fast samples of a sine
+Sine samples and aperture delay in fast mode
 .include $ROOT/benches/converter.inc
 .param tclk = {1/57.6e6}
+.param tsample = {24*tclk}
 
 * Sine at 15/32 of the sample rate, 0.9 of full scale
-* Successive samples step 168.75 degrees, so the phase below spreads the four measured samples over the
-* range with a steep slope at both warm-up samples, where the aperture delay is measured.
+* Successive samples step 168.75 degrees. Samples 2 and 3, after the two warm-ups, sit on a rising and
+* near a falling zero crossing, where the aperture delay is measured, and samples 4 to 7 spread over
+* -0.71 to +0.83 of the amplitude.
 .param frequency = {15/32*2.4e6}
 .param amplitude = {0.45*vref}
-.param phase = {16*3.14159265/180}
-bvinp vinp_source 0 v = min(time/tramp, 1)*(vref/2 + amplitude*sin(2*3.14159265*frequency*time + phase))
-bvinn vinn_source 0 v = min(time/tramp, 1)*(vref/2 - amplitude*sin(2*3.14159265*frequency*time + phase))
+.param tzero = {first_edge+2*tsample-1.5n}
+bvinp vinp_source 0 v = min(time/tramp, 1)*(vref/2 + amplitude*sin(2*pi*frequency*(time-tzero)))
+bvinn vinn_source 0 v = min(time/tramp, 1)*(vref/2 - amplitude*sin(2*pi*frequency*(time-tzero)))
 
 * Fast clock and mode through kit buffers
 vclk clk_source 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -17,16 +19,39 @@ vmode mode_source 0 pwl(0 0 {tramp} {vdd})
 xclk clk clk_source vddd 0 sg13g2_buf_1
 xmode mode mode_source vddd 0 sg13g2_buf_1
 
+* Input path alone
+* A P-side bootstrapped switch and DAC half with their own bias bank, sampling at the converter's nominal
+* edges, give the aperture delay of the path without the comparator and logic.
+rinput_path vinp_source path_vin 1k
+vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
+vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2.5*tclk-tedge} {tsample})
+xpath_top path_sample_top path_top_source vdda 0 sg13g2_buf_4
+xpath_sample path_sample path_sample_source vdda 0 sg13g2_buf_4
+rpath_ref vref_source path_vref 50
+ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
+xpath_bias vdda 0 path_vref path_ibias vdda path_vbp path_vcm bias_bank
+.ic v(path_vcm)={0.3*vref}
+xpath_switch vdda 0 path_vin path_bus path_gate path_sample bootstrap_switch
+xpath_dac vdda 0 path_vref path_vcm 0 path_bus path_gate path_top path_x path_sample_top path_sample
++ vdda 0 0 0 0 0 0 0 0 0 cdac
+xpath_wire_top path_top 0 cparasitic c=30f
+xpath_wire_bus path_bus 0 cparasitic c=50f
+xpath_wire_x path_x 0 cparasitic c=10f
+
+* Two warm-ups, two samples at zero crossings and four sine samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.vcm)
-+ v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.x_core.x_dac_p.bottom9) v(xdut.x_core.x_dac_n.bottom9)
-.tran 0.1n {tramp+152*tclk}
++ v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
++ v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
++ v(path_sample_top) v(path_top) v(path_vcm) v(xpath_dac.bottom9)
+.tran 0.1n {first_edge+191.5*tclk}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+echo "agreement: transient of eight fast samples"
 run
-wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.vcm) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.x_core.x_dac_p.bottom9) v(xdut.x_core.x_dac_n.bottom9)
+echo "agreement: writing the waveforms"
+wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(path_top) v(path_vcm) v(xpath_dac.bottom9)
 .endc
 .end

@@ -5,9 +5,15 @@
 .param tedge = 100p
 .param tramp = 20n
 
+* Reset release and the first sampling edge
+* RST_N rises between clock edges. START passes two flops and the logic takes two cycles to track,
+* so the first SAMPLE_TOP edge comes five rising CLK edges after the release.
+.param treset = {tramp + 2.5*tclk}
+.param first_edge = {(floor(treset/tclk) + 5)*tclk}
+
 * Supplies and references
-* Everything ramps up from zero under reset, because the converter has no clean operating point before
-* the logic has come out of reset.
+* Everything ramps up from zero under reset, where the operating point is trivial. Every latch and flop
+* then starts from the all-zero state that the ramp leaves, and the logic's reset sets the flops.
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddd vddd 0 pwl(0 0 {tramp} {vdd})
 vref_source vref_source 0 pwl(0 0 {tramp} {vref})
@@ -24,7 +30,7 @@ rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
 
 * Reset and start through kit buffers
-vrst rst_source 0 pwl(0 0 {tramp+2.5*tclk} 0 {tramp+2.5*tclk+tedge} {vdd})
+vrst rst_source 0 pwl(0 0 {treset} 0 {treset+tedge} {vdd})
 vstart start_source 0 pwl(0 0 {tramp} {vdd})
 xrst rst_n rst_source vddd 0 sg13g2_buf_1
 xstart start start_source vddd 0 sg13g2_buf_1

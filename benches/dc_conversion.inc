@@ -1,17 +1,20 @@
 * DC conversion body
 .include $ROOT/benches/converter.inc
 
-* Inputs at code centres near -0.9, -0.3, +0.3 and +0.9 of full scale
-* Each new level is applied during the previous sample's conversion.
+* Inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale
+* Each new level is applied during the previous sample's conversion, after its sampling edge.
 .param lsb = {vref/512}
-.param vd0 = {(51-511.5)*lsb}
-.param vd1 = {(358-511.5)*lsb}
-.param vd2 = {(665-511.5)*lsb}
-.param vd3 = {(972-511.5)*lsb}
-vinp_source vinp_source 0 pwl(0 0 {tramp} {vref/2+vd0/2} {tramp+65*tclk} {vref/2+vd0/2} {tramp+65*tclk+2n} {vref/2+vd1/2}
-+ {tramp+89*tclk} {vref/2+vd1/2} {tramp+89*tclk+2n} {vref/2+vd2/2} {tramp+113*tclk} {vref/2+vd2/2} {tramp+113*tclk+2n} {vref/2+vd3/2})
-vinn_source vinn_source 0 pwl(0 0 {tramp} {vref/2-vd0/2} {tramp+65*tclk} {vref/2-vd0/2} {tramp+65*tclk+2n} {vref/2-vd1/2}
-+ {tramp+89*tclk} {vref/2-vd1/2} {tramp+89*tclk+2n} {vref/2-vd2/2} {tramp+113*tclk} {vref/2-vd2/2} {tramp+113*tclk+2n} {vref/2-vd3/2})
+.param vd0 = {(51-511.5+1/3)*lsb}
+.param vd1 = {(358-511.5-1/3)*lsb}
+.param vd2 = {(665-511.5+1/3)*lsb}
+.param vd3 = {(972-511.5-1/3)*lsb}
+.param tstep1 = {first_edge+58*tclk}
+.param tstep2 = {first_edge+82*tclk}
+.param tstep3 = {first_edge+106*tclk}
+vinp_source vinp_source 0 pwl(0 0 {tramp} {vref/2+vd0/2} {tstep1} {vref/2+vd0/2} {tstep1+2n} {vref/2+vd1/2}
++ {tstep2} {vref/2+vd1/2} {tstep2+2n} {vref/2+vd2/2} {tstep3} {vref/2+vd2/2} {tstep3+2n} {vref/2+vd3/2})
+vinn_source vinn_source 0 pwl(0 0 {tramp} {vref/2-vd0/2} {tstep1} {vref/2-vd0/2} {tstep1+2n} {vref/2-vd1/2}
++ {tstep2} {vref/2-vd1/2} {tstep2+2n} {vref/2-vd2/2} {tstep3} {vref/2-vd2/2} {tstep3+2n} {vref/2-vd3/2})
 
 * Clock and mode through kit buffers
 vclk clk_source 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -19,16 +22,19 @@ vmode mode_source 0 pwl(0 0 {tramp} {vdd*fast_mode})
 xclk clk clk_source vddd 0 sg13g2_buf_1
 xmode mode mode_source vddd 0 sg13g2_buf_1
 
+* Two warm-ups and four measured samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(xdut.latch) v(vinp_source) v(vinn_source) v(vref) v(ibias)
 + i(vdda) i(vref_source) i(vibias_sense)
-.tran 0.2n {tramp+152*tclk} 0 {tmax}
+.tran 0.2n {first_edge+143.5*tclk} 0 {tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+echo "conversion: transient of two warm-ups and four samples"
 run
+echo "conversion: writing the waveforms"
 wrdata conversion.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(xdut.latch) v(vinp_source) v(vinn_source) v(vref) v(ibias) i(vdda) i(vref_source) i(vibias_sense)
 .endc
 .end

@@ -6,41 +6,68 @@ import sys
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, reference_voltage, worst
+from measure.residue import DAC_BITS, held_input
 from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
 
-SIDES = ("p", "n")
+# Samples after the warm-ups at a rising and a falling zero crossing
+CROSSINGS = 2
+MEASURED = 4
+DELAY_AGREEMENT = 0.2e-9
 
 
-def frozen_input(data, edge, settle, hold):
-    """Differential input that the top plates froze at a sampling edge.
+def slope_at(time, source, at, step=0.5e-9):
+    """Slope of the source at one instant, in V/s."""
+    return (sample(time, source, at + step)[0] - sample(time, source, at - step)[0]) / (2 * step)
 
-    Once the top plates are open their charge is fixed, so bottom less k times the top plates' excursion
-    stays constant while the bottom plates go on tracking, with k the top node's total over sampled
+
+def delay_of(time, source, held, edge):
+    """Delay from the effective sampling instant to the edge, from the held value and the source's slope."""
+    slope = slope_at(time, source, edge)
+    if abs(slope) < 1e5:
+        raise MeasurementError(f"the input hardly moves at the edge {edge:.4g} s")
+    return (sample(time, source, edge)[0] - held) / slope, slope
+
+
+def crossing_delays(time, source, helds, edges):
+    """Aperture delay as the mean over a rising and a falling crossing, and the held values' DC error.
+
+    A DC error e in both held values moves the two delays by -e over each slope, so it cancels in the mean,
+    and half the difference of the delays times the first slope is -e.
+    """
+    (first, first_slope), (second, second_slope) = (delay_of(time, source, held, edge)
+                                                    for held, edge in zip(helds, edges))
+    if first_slope * second_slope > 0:
+        raise MeasurementError("both crossings have the same direction")
+    return 0.5 * (first + second), -0.5 * (first - second) * first_slope
+
+
+def frozen_input(time, bottom, top, common, edge, settle, hold):
+    """Input that a top plate froze at a sampling edge.
+
+    Once the top plate is open its charge is fixed, so bottom less k times the top plate's excursion from
+    VCM stays constant while the bottom plates go on tracking, with k the top node's total over sampled
     capacitance. k is read from the same waveform between settle and hold after the edge.
     """
-    time = data["time"]
     early, late = edge + settle, edge + hold
-    frozen = 0.0
-    for sign, side in zip((1.0, -1.0), SIDES):
-        bottom = column(data, f"v(xdut.x_core.x_dac_{side}.bottom9)")
-        top = column(data, f"v(xdut.x_core.top{side})")
-        bottom_move = sample(time, bottom, late)[0] - sample(time, bottom, early)[0]
-        top_move = sample(time, top, late)[0] - sample(time, top, early)[0]
-        if abs(top_move) < 1e-5:
-            raise MeasurementError(f"the {side} top plate does not follow its bottom plates after {edge:.4g} s")
-        ratio = bottom_move / top_move
-        common = sample(time, column(data, "v(xdut.x_core.vcm)"), early)[0]
-        frozen += sign * (sample(time, bottom, early)[0] - ratio * (sample(time, top, early)[0] - common))
-    return frozen
+    bottom_move = sample(time, bottom, late)[0] - sample(time, bottom, early)[0]
+    top_move = sample(time, top, late)[0] - sample(time, top, early)[0]
+    if abs(top_move) < 1e-5:
+        raise MeasurementError(f"the top plate does not follow its bottom plates after {edge:.4g} s")
+    ratio = bottom_move / top_move
+    return sample(time, bottom, early)[0] - ratio * (sample(time, top, early)[0] - sample(time, common, edge)[0])
 
 
-def aperture_delay(time, source, frozen, edge):
-    """Delay from the effective sampling instant to the edge, from the source's value and slope there."""
-    step = 0.5e-9
-    slope = (sample(time, source, edge + step)[0] - sample(time, source, edge - step)[0]) / (2 * step)
-    if abs(slope) < 1e5:
-        raise MeasurementError(f"the input hardly moves at the warm-up edge {edge:.4g} s")
-    return (sample(time, source, edge)[0] - frozen) / slope
+def path_delay(data, warmup, settle, hold, threshold):
+    """Aperture delay of the input path alone, at the same two crossings."""
+    time = data["time"]
+    edges = crossings(time, column(data, "v(path_sample_top)"), threshold, rising=False)
+    if len(edges) < warmup + CROSSINGS:
+        raise MeasurementError(f"only {len(edges)} sampling edges of the input path alone")
+    edges = edges[warmup:warmup + CROSSINGS]
+    source = column(data, "v(vinp_source)")
+    helds = [frozen_input(time, column(data, "v(xpath_dac.bottom9)"), column(data, "v(path_top)"),
+                          column(data, "v(path_vcm)"), edge, settle, hold) for edge in edges]
+    return crossing_delays(time, source, helds, edges)
 
 
 def main(argv=None):
@@ -54,28 +81,34 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
-    data = read_wrdata(os.path.join(args.folder, args.file))
+    path = os.path.join(args.folder, args.file)
+    print(f"reading {path}", file=sys.stderr)
+    data = read_wrdata(path)
     time = data["time"]
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
     source = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
-    edges = crossings(time, column(data, "v(xdut.sample_top)"), threshold, rising=False)
-    if len(edges) < args.warmup + 4:
-        raise MeasurementError(f"only {len(edges)} sampling edges")
+    results, _, period = converter_results(data, reference, args.warmup, expect=CROSSINGS + MEASURED)
+    lsb = 2.0 * reference / 2 ** DAC_BITS
 
-    print("measuring the aperture delay on the warm-up samples", file=sys.stderr)
-    delays = [aperture_delay(time, source, frozen_input(data, edge, args.settle, args.hold), edge)
-              for edge in edges[:args.warmup]]
-    delay = float(np.mean(delays))
-    for index, value in enumerate(delays):
-        print(f"warmup{index}_delay_ns = {value * 1e9:.4f}")
+    print("measuring the aperture delay at two zero crossings", file=sys.stderr)
+    edges = [result["edge"] for result in results[:CROSSINGS]]
+    helds = [held_input(data, edge, period, reference, threshold)[0] for edge in edges]
+    delay, midscale = crossing_delays(time, source, helds, edges)
+    alone, alone_midscale = path_delay(data, args.warmup, args.settle, args.hold, threshold)
     print(f"aperture_delay_ns = {delay * 1e9:.4f}")
+    print(f"midscale_error_lsb = {midscale / lsb:.4f}")
+    print(f"path_delay_ns = {alone * 1e9:.4f}")
+    print(f"path_midscale_error_mv = {alone_midscale * 1e3:.4f}")
+    if abs(delay - alone) > DELAY_AGREEMENT:
+        raise MeasurementError(f"the converter's aperture delay of {delay * 1e9:.3f} ns and the input path's of "
+                               f"{alone * 1e9:.3f} ns differ by more than {DELAY_AGREEMENT * 1e9:.1f} ns")
 
-    results, _, _ = converter_results(data, reference, args.warmup, aperture=delay)
     errors = []
-    for index, result in enumerate(results):
-        errors.append(error_lsb(result["word"], result["ideal"]))
+    for index, result in enumerate(results[CROSSINGS:]):
+        ideal = 1023.0 + 1024.0 * sample(time, source, result["edge"] - delay)[0] / reference
+        errors.append(error_lsb(result["word"], ideal))
         print(f"word{index} = {result['word']}")
-        print(f"ideal{index} = {result['ideal']:.3f}")
+        print(f"ideal{index} = {ideal:.3f}")
         print(f"error{index}_lsb = {errors[-1]:.3f}")
     _, largest = worst(errors)
     print(f"sine_error_lsb = {abs(largest):.4f}")

@@ -88,7 +88,7 @@ def mean_power(time, power, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
-def converter_results(data, reference, warmup, aperture=0.0):
+def converter_results(data, reference, warmup, aperture=0.0, expect=None):
     """Measured words after the warm-up, with their ideal values."""
     time = data["time"]
     supply = float(np.median(column(data, "v(vdda)")))
@@ -98,6 +98,8 @@ def converter_results(data, reference, warmup, aperture=0.0):
     words = decode_words(data, threshold)
     if len(words) <= warmup:
         raise MeasurementError(f"only {len(words)} words, {warmup} of them warm-up")
+    if expect is not None and len(words) - warmup != expect:
+        raise MeasurementError(f"{len(words) - warmup} words after the warm-up, the bench gives {expect}")
     differential = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
     results = []
     for rise, word in words[warmup:]:
@@ -108,11 +110,20 @@ def converter_results(data, reference, warmup, aperture=0.0):
 
 
 def analog_power(data, start, stop):
-    """Mean power into VDDA, VREF and IBIAS over a window, in W."""
+    """Mean power drawn from VDDA and VREF over a window, in W."""
     time = data["time"]
     power = (-column(data, "v(vdda)") * column(data, "i(vdda)")
-             - column(data, "v(vref)") * column(data, "i(vref_source)")
-             + column(data, "v(ibias)") * column(data, "i(vibias_sense)"))
+             - column(data, "v(vref)") * column(data, "i(vref_source)"))
+    return mean_power(time, power, start, stop)
+
+
+def bias_pin_power(data, start, stop):
+    """Mean power that the IBIAS pin hands to the bench's sink, in W.
+
+    The sink's current comes from VDDA through the bias bank, so it is already in the analog power.
+    """
+    time = data["time"]
+    power = column(data, "v(ibias)") * column(data, "i(vibias_sense)")
     return mean_power(time, power, start, stop)
 
 
@@ -145,6 +156,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file", default="conversion.txt")
     parser.add_argument("--warmup", type=int, default=2)
+    parser.add_argument("--expect", type=int, default=4, help="words the bench gives after the warm-up")
     parser.add_argument("--vref")
     args = parser.parse_args(argv)
 
@@ -152,7 +164,7 @@ def main(argv=None):
     path = os.path.join(args.folder, args.file)
     print(f"reading {path}", file=sys.stderr)
     data = read_wrdata(path)
-    results, words, period = converter_results(data, reference, args.warmup)
+    results, words, period = converter_results(data, reference, args.warmup, expect=args.expect)
     print(f"{len(words)} words, clock period {period * 1e9:.3f} ns", file=sys.stderr)
     errors = []
     for index, result in enumerate(results):
@@ -167,6 +179,7 @@ def main(argv=None):
     samples = len(words) - args.warmup
     print(f"power window: {samples} whole samples from {start * 1e6:.4f} to {stop * 1e6:.4f} us", file=sys.stderr)
     print(f"power_uw = {analog_power(data, start, stop) * 1e6:.4f}")
+    print(f"ibias_pin_uw = {bias_pin_power(data, start, stop) * 1e6:.4f}")
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
     print(f"vref_deviation_mv = {vref_deviation(data, reference, threshold) * 1e3:.4f}")
     return 0

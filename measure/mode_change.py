@@ -1,41 +1,72 @@
-"""Third fast sample after a slow-to-fast mode change."""
+"""Third sample after a mode change against the settled and the ideal word."""
 import argparse
 import os
 import sys
 
 import numpy as np
 
-from measure.conversion import decode_words, error_lsb
-from measure.waveform import MeasurementError, column, crossings, read_wrdata
+from measure.conversion import decode_words, error_lsb, ideal_word, reference_voltage
+from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
 
-FAST_SAMPLES = 6
+SAMPLES = 6
+CYCLES = 24
+RHYTHM_TOLERANCE = 0.01
 
 
-def fast_words(data, threshold):
-    """Words of the samples converted wholly after MODE rose."""
+def words_after_change(data, threshold):
+    """DONE times and words of the samples converted wholly after the one MODE edge."""
     time = data["time"]
-    switches = crossings(time, column(data, "v(mode)"), threshold, rising=True)
+    mode = column(data, "v(mode)")
+    switches = np.concatenate((crossings(time, mode, threshold, rising=True),
+                               crossings(time, mode, threshold, rising=False)))
     if len(switches) != 1:
-        raise MeasurementError(f"expected one rising MODE edge, found {len(switches)}")
-    after = [word for rise, word in decode_words(data, threshold) if rise > switches[0]]
-    # The first DONE after the switch reports the sample that was under way when the mode changed
-    if len(after) < FAST_SAMPLES + 1:
-        raise MeasurementError(f"only {len(after) - 1} fast samples after the mode change")
-    return after[1:FAST_SAMPLES + 1]
+        raise MeasurementError(f"expected one MODE edge, found {len(switches)}")
+    after = [(rise, word) for rise, word in decode_words(data, threshold) if rise > switches[0]]
+
+    # The first DONE after the change reports the sample that was under way
+    if len(after) < SAMPLES + 1:
+        raise MeasurementError(f"only {len(after) - 1} samples after the mode change, the bench gives {SAMPLES}")
+    return switches[0], after[1:SAMPLES + 1]
+
+
+def check_rhythm(time, clock, threshold, dones):
+    """Fail unless DONE comes every 24 cycles of the clock that runs after the change."""
+    rising = crossings(time, clock, threshold, rising=True)
+    period = float(np.median(np.diff(rising[rising > dones[0]])))
+    intervals = np.diff(dones) / period
+    if np.any(np.abs(intervals - CYCLES) > RHYTHM_TOLERANCE * CYCLES):
+        raise MeasurementError(f"DONE intervals of {np.round(intervals, 2).tolist()} cycles, not {CYCLES}")
+    return period
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file", default="mode_change.txt")
+    parser.add_argument("--vref")
     args = parser.parse_args(argv)
 
-    data = read_wrdata(os.path.join(args.folder, args.file))
+    reference = reference_voltage(args.vref)
+    path = os.path.join(args.folder, args.file)
+    print(f"reading {path}", file=sys.stderr)
+    data = read_wrdata(path)
+    time = data["time"]
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
-    words = fast_words(data, threshold)
+    switch, after = words_after_change(data, threshold)
+    dones = np.array([rise for rise, _ in after])
+    period = check_rhythm(time, column(data, "v(clk)"), threshold, dones)
+    print(f"mode change at {switch * 1e6:.4f} us, then a clock period of {period * 1e9:.3f} ns", file=sys.stderr)
+
+    words = [word for _, word in after]
     for index, word in enumerate(words):
-        print(f"fast{index + 1} = {word}")
-    print(f"error_lsb = {abs(error_lsb(words[2], words[-1])):.4f}")
+        print(f"after{index + 1} = {word}")
+    settled = 0.5 * (words[4] + words[5])
+    differential = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
+    ideal = ideal_word(sample(time, differential, dones[-1])[0], reference)
+    print(f"settled_word = {settled:.1f}")
+    print(f"ideal_word = {ideal:.3f}")
+    print(f"settled_error_lsb = {abs(error_lsb(settled, ideal)):.4f}")
+    print(f"error_lsb = {abs(error_lsb(words[2], settled)):.4f}")
     return 0
 
 

@@ -60,3 +60,49 @@ def converter_columns(words, period):
 def run_module(module, *arguments):
     """Run a measurement module from the command line, as a bench's post script does."""
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+FIRST_TRIAL = 512
+BUSY_CODE = 0b1010101010
+BUSY_TOP = 0.05
+DAC_BITS = 10
+
+
+def sar_code(value, lsb):
+    """Ideal 10-bit code of a differential value, transitions at whole LSBs and 511 to 512 at zero."""
+    return int(np.clip(np.floor(value / lsb) + FIRST_TRIAL, 0, 2 ** DAC_BITS - 1))
+
+
+def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45):
+    """Top plates and P-side DAC lines of chopped conversions, with their words.
+
+    Each sample gives the held input and the comparator's offset of each phase, in V at the input. A phase's
+    code is the ideal code of held plus offset, and its residue is what the top plates show with that code on
+    the DAC. The top plates move against the bottom plates, by gain times the input.
+    """
+    lsb = 2 * reference / 2 ** DAC_BITS
+    top = np.full_like(time, BUSY_TOP)
+    segments = [(-np.inf, edges[0], FIRST_TRIAL)]
+    following = list(edges[1:]) + [np.inf]
+    words = []
+    for edge, after, sample in zip(edges, following, samples):
+        codes, residues = [], []
+        for held, offset in ((sample["held1"], sample["offset1"]), (sample["held2"], sample["offset2"])):
+            code = sar_code(held + offset, lsb)
+            codes.append(code)
+            residues.append(-gain * (held - (code - FIRST_TRIAL) * lsb))
+        words.append(sum(codes))
+        first_trial = -gain * sample["held1"]
+        second_trial = first_trial + np.copysign(gain * reference / 2, sample["held1"] + sample["offset1"])
+        for start, stop, value in ((0.5, 1.5, first_trial), (1.5, 10.5, second_trial), (10.5, 11.5, residues[0]),
+                                   (11.5, 21.5, BUSY_TOP), (21.5, 22.0, residues[1])):
+            top[(time >= edge + start * period) & (time < edge + stop * period)] = value
+        segments += [(edge, edge + 10.5 * period, BUSY_CODE),
+                     (edge + 10.5 * period, edge + 11.5 * period, codes[0]),
+                     (edge + 11.5 * period, edge + 21.5 * period, BUSY_CODE),
+                     (edge + 21.5 * period, edge + 22 * period, codes[1]),
+                     (edge + 22 * period, after, FIRST_TRIAL)]
+    columns = {"v(xdut.x_core.topp)": vcm + top / 2, "v(xdut.x_core.topn)": vcm - top / 2}
+    for bit in range(DAC_BITS):
+        columns[f"v(xdut.dp{bit})"] = digital(time, [(on, off) for on, off, code in segments if code >> bit & 1])
+    return columns, words

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import conversion
-from measure.conversion import (analog_power, clock_period, converter_results, decode_words, error_lsb,
+from measure.conversion import (analog_power, bias_pin_power, clock_period, converter_results, decode_words, error_lsb,
                                 ideal_word, mean_power, reference_voltage, sampling_edge, vref_deviation, worst)
 from measure.waveform import MeasurementError
 from synthetic import RISE, VDD, conversion_starts, converter_columns, digital, run_module
@@ -168,7 +168,8 @@ def test_mean_power_bad_window_fails(start, stop):
 def test_analog_power_signs():
     data = synthetic_run([5, 6], [0.0, 0.0])
     start, stop = PERIOD * 37, PERIOD * 48
-    assert analog_power(data, start, stop) == pytest.approx(120e-6 + 10e-6 + 0.7e-6, rel=1e-9)
+    assert analog_power(data, start, stop) == pytest.approx(120e-6 + 10e-6, rel=1e-9)
+    assert bias_pin_power(data, start, stop) == pytest.approx(0.7e-6, rel=1e-9)
 
 
 # VREF
@@ -227,6 +228,21 @@ def test_input_taken_one_aperture_before_the_edge():
     assert results[0]["ideal"] == pytest.approx(1023 + 1024 * (-0.2 + 2e5 * (edge - 10e-9)), abs=1e-6)
 
 
+@pytest.mark.parametrize("expect", [2, 4])
+def test_word_count_unlike_the_bench_fails(expect):
+    codes = [100, 358, 665, 972]
+    data = synthetic_run([2 * code for code in codes], [centre(code) for code in codes])
+    with pytest.raises(MeasurementError, match=f"3 words after the warm-up, the bench gives {expect}"):
+        converter_results(data, 1.0, warmup=1, expect=expect)
+
+
+def test_main_stops_after_the_first_word_fails(write_wrdata, tmp_path):
+    write_wrdata("conversion.txt", synthetic_run([200, 716, 1330, 1944, 2000], [0.0] * 5))
+    data_words = run_module("measure.conversion", str(tmp_path), "--vref", "1.0", "--warmup", "2")
+    assert data_words.returncode == 1
+    assert "3 words after the warm-up, the bench gives 4" in data_words.stderr
+
+
 def test_fewer_words_than_warmup_fails():
     data = synthetic_run([5, 6], [0.0, 0.0])
     with pytest.raises(MeasurementError, match="warm-up"):
@@ -238,14 +254,15 @@ def test_main_prints_figures(write_wrdata, tmp_path, capsys):
     words = [200, 716 + 3, 1330 - 5, 1944 + 1]
     write_wrdata("conversion.txt", synthetic_run(words, [centre(code) for code in codes],
                                                  vref_at_latch=[(6, -2.5e-3), (12, 1.5e-3)]))
-    assert conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "1"]) == 0
+    assert conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "1", "--expect", "3"]) == 0
     printed = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in printed)
     assert [figures[f"word{index}"] for index in range(3)] == ["719", "1325", "1945"]
     assert [figures[f"error{index}_lsb"] for index in range(3)] == ["1.500", "-2.500", "0.500"]
     assert float(figures["ideal1"]) == pytest.approx(1330, abs=1e-3)
     assert float(figures["error_lsb"]) == 2.5
-    assert float(figures["power_uw"]) == pytest.approx(130.7 + 60 * 1.2 * 100 / (3 * 24 * 20), abs=1e-4)
+    assert float(figures["power_uw"]) == pytest.approx(130 + 60 * 1.2 * 100 / (3 * 24 * 20), abs=1e-4)
+    assert float(figures["ibias_pin_uw"]) == pytest.approx(0.7, abs=1e-4)
     assert float(figures["vref_deviation_mv"]) == pytest.approx(2.5, abs=1e-4)
     assert "word3" not in figures
 
@@ -262,7 +279,7 @@ def test_main_missing_current_fails(write_wrdata, tmp_path):
     del columns["i(vibias_sense)"]
     write_wrdata("conversion.txt", columns)
     with pytest.raises(MeasurementError, match="i\\(vibias_sense\\)"):
-        conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "1"])
+        conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "1", "--expect", "2"])
 
 
 def test_main_missing_file_exits_nonzero(tmp_path):

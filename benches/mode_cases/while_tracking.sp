@@ -1,0 +1,6 @@
+Slow to fast mode change while tracking
+* The change comes in the first tracking cycle of the second sample
+.param start_fast = 0
+.param switch_cycles = 22.75
+.param after_cycles = 174
+.include $ROOT/benches/mode_change.inc

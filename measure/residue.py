@@ -1,0 +1,68 @@
+"""Held input from the codes and end-of-conversion residues."""
+import numpy as np
+
+from measure.conversion import read_word
+from measure.waveform import MeasurementError, column, sample
+
+DAC_BITS = 10
+MID_CODE = 512
+
+# Cycles after the sampling edge
+# The attenuation is read across the second trial's DAC step, with LATCH low at both instants.
+BEFORE_STEP = 0.95
+AFTER_STEP = 1.95
+# Each code is read after its last bit has settled and before the DAC moves again.
+CODE1_CYCLES = 11.4
+CODE2_CYCLES = 21.8
+
+
+def dac_code(data, at, threshold):
+    """P-side DAC code at one instant."""
+    return read_word(data, "xdut.dp{}", DAC_BITS, at, threshold)
+
+
+def top_difference(data, at):
+    """Differential top-plate voltage at one instant, in V."""
+    time = data["time"]
+    return (sample(time, column(data, "v(xdut.x_core.topp)"), at)[0]
+            - sample(time, column(data, "v(xdut.x_core.topn)"), at)[0])
+
+
+def attenuation(data, edge, period, reference):
+    """Top-plate differential step per volt of differential input.
+
+    After the first decision the DAC moves by exactly a quarter of full scale, VREF/2 differential, either way,
+    so that step measures the charge sharing between the sampled capacitors and the whole top node.
+    """
+    step = top_difference(data, edge + AFTER_STEP * period) - top_difference(data, edge + BEFORE_STEP * period)
+    gain = abs(step) / (0.5 * reference)
+    if not 0.2 < gain < 1.0:
+        raise MeasurementError(f"the second trial's step at {edge:.4g} s gives an attenuation of {gain:.3f}")
+    return gain
+
+
+def held_value(code, residue, gain, reference):
+    """Differential input that a code and its residue stand for, in V.
+
+    The DAC at code c stands for (c - 512) LSB, and the top plates move against the bottom plates.
+    """
+    lsb = 2.0 * reference / 2 ** DAC_BITS
+    return (code - MID_CODE) * lsb - residue / gain
+
+
+def conversions(data, edge, period, reference, threshold):
+    """Both chopped conversions of the sample taken at one edge: codes, residues and held values."""
+    gain = attenuation(data, edge, period, reference)
+    phases = []
+    for cycles in (CODE1_CYCLES, CODE2_CYCLES):
+        at = edge + cycles * period
+        code = dac_code(data, at, threshold)
+        residue = top_difference(data, at)
+        phases.append({"code": code, "residue": residue, "held": held_value(code, residue, gain, reference)})
+    return gain, phases
+
+
+def held_input(data, edge, period, reference, threshold):
+    """Mean held input over both chopped conversions, in V, with the attenuation and each phase."""
+    gain, phases = conversions(data, edge, period, reference, threshold)
+    return float(np.mean([phase["held"] for phase in phases])), gain, phases
