@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff convert clean
+.PHONY: all netlists rtl test pytest signoff convert mode-cases crossings sine-ss-cold clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -41,6 +41,18 @@ signoff: all
 # Convert four DC inputs in fast mode at typical
 convert: all
 	signoff sim signoff/cluvik.toml convert_fast --corner tt
+
+# Records outside CI
+# Each prints its figures and leaves its runs under build/.
+mode-cases: all
+	signoff sim signoff/cluvik.toml fast_to_slow mid_conversion while_tracking --corner tt -j 3 --out build/mode_cases
+
+crossings: all
+	signoff sim benches/crossings.toml input_path cdac switches comparator bias -j 4 --out build/crossings \
+	  --corner ss_cold,ff_low_hot,ff_high_cold,sf_typical,fs_typical,ss_best_passives
+
+sine-ss-cold: all
+	signoff sim signoff/cluvik.toml agreement --corner ss_cold --out build/sine_ss_cold
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ def words_after_change(data, threshold):
     # The first DONE after the change reports the sample that was under way
     if len(after) < SAMPLES + 1:
         raise MeasurementError(f"only {len(after) - 1} samples after the mode change, the bench gives {SAMPLES}")
-    return switches[0], after[1:SAMPLES + 1]
+    return switches[0], after[0][1], after[1:SAMPLES + 1]
 
 
 def check_rhythm(time, clock, threshold, dones):
@@ -52,12 +52,13 @@ def main(argv=None):
     data = read_wrdata(path)
     time = data["time"]
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
-    switch, after = words_after_change(data, threshold)
+    switch, under_way, after = words_after_change(data, threshold)
     dones = np.array([rise for rise, _ in after])
     period = check_rhythm(time, column(data, "v(clk)"), threshold, dones)
     print(f"mode change at {switch * 1e6:.4f} us, then a clock period of {period * 1e9:.3f} ns", file=sys.stderr)
 
     words = [word for _, word in after]
+    print(f"under_way = {under_way}")
     for index, word in enumerate(words):
         print(f"after{index + 1} = {word}")
     settled = 0.5 * (words[4] + words[5])

@@ -53,17 +53,17 @@ def figures_of(text):
 # Words after the change
 
 def test_words_skip_the_sample_under_way():
-    _, after = words_after_change(mode_run(), VDD / 2)
+    _, _, after = words_after_change(mode_run(), VDD / 2)
     assert [word for _, word in after] == WORDS
 
 
 def test_words_stop_at_the_sixth():
-    _, after = words_after_change(mode_run((UNDER_WAY, *WORDS, 2000, 100)), VDD / 2)
+    _, _, after = words_after_change(mode_run((UNDER_WAY, *WORDS, 2000, 100)), VDD / 2)
     assert [word for _, word in after] == WORDS
 
 
 def test_falling_mode_edge_counts_too():
-    _, after = words_after_change(mode_run(rising=False), VDD / 2)
+    _, _, after = words_after_change(mode_run(rising=False), VDD / 2)
     assert [word for _, word in after] == WORDS
 
 
@@ -88,7 +88,7 @@ def test_missing_words_fail(count):
 
 def test_rhythm_of_24_cycles_passes():
     data = mode_run()
-    _, after = words_after_change(data, VDD / 2)
+    _, _, after = words_after_change(data, VDD / 2)
     period = check_rhythm(data["time"], data["v(clk)"], VDD / 2, np.array([rise for rise, _ in after]))
     assert period == pytest.approx(FAST, rel=1e-6)
 
@@ -96,7 +96,7 @@ def test_rhythm_of_24_cycles_passes():
 @pytest.mark.parametrize("spacing", [23, 25, 48])
 def test_broken_rhythm_fails(spacing):
     data = mode_run(spacing=spacing)
-    _, after = words_after_change(data, VDD / 2)
+    _, _, after = words_after_change(data, VDD / 2)
     with pytest.raises(MeasurementError, match="DONE intervals"):
         check_rhythm(data["time"], data["v(clk)"], VDD / 2, np.array([rise for rise, _ in after]))
 
@@ -108,6 +108,7 @@ def test_main_prints_figures(write_wrdata, tmp_path, capsys):
     assert mode_change.main([str(tmp_path), "--vref", "1.0"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert [figures[f"after{index}"] for index in range(1, 7)] == [str(word) for word in WORDS]
+    assert figures["under_way"] == str(UNDER_WAY)
     assert figures["settled_word"] == "1331.0"
     assert float(figures["ideal_word"]) == pytest.approx(1330.667, abs=1e-3)
     assert float(figures["error_lsb"]) == pytest.approx(3.0, abs=1e-9)
