@@ -17,8 +17,13 @@ def words_after_change(data, threshold):
     """DONE times and words of the samples converted wholly after the one MODE edge."""
     time = data["time"]
     mode = column(data, "v(mode)")
+    supply = column(data, "v(vdda)")
+    powered = time[np.argmax(supply > 0.95 * np.median(supply))]
     switches = np.concatenate((crossings(time, mode, threshold, rising=True),
                                crossings(time, mode, threshold, rising=False)))
+
+    # A fast start raises MODE with the supply ramp, which is no change
+    switches = switches[switches > powered]
     if len(switches) != 1:
         raise MeasurementError(f"expected one MODE edge, found {len(switches)}")
     after = [(rise, word) for rise, word in decode_words(data, threshold) if rise > switches[0]]

@@ -33,11 +33,14 @@ def mode_run(after=(UNDER_WAY, *WORDS), mode=((SWITCH, np.inf),), rising=True, s
     slow_edges = [(t, t + SLOW / 2) for t in np.arange(SLOW, SWITCH, SLOW)]
     fast_edges = [(t, t + FAST / 2) for t in np.arange(SWITCH + FAST / 2, stop, FAST)]
     mode_level = digital(time, mode)
+    supply = np.clip(time / 20e-9, 0, 1) * VDD
+    if not rising:
+        mode_level = np.minimum(VDD - mode_level, supply)
     columns = {
         "time": time,
-        "v(vdda)": np.full_like(time, VDD),
+        "v(vdda)": supply,
         "v(clk)": digital(time, slow_edges + fast_edges),
-        "v(mode)": mode_level if rising else VDD - mode_level,
+        "v(mode)": mode_level,
         "v(done)": digital(time, [(t, t + width) for t, width in zip(done, widths)]),
         "v(vinp_source)": np.full_like(time, 0.5 + DIFFERENTIAL / 2),
         "v(vinn_source)": np.full_like(time, 0.5 - DIFFERENTIAL / 2),
