@@ -13,7 +13,9 @@ rref ref_source vref 50
 ibias ibias 0 {ibias}
 vfast_in fast_in 0 0
 xfast fast fast_in vdda 0 sg13g2_buf_1
-xbias vdda 0 vref ibias fast vbp vcm bias_bank
+vreset_in reset_in 0 {vdd}
+xreset rst_n reset_in vdda 0 sg13g2_buf_1
+xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 .ends
 
 * Chopper with CHOP at chop (0 direct, 1 crossed), INP at VCM + swing and INN at VCM - swing.
