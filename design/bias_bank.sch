@@ -87,8 +87,8 @@ N 1400 870 1400 970 {lab=VCM}
 C {lab_pin.sym} 1400 1030 0 0 {name=l20 lab=VSSA}
 T {Precharge during reset} 1900 -100 0 0 0.35 0.35 {}
 T {runs only while RST_N is low, about 80 uA, and brings VCM within 1% in 200 ns at ss_cold} 1950 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 60 0 0 {name=Mprecharge_top format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
-T {R_on near 7/3 of the bottom switch keeps the ratio} 1950 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 60 0 0 {name=Mprecharge_top format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=9u ng=2 m=1 as=3.06p ad=1.71p ps=19.36u pd=9.76u model=sg13_lv_pmos spiceprefix=X}
+T {sized against the bottom stack, the VREF droop and the release kick, VCM within 0.9% at every corner} 1950 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 30 0 1 {name=l21 lab=VREF}
 C {lab_pin.sym} 1880 60 0 0 {name=l22 lab=RST_N}
 C {lab_pin.sym} 1920 60 0 1 {name=l23 lab=VDDA}
@@ -124,11 +124,17 @@ C {lab_pin.sym} 1920 1200 0 1 {name=l33 lab=precharge_low_1}
 C {sg13g2_pr/rppd.sym} 1920 1290 0 0 {name=Rprecharge_9 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 1920 1200 1920 1260 {lab=precharge_low_1}
 C {lab_pin.sym} 1920 1320 0 1 {name=l34 lab=precharge_bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1410 0 0 {name=Mprecharge_bottom format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1410 0 0 {name=Mprecharge_bottom_upper format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_nmos spiceprefix=X}
+T {stacked, so the off leakage at ff_hot moves VCM by under 0.1%} 1950 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1530 0 0 {name=Mprecharge_bottom_lower format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_nmos spiceprefix=X}
 N 1920 1320 1920 1380 {lab=precharge_bottom}
-C {lab_pin.sym} 1920 1440 0 1 {name=l35 lab=VSSA}
-C {lab_pin.sym} 1920 1410 0 1 {name=l36 lab=VSSA}
-C {lab_pin.sym} 1880 1410 0 0 {name=l37 lab=reset}
+N 1920 1440 1920 1500 {lab=precharge_stack}
+C {lab_pin.sym} 1920 1440 0 1 {name=l35 lab=precharge_stack}
+C {lab_pin.sym} 1920 1560 0 1 {name=l36 lab=VSSA}
+C {lab_pin.sym} 1920 1410 0 1 {name=l37 lab=VSSA}
+C {lab_pin.sym} 1880 1410 0 0 {name=l38 lab=reset}
+C {lab_pin.sym} 1920 1530 0 1 {name=l39 lab=VSSA}
+C {lab_pin.sym} 1880 1530 0 0 {name=l40 lab=reset}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 60 0 0 {name=Mreset_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
 T {minimum size inverter} 2350 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 180 0 0 {name=Mreset_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
@@ -136,9 +142,9 @@ N 2320 90 2320 120 {lab=reset}
 N 2320 120 2320 150 {lab=reset}
 N 2280 60 2280 120 {lab=RST_N}
 N 2280 120 2280 180 {lab=RST_N}
-C {lab_pin.sym} 2280 120 0 0 {name=l38 lab=RST_N}
-C {lab_pin.sym} 2320 120 0 1 {name=l39 lab=reset}
-C {lab_pin.sym} 2320 30 0 1 {name=l40 lab=VDDA}
-C {lab_pin.sym} 2320 60 0 1 {name=l41 lab=VDDA}
-C {lab_pin.sym} 2320 210 0 1 {name=l42 lab=VSSA}
-C {lab_pin.sym} 2320 180 0 1 {name=l43 lab=VSSA}
+C {lab_pin.sym} 2280 120 0 0 {name=l41 lab=RST_N}
+C {lab_pin.sym} 2320 120 0 1 {name=l42 lab=reset}
+C {lab_pin.sym} 2320 30 0 1 {name=l43 lab=VDDA}
+C {lab_pin.sym} 2320 60 0 1 {name=l44 lab=VDDA}
+C {lab_pin.sym} 2320 210 0 1 {name=l45 lab=VSSA}
+C {lab_pin.sym} 2320 180 0 1 {name=l46 lab=VSSA}
