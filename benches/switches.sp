@@ -20,8 +20,9 @@ xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 
 * Chopper with CHOP at chop (0 direct, 1 crossed), INP at VCM + swing and INN at VCM - swing.
 * With one pair of switches on, the other pair is off between INP and INN in parallel, so the
-* INP current is both off switches plus the junctions and gate tunnelling on the INP side. The
-* on switch's NMOS gates at VDDA tunnel into a low input, and this is most of it at ff_hot.
+* INP current is both off switches plus the junctions and gate tunnelling on the INP side. At
+* ff_hot about half of it is the subthreshold leakage of the two off nmos stacks, and most of
+* the rest is gate tunnelling of the preamp pair and of the on stack.
 .subckt chopper_case vdda params: chop=0 swing=0.25
 xreferences vdda vref vbp vcm references
 vchop_in chop_in 0 {chop*vdd}
