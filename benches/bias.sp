@@ -47,7 +47,7 @@ set num_threads=1
 echo "bias: transient from power-up"
 tran 1n 4.5u 0 1n
 
-* VCM at the end of the reset
+* VCM at the end of the reset. The times here must follow the .param lines at the top.
 let release = 300e-9
 let at_release = 0
 meas tran at_release find v(vcm) at=$&release
