@@ -29,8 +29,7 @@ xpath_top path_sample_top path_top_source vdda 0 sg13g2_buf_4
 xpath_sample path_sample path_sample_source vdda 0 sg13g2_buf_4
 rpath_ref vref_source path_vref 50
 ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
-xpath_bias vdda 0 path_vref path_ibias vdda path_vbp path_vcm bias_bank
-.ic v(path_vcm)={0.3*vref}
+xpath_bias vdda 0 path_vref path_ibias vdda rst_n path_vbp path_vcm bias_bank
 xpath_switch vdda 0 path_vin path_bus path_gate path_sample bootstrap_switch
 xpath_dac vdda 0 path_vref path_vcm 0 path_bus path_gate path_top path_x path_sample_top path_sample
 + vdda 0 0 0 0 0 0 0 0 0 cdac

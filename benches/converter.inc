@@ -6,9 +6,10 @@
 .param tramp = 20n
 
 * Reset release and the first sampling edge
-* RST_N rises between clock edges. START passes two flops and the logic takes two cycles to track,
-* so the first SAMPLE_TOP edge comes five rising CLK edges after the release.
-.param treset = {tramp + 2.5*tclk}
+* RST_N stays low for at least 200 ns after the reference has settled, which precharges VCM, and rises
+* between clock edges. START passes two flops and the logic takes two cycles to track, so the first
+* SAMPLE_TOP edge comes five rising CLK edges after the release.
+.param treset = {tramp + (floor(200n/tclk) + 2.5)*tclk}
 .param first_edge = {(floor(treset/tclk) + 5)*tclk}
 
 * Supplies and references
@@ -20,10 +21,6 @@ vref_source vref_source 0 pwl(0 0 {tramp} {vref})
 rref vref_source vref 50
 vibias_sense ibias ibias_sink 0
 ibias ibias_sink 0 pwl(0 0 {tramp} {ibias})
-
-* The VCM divider, 3 of 10 segments, settles in tens of microseconds, far longer than a fast bench, so
-* it starts at its value.
-.ic v(xdut.x_core.vcm)={0.3*vref}
 
 * Input source resistance
 rinp vinp_source vinp 1k

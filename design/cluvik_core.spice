@@ -1,5 +1,5 @@
 * Cluvik analog core
-.subckt cluvik_core VDDA VSSA VINP VINN VREF IBIAS SAMPLE_TOP SAMPLE LATCH CHOP FAST
+.subckt cluvik_core VDDA VSSA VINP VINN VREF IBIAS RESET_N SAMPLE_TOP SAMPLE LATCH CHOP FAST
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + OUTP OUTN
@@ -17,7 +17,7 @@ x_dac_n VDDA VSSA VREF VCM VREF BUSN TOPN XN SAMPLE_TOP SAMPLE
 
 * Comparator and bias
 x_comparator VDDA VSSA TOPP TOPN CHOP LATCH VBP OUTP OUTN comparator
-x_bias VDDA VSSA VREF IBIAS FAST VBP VCM bias_bank
+x_bias VDDA VSSA VREF IBIAS FAST RESET_N VBP VCM bias_bank
 
 * Wire loads
 x_wire_topp TOPP VSSA cparasitic c=30f
