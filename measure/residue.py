@@ -11,7 +11,11 @@ MID_CODE = 512
 # The attenuation is read across the second trial's DAC step, with LATCH low at both instants.
 BEFORE_STEP = 0.95
 AFTER_STEP = 1.95
-# Each code is read after its last bit has settled and before the DAC moves again.
+# Each conversion's held value is read from the DAC and top plates while LATCH is low before its last
+# decision, which in the first conversion comes ahead of the chopper's crossing. Its code is read after
+# the last bit has settled and before the DAC moves again.
+HELD1_CYCLES = 9.95
+HELD2_CYCLES = 20.95
 CODE1_CYCLES = 11.4
 CODE2_CYCLES = 21.8
 
@@ -54,11 +58,12 @@ def conversions(data, edge, period, reference, threshold):
     """Both chopped conversions of the sample taken at one edge: codes, residues and held values."""
     gain = attenuation(data, edge, period, reference)
     phases = []
-    for cycles in (CODE1_CYCLES, CODE2_CYCLES):
-        at = edge + cycles * period
-        code = dac_code(data, at, threshold)
+    for held_cycles, code_cycles in ((HELD1_CYCLES, CODE1_CYCLES), (HELD2_CYCLES, CODE2_CYCLES)):
+        at = edge + held_cycles * period
+        trial = dac_code(data, at, threshold)
         residue = top_difference(data, at)
-        phases.append({"code": code, "residue": residue, "held": held_value(code, residue, gain, reference)})
+        phases.append({"code": dac_code(data, edge + code_cycles * period, threshold), "trial": trial,
+                       "residue": residue, "held": held_value(trial, residue, gain, reference)})
     return gain, phases
 
 

@@ -73,12 +73,14 @@ def sar_code(value, lsb):
     return int(np.clip(np.floor(value / lsb) + FIRST_TRIAL, 0, 2 ** DAC_BITS - 1))
 
 
-def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45):
+def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45, crossing=0.3e-3):
     """Top plates and P-side DAC lines of chopped conversions, with their words.
 
     Each sample gives the held input and the comparator's offset of each phase, in V at the input. A phase's
-    code is the ideal code of held plus offset, and its residue is what the top plates show with that code on
-    the DAC. The top plates move against the bottom plates, by gain times the input.
+    code is the ideal code of held plus offset. Before its last decision the DAC holds that code with its
+    last bit on trial, and the top plates show what is left of the held input. The top plates move against
+    the bottom plates, by gain times the input. The chopper's crossing after the first conversion's last
+    decision moves the top plates by a further crossing volts, which no held value may take in.
     """
     lsb = 2 * reference / 2 ** DAC_BITS
     top = np.full_like(time, BUSY_TOP)
@@ -86,20 +88,26 @@ def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45):
     following = list(edges[1:]) + [np.inf]
     words = []
     for edge, after, sample in zip(edges, following, samples):
-        codes, residues = [], []
+        codes, trials, residues, finals = [], [], [], []
         for held, offset in ((sample["held1"], sample["offset1"]), (sample["held2"], sample["offset2"])):
             code = sar_code(held + offset, lsb)
+            trial = code | 1
             codes.append(code)
-            residues.append(-gain * (held - (code - FIRST_TRIAL) * lsb))
+            trials.append(trial)
+            residues.append(-gain * (held - (trial - FIRST_TRIAL) * lsb))
+            finals.append(-gain * (held - (code - FIRST_TRIAL) * lsb))
         words.append(sum(codes))
         first_trial = -gain * sample["held1"]
         second_trial = first_trial + np.copysign(gain * reference / 2, sample["held1"] + sample["offset1"])
-        for start, stop, value in ((0.5, 1.5, first_trial), (1.5, 10.5, second_trial), (10.5, 11.5, residues[0]),
-                                   (11.5, 21.5, BUSY_TOP), (21.5, 22.0, residues[1])):
+        for start, stop, value in ((0.5, 1.5, first_trial), (1.5, 9.5, second_trial), (9.5, 10.5, residues[0]),
+                                   (10.5, 11.5, finals[0] + crossing), (11.5, 20.5, BUSY_TOP),
+                                   (20.5, 21.5, residues[1]), (21.5, 22.0, finals[1])):
             top[(time >= edge + start * period) & (time < edge + stop * period)] = value
-        segments += [(edge, edge + 10.5 * period, BUSY_CODE),
+        segments += [(edge, edge + 9.5 * period, BUSY_CODE),
+                     (edge + 9.5 * period, edge + 10.5 * period, trials[0]),
                      (edge + 10.5 * period, edge + 11.5 * period, codes[0]),
-                     (edge + 11.5 * period, edge + 21.5 * period, BUSY_CODE),
+                     (edge + 11.5 * period, edge + 20.5 * period, BUSY_CODE),
+                     (edge + 20.5 * period, edge + 21.5 * period, trials[1]),
                      (edge + 21.5 * period, edge + 22 * period, codes[1]),
                      (edge + 22 * period, after, FIRST_TRIAL)]
     columns = {"v(xdut.x_core.topp)": vcm + top / 2, "v(xdut.x_core.topn)": vcm - top / 2}
