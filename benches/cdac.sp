@@ -39,8 +39,8 @@ bvinp vinp_source 0 v = min(time/{tramp}, 1)*({vref/2} + sampled(slot(time))/2)
 bvinn vinn_source 0 v = min(time/{tramp}, 1)*({vref/2} - sampled(slot(time))/2)
 rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
-xswitchp vdda 0 vinp busp sample bootstrap_switch
-xswitchn vdda 0 vinn busn sample bootstrap_switch
+xswitchp vdda 0 vinp busp gatep sample bootstrap_switch
+xswitchn vdda 0 vinn busn gaten sample bootstrap_switch
 
 * Sample clocks
 vsample_top_source sample_top_in 0 pulse(0 {vdd} {tstart} {tedge} {tedge} 25n {tslot})
@@ -91,16 +91,22 @@ xbp0 dp0 p0_in vdda 0 sg13g2_buf_1
 xbn0 dn0 n0_in vdda 0 sg13g2_buf_1
 
 * DAC halves
-xdacp vdda 0 vref vcm 0 busp topp xp sample_top sample dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cdac
-xdacn vdda 0 vref vcm vref busn topn xn sample_top sample dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
+xdacp vdda 0 vref vcm 0 busp gatep topp xp sample_top sample dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cdac
+xdacn vdda 0 vref vcm vref busn gaten topn xn sample_top sample dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 
 * Wire loads
 xwire_topp topp 0 cparasitic c=30f
 xwire_topn topn 0 cparasitic c=30f
 xwire_busp busp 0 cparasitic c=50f
 xwire_busn busn 0 cparasitic c=50f
+xwire_gatep gatep 0 cparasitic c=20f
+xwire_gaten gaten 0 cparasitic c=20f
 xwire_xp xp 0 cparasitic c=10f
 xwire_xn xn 0 cparasitic c=10f
+xcouple_gatep gatep topp cparasitic c=0.5f
+xcouple_gaten gaten topn cparasitic c=0.5f
+xcouple_busp busp topp cparasitic c=0.5f
+xcouple_busn busn topn cparasitic c=0.5f
 
 * Comparator as the load
 vchop chop_in 0 0

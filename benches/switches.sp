@@ -43,7 +43,9 @@ etop top_level 0 vcm 0 1
 vtop top top_level {swing}
 ecm cm_level 0 vcm 0 1
 vcm_pin cm_pin cm_level {-swing}
-vbus bus 0 0.5
+* BUS and GATE sit at VSSA, as in the hold.
+vbus bus 0 0
+vgate gate 0 0
 
 * Control held at the first trial code
 vlow low 0 0
@@ -60,7 +62,7 @@ xd3 d3 low vdda 0 sg13g2_buf_1
 xd2 d2 low vdda 0 sg13g2_buf_1
 xd1 d1 low vdda 0 sg13g2_buf_1
 xd0 d0 low vdda 0 sg13g2_buf_1
-xdut vdda 0 vref cm_pin 0 bus top x sample_top sample d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cdac
+xdut vdda 0 vref cm_pin 0 bus gate top x sample_top sample d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cdac
 .ends
 
 vdda vdda 0 {vdd}

@@ -5,14 +5,14 @@
 + OUTP OUTN
 
 * Input switches
-x_switch_p VDDA VSSA VINP BUSP SAMPLE bootstrap_switch
-x_switch_n VDDA VSSA VINN BUSN SAMPLE bootstrap_switch
+x_switch_p VDDA VSSA VINP BUSP GATEP SAMPLE bootstrap_switch
+x_switch_n VDDA VSSA VINN BUSN GATEN SAMPLE bootstrap_switch
 
 * DAC halves
 * XREF is VSSA on the P side and VREF on the N side, which puts 511 to 512 at zero input.
-x_dac_p VDDA VSSA VREF VCM VSSA BUSP TOPP XP SAMPLE_TOP SAMPLE
+x_dac_p VDDA VSSA VREF VCM VSSA BUSP GATEP TOPP XP SAMPLE_TOP SAMPLE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
-x_dac_n VDDA VSSA VREF VCM VREF BUSN TOPN XN SAMPLE_TOP SAMPLE
+x_dac_n VDDA VSSA VREF VCM VREF BUSN GATEN TOPN XN SAMPLE_TOP SAMPLE
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 cdac
 
 * Comparator and bias
@@ -24,8 +24,18 @@ x_wire_topp TOPP VSSA cparasitic c=30f
 x_wire_topn TOPN VSSA cparasitic c=30f
 x_wire_busp BUSP VSSA cparasitic c=50f
 x_wire_busn BUSN VSSA cparasitic c=50f
+x_wire_gatep GATEP VSSA cparasitic c=20f
+x_wire_gaten GATEN VSSA cparasitic c=20f
 x_wire_xp XP VSSA cparasitic c=10f
 x_wire_xn XN VSSA cparasitic c=10f
 x_wire_vref VREF VSSA cparasitic c=200f
 x_wire_vcm VCM VSSA cparasitic c=50f
+
+* Coupling to the top plates
+* GATE and BUS step by an input-dependent amount after TOP has opened. They are routed away from TOP,
+* and 0.5 fF from each to its own TOP is an estimate for that routing, equal on both sides.
+x_couple_gatep GATEP TOPP cparasitic c=0.5f
+x_couple_gaten GATEN TOPN cparasitic c=0.5f
+x_couple_busp BUSP TOPP cparasitic c=0.5f
+x_couple_busn BUSN TOPN cparasitic c=0.5f
 .ends
