@@ -20,8 +20,10 @@ C-DAC thresholds
 .func sampled(s) {s < 0.5 ? -16*lsb : s < 74.5 ? (code(s)-512)*lsb : s < 75.5 ? 0.9*vref : -0.9*vref}
 
 * DAC lines
-* The first trial code stands on the lines while the slot samples, as the logic does.
-.func applied(t) {t-tstart-slot(t)*tslot < 32n ? 512 : code(slot(t))}
+* The first trial code stands on the lines while the slot samples, as the logic does. The slot's own code
+* follows 8 ns after SAMPLE falls, once the drivers are on at every corner, so that every code but 512
+* makes one DAC step after sampling, as a conversion does.
+.func applied(t) {t-tstart-slot(t)*tslot < 38n ? 512 : code(slot(t))}
 .func code_bit(t, k) {floor(applied(t)/pow(2, k)) - 2*floor(applied(t)/pow(2, k+1))}
 
 * Supplies and references
