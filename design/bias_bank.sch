@@ -19,8 +19,8 @@ T {keeps pin capacitance off VBP} 30 50 0 0 0.2 0.2 {}
 N 0 0 0 70 {lab=IBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=Mdiode_fast format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 T {the tail unit 1u/0.5u, 80 uA tail in fast mode} 350 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mdiode_slow format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=19u ng=19 m=1 as=3.76p ad=3.76p ps=27.52u pd=27.52u model=sg13_lv_pmos spiceprefix=X}
-T {19 more units in slow mode, 4 uA tail} 650 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mdiode_slow format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=21u ng=21 m=1 as=4.14p ad=4.14p ps=30.28u pd=30.28u model=sg13_lv_pmos spiceprefix=X}
+T {21 more units in slow mode, 3.6 uA tail} 650 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=Mslow_switch format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
 T {minimum length, drops under 10 mV at 1 uA} 650 400 0 0 0.2 0.2 {}
 N 0 130 0 360 {lab=VBP}

@@ -278,7 +278,7 @@ N 550 2060 750 2060 {lab=gate_n}
 N 750 2020 750 2060 {lab=gate_n}
 T {Preamplifier} 1000 1300 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=Mtail format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=80u ng=80 m=1 as=15.5p ad=15.2p ps=113u pd=110.4u model=sg13_lv_pmos spiceprefix=X}
-T {80 fingers of the bias unit 1u/0.5u, 80 uA fast and 4 uA slow} 1260 1350 0 0 0.2 0.2 {}
+T {80 fingers of the bias unit 1u/0.5u, 80 uA fast and 3.6 uA slow} 1260 1350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1400 0 0 {name=l109 lab=VBP}
 C {lab_pin.sym} 1220 1370 0 1 {name=l110 lab=VDDA}
 C {lab_pin.sym} 1220 1400 0 1 {name=l111 lab=VDDA}
@@ -340,7 +340,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 1400 0 0 {name=Cneutral_n model=cap_cmim w=3.8u 
 C {lab_pin.sym} 1900 1370 0 0 {name=l131 lab=gate_n}
 C {lab_pin.sym} 1900 1430 0 0 {name=l132 lab=pre_p}
 C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=Cload_p model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {25 fF sets the preamp noise bandwidth, 1.6 ns fast and 17 ns slow} 1630 1850 0 0 0.2 0.2 {}
+T {25 fF sets the preamp noise bandwidth, 1.6 ns fast and 19 ns slow} 1630 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1870 0 0 {name=l133 lab=pre_p}
 C {lab_pin.sym} 1600 1930 0 0 {name=l134 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=Cload_n model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
