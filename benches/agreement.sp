@@ -20,28 +20,27 @@ xclk clk clk_source vddd 0 sg13g2_buf_1
 xmode mode mode_source vddd 0 sg13g2_buf_1
 
 * Input path alone
-* A P-side bootstrapped switch and DAC half with their own bias bank, sampling at the converter's nominal
-* edges, give the aperture delay of the path without the comparator and logic.
-rinput_path vinp_source path_vin 1k
-vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
-vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2.5*tclk-tedge} {tsample})
-xpath_top path_sample_top path_top_source vdda 0 sg13g2_buf_4
-xpath_sample path_sample path_sample_source vdda 0 sg13g2_buf_4
+* A second analog core with its own bias bank samples the same sine at the converter's nominal edges.
+* Its DAC holds the first trial code and its comparator never latches, so its top plates keep the
+* charge they froze, with the same loads as the converter's.
+rinput_path_p vinp_source path_vinp 1k
+rinput_path_n vinn_source path_vinn 1k
 rpath_ref vref_source path_vref 50
 ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
-xpath_bias vdda 0 path_vref path_ibias vdda rst_n path_vbp path_vcm bias_bank
-xpath_switch vdda 0 path_vin path_bus path_gate path_sample bootstrap_switch
-xpath_dac vdda 0 path_vref path_vcm 0 path_bus path_gate path_top path_x path_sample_top path_sample
-+ vdda 0 0 0 0 0 0 0 0 0 cdac
-xpath_wire_top path_top 0 cparasitic c=30f
-xpath_wire_bus path_bus 0 cparasitic c=50f
-xpath_wire_x path_x 0 cparasitic c=10f
+vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
+vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2.5*tclk-tedge} {tsample})
+xpath_top path_sample_top path_top_source vddd 0 sg13g2_buf_4
+xpath_sample path_sample path_sample_source vddd 0 sg13g2_buf_4
+xpath vdda 0 path_vinp path_vinn path_vref path_ibias rst_n path_sample_top path_sample 0 0 vdda
++ vdda 0 0 0 0 0 0 0 0 0
++ 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ path_outp path_outn cluvik_core
 
 * Two warm-ups, two samples at zero crossings and four sine samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
 + v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
-+ v(path_sample_top) v(path_top) v(path_vcm) v(xpath_dac.bottom9)
++ v(path_sample_top) v(xpath.topp) v(xpath.topn) v(xpath.vcm) v(xpath.x_dac_p.bottom9) v(xpath.x_dac_n.bottom9)
 .tran 0.1n {first_edge+191.5*tclk}
 
 .control
@@ -51,6 +50,6 @@ option numdgt=9
 echo "agreement: transient of eight fast samples"
 run
 echo "agreement: writing the waveforms"
-wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(path_top) v(path_vcm) v(xpath_dac.bottom9)
+wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(xpath.topp) v(xpath.topn) v(xpath.vcm) v(xpath.x_dac_p.bottom9) v(xpath.x_dac_n.bottom9)
 .endc
 .end

@@ -33,7 +33,11 @@ rref vref_source vref 50
 ibias ibias 0 pwl(0 0 {tramp} {ibias})
 vfast_source fast_in 0 pwl(0 0 {tramp} {vdd})
 xfast fast fast_in vdda 0 sg13g2_buf_1
-xbias vdda 0 vref ibias fast vbp vcm bias_bank
+* VCM starts at the level that the precharge leaves at the end of reset, which the bias bench shows
+* from power-up, so this bench runs out of reset.
+vreset reset_in 0 pwl(0 0 {tramp} {vdd})
+xreset rst_n reset_in vdda 0 sg13g2_buf_1
+xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 .ic v(vcm)={0.3*vref}
 
 * Sampled input

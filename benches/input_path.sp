@@ -12,10 +12,10 @@ VFAST FAST_IN 0 pwl(0 0 10n {vdd})
 XFAST FAST FAST_IN VDDD 0 sg13g2_buf_1
 
 * Bias bank for VCM
-* The bias bank is getting an RST_N pin after FAST. RST_N is already driven high here, so it only has
-* to be added to the instance line.
+* VCM starts at the level that the precharge leaves at the end of reset, which the bias bench shows
+* from power-up, so this bench runs out of reset.
 VRESET RST_N 0 {vdd}
-XBIAS VDDA 0 VREF IBIAS FAST VBP VCM bias_bank
+XBIAS VDDA 0 VREF IBIAS FAST RST_N VBP VCM bias_bank
 .ic v(vcm)={0.3*vref}
 
 * Sample clocks, 2 and 2.5 fast cycles high every 417 ns

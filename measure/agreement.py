@@ -64,9 +64,13 @@ def path_delay(data, warmup, settle, hold, threshold):
     if len(edges) < warmup + CROSSINGS:
         raise MeasurementError(f"only {len(edges)} sampling edges of the input path alone")
     edges = edges[warmup:warmup + CROSSINGS]
-    source = column(data, "v(vinp_source)")
-    helds = [frozen_input(time, column(data, "v(xpath_dac.bottom9)"), column(data, "v(path_top)"),
-                          column(data, "v(path_vcm)"), edge, settle, hold) for edge in edges]
+    source = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
+    common = column(data, "v(xpath.vcm)")
+    helds = []
+    for edge in edges:
+        sides = [frozen_input(time, column(data, f"v(xpath.x_dac_{side}.bottom9)"), column(data, f"v(xpath.top{side})"),
+                              common, edge, settle, hold) for side in ("p", "n")]
+        helds.append(sides[0] - sides[1])
     return crossing_delays(time, source, helds, edges)
 
 
@@ -98,7 +102,7 @@ def main(argv=None):
     print(f"aperture_delay_ns = {delay * 1e9:.4f}")
     print(f"midscale_error_lsb = {midscale / lsb:.4f}")
     print(f"path_delay_ns = {alone * 1e9:.4f}")
-    print(f"path_midscale_error_mv = {alone_midscale * 1e3:.4f}")
+    print(f"path_midscale_error_lsb = {alone_midscale / lsb:.4f}")
     if abs(delay - alone) > DELAY_AGREEMENT:
         raise MeasurementError(f"the converter's aperture delay of {delay * 1e9:.3f} ns and the input path's of "
                                f"{alone * 1e9:.3f} ns differ by more than {DELAY_AGREEMENT * 1e9:.1f} ns")

@@ -44,16 +44,17 @@ def agreement_run(delay=DELAY, path=1.1e-9, held_error=0.0, word_errors=(0, 0, 0
     columns["v(vinp_source)"] = 0.5 + source(time) / 2
     columns["v(vinn_source)"] = 0.5 - source(time) / 2
 
-    # Input path alone: top plate at VCM while tracking, then following its bottom plates by 1/k
-    bottom = 0.5 + source(time - path) / 2
-    top = np.full_like(time, VCM)
-    for edge in EDGES:
-        follow = (time >= edge) & (time < edge + PERIOD / 2)
-        top[follow] = VCM + (bottom[follow] - (0.5 + source(edge - path) / 2)) / RATIO
+    # Input path alone: top plates at VCM while tracking, then following their bottom plates by 1/k
     columns["v(path_sample_top)"] = digital(time, [(edge - 2 * PERIOD, edge - 1e-9) for edge in EDGES])
-    columns["v(path_top)"] = top
-    columns["v(path_vcm)"] = np.full_like(time, VCM)
-    columns["v(xpath_dac.bottom9)"] = bottom
+    columns["v(xpath.vcm)"] = np.full_like(time, VCM)
+    for sign, side in ((1, "p"), (-1, "n")):
+        bottom = 0.5 + sign * source(time - path) / 2
+        top = np.full_like(time, VCM)
+        for edge in EDGES:
+            follow = (time >= edge) & (time < edge + PERIOD / 2)
+            top[follow] = VCM + (bottom[follow] - (0.5 + sign * source(edge - path) / 2)) / RATIO
+        columns[f"v(xpath.top{side})"] = top
+        columns[f"v(xpath.x_dac_{side}.bottom9)"] = bottom
     return columns
 
 
@@ -137,7 +138,7 @@ def test_main_word_error_shows_in_the_sine_error(write_wrdata, tmp_path, capsys)
     assert float(figures["sine_error_lsb"]) == pytest.approx(abs(float(figures["error2_lsb"])), abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["v(xpath_dac.bottom9)", "v(path_top)", "v(xdut.x_core.topp)", "v(xdut.dp3)"])
+@pytest.mark.parametrize("name", ["v(xpath.x_dac_n.bottom9)", "v(xpath.topp)", "v(xdut.x_core.topp)", "v(xdut.dp3)"])
 def test_main_missing_column_fails(write_wrdata, tmp_path, name):
     columns = agreement_run()
     del columns[name]
