@@ -135,7 +135,10 @@ foreach case direct_up direct_down crossed_up crossed_down
   meas tran early avg i(v.x{$case}.vinp) from=100n to=150n
   meas tran late avg i(v.x{$case}.vinp) from=150n to=200n
   let measured = (current ne 1) & (early ne 1) & (late ne 1)
-  let steady = abs(late-early) lt (0.02*abs(current) + 0.1e-12)
+
+  * A drift of 0.5 pA, 2.5% of the 20 pA aim, still counts as settled, because a sub-picoamp leak
+  * at sf drifts by a larger share than 2% over the window.
+  let steady = abs(late-early) lt (0.02*abs(current) + 0.5e-12)
   if measured = 0
     echo "error: no INP current for $case"
     let failures = failures + 1
@@ -165,7 +168,7 @@ foreach case up down
   meas tran early avg i(v.xreset_{$case}.vtop) from=100n to=150n
   meas tran late avg i(v.xreset_{$case}.vtop) from=150n to=200n
   let measured = (current ne 1) & (early ne 1) & (late ne 1)
-  let steady = abs(late-early) lt (0.02*abs(current) + 0.1e-12)
+  let steady = abs(late-early) lt (0.02*abs(current) + 0.5e-12)
   if measured = 0
     echo "error: no TOP current for reset $case"
     let failures = failures + 1

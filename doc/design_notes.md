@@ -14,8 +14,9 @@ capacitor. Included files start with a comment line instead.
 stepping both failed and the transient started from NaN. The benches now ramp every supply, the reference and the
 bias current up from zero under reset, where the operating point is trivial.
 
-**The VCM divider outlasted a fast bench.** Its time constant is about 10 us, against 2.6 us for a whole fast bench.
-The benches start VCM at its value with an initial condition.
+**The VCM divider outlasted a fast bench.** Its time constant is about 10 us, against 2.6 us for a whole fast bench,
+and the first benches hid that with an initial condition on VCM. The bias bank now precharges VCM from a switched
+divider while RST_N is low, and the converter benches hold RST_N low for 200 ns after the reference is up.
 
 **XSPICE devices cut the time step.** ngspice lowers trtol to 1 when a circuit has XSPICE devices, which made a
 fast sample about 1.5 times slower. The option `xtrtol=7` restores the usual value, and the bridges' own delays
@@ -91,9 +92,23 @@ stacking, narrower devices or a higher source level, not by length.
 tightens reltol to 1e-6 for its own run, where 1e-5 and 1e-6 agree within 0.05 pA.
 
 **The top-plate reset and chopper switches miss 20 pA at ff_hot.** With the top plate held 0.25 V below VCM = 0.3 V,
-the off NMOS source sits only 50 mV above its gate, and the reset pair leaks 174 pA. On the chopper input, gate
-tunnelling of the on switch's NMOS adds to the off stacks, 137 pA in all. A higher VCM or a narrower, taller stack
-would meet it, against the preamp's headroom at ss_cold and the reset's settling. It stays open.
+the off NMOS source of the reset pair sits only 50 mV above its gate. Over the widths tried, its leakage at ff_hot
+times its on-resistance at ss_cold stays near 280 pA kohm, so 20 pA needs about 14 kohm, and TOP (about 1 pF) must
+settle within the 35 ns fast tracking window at ss_cold. The attempts, each from the switch and input-path benches:
+
+| Reset pair | Leakage at ff_hot | R_on at ss_cold | Result |
+|---|---|---|---|
+| two 3u, L = 0.13u (kept) | 173.5 pA | 1.6 kohm | TOP within about 1 mV of VCM 10 ns before SAMPLE_TOP falls |
+| two 1u, L = 0.13u | 46 pA | 6.0 kohm | TOP still 33 mV off 10 ns before SAMPLE_TOP falls at ss_cold |
+| three 0.5u, L = 0.13u | 14 pA | 21 kohm | too slow by the same measure |
+| two 3u, L = 0.5u or 2u | 1274 pA, 1004 pA | | longer channels leak more |
+
+The chopper behaves alike. A thin-oxide switch driven to VDDA tunnels about 120 pA per um of width into its
+channel at ff_hot, and for one device leakage times on-resistance stays near 0.7 nA kohm, so 20 pA would take about
+36 kohm a switch and break the fast-mode noise limit. A single 0.6u NMOS drew 320 pA on the chopper's input pin,
+stacked 0.3u fingers cut the leakage to about 16 pA a switch but raised the fast noise to about 0.45 mV, and the
+kept stack of two 0.3u devices beside a 0.6u PMOS draws 156 pA. A higher VCM, a boosted reset gate or a switch whose
+gate follows its channel would be needed. The slow DC row at ff_hot, where the leakage would show, is met.
 
 **Floating nodes made the leakage bench's operating point fail silently.** X with the reset off and the SR latch
 both sat undefined. The bench gives them initial conditions and checks that VCM does not drift.
@@ -105,13 +120,91 @@ the run, while the same netlist passed that point with any small change of optio
 which lets Newton iterate longer before the step is cut, and the same conversion at ss_cold then converted
 exactly.
 
-**Code 512 stands apart at ss_cold.** The threshold bench at ss_cold puts both code-512 slots 0.44 mV, 0.38 LSB,
-above every other code, whose thresholds agree within 0.03 LSB, while at tt and ff_hot all agree within 0.04 LSB.
-It was 0.46 LSB before the bus got its break-before-make, so the crowbar through BUS was not the cause.
-Code 512 is the first trial, the one code with no DAC step after sampling, so something that every step moves at
-ss_cold shifts the others. The DC rows at ss_cold convert exactly, but none of their inputs is near mid-scale. The
-cause is not found yet, and the case stays open.
+**Code 512 stood apart at ss_cold.** With the first cut's transmission-gate bus switches, the threshold bench at
+ss_cold put both code-512 slots 0.38 LSB above every other code. With the bus switches on the bootstrapped gate the
+511 to 512 transition sits at -0.006 LSB at ss_cold (cdac bench, `signoff sim` at ss_cold on commit 59683cc). The
+cause in the first cut was not isolated.
 
 **A 1 Tohm shunt on every node stopped the comparator bench's operating point.** `rshunt=1e12` was tried first for
 the failing slow conversion, but it made the comparator bench's operating point fail at ss_cold and 0 C in the CI
 run. The options keep `itl4=50` alone, with which both pass.
+
+## Bootstrapped front end
+
+**The stack's isolated well rose above VDDA and stopped the transient.** Once every isolated p-well was drawn with
+the kit's isolation box, the upper gate pull-down's well followed GATE up to about 1.55 V at tt while its isolation
+sat at VDDA, and the forward junction ended the run with "timestep too small". That device now sits in the well of
+the boost capacitor's bottom plate, which stays at or below BUS.
+
+**The input-path bench lost its operating point with the wells drawn.** The isolation-box junctions stopped gmin
+and source stepping at full supply. The bench ramps its supplies up from zero, as the converter benches do.
+
+**The boost capacitor dragged its bottom plate below VSSA when tracking started.** With the bottom-plate ground
+released by the first clock inverter, the kick charged GATE while the bottom floated, down to -0.44 V at tt. The
+ground switch is now gated by the late clock and is 6u wide, so the bottom dips only to -0.04 V at ss_cold and
+-0.075 V at ff_hot.
+
+**The BUS reset and the main switch fought at the start of tracking.** A BUS reset gated by the late clock alone
+stayed on for 0.2 ns after GATE rose and pulled the pin down. A series device gated by the first inverter releases
+BUS one inverter before the kick.
+
+**GATE took 10.5 ns to fall, so the DAC drivers met a closed bus.** The pull-down's L = 1u limiter and the boost
+capacitor discharging through its connect device set that time. A stronger release device opens the connect device
+early in the hold, a W = 1u, L = 0.5u limiter with 4u stack devices brings GATE within 0.1 V of BUS in 1.4 to 2.1 ns,
+and the C-DAC's delay pair went to L = 2u, which enables the drivers about 1.1 ns after GATE is off at every corner.
+
+**The estimated GATE and BUS coupling to TOP costs about 0.15% of gain.** After TOP opens, BUS returns to VSSA and
+GATE falls from BUS + VDDA, both by an amount that follows the input. With 0.5 fF from each to its own TOP, bit 9's
+weight in the cdac bench is 0.75 LSB short, and the DC rows show up to 1 LSB at 0.9 of full scale. Routing GATE and
+BUS away from TOP sets this margin against the 1.5 LSB rows.
+
+**Edge overshoot puts more than 1.32 V across some devices at ff_hot.** The input-path bench prints 1.470 V with the
+input in range, on the pulldowns of the C-DAC's bit 5 to 8 drivers, and 1.41 V on the boost capacitor's ground
+switch, while the main, bus and follow switches stay at or below 1.35 V. Everything stays under 1.5 V. The cause of
+the driver figure, probably a bottom plate kicked while both its driver and its bus switch are off, was not checked.
+
+## Comparator and bias bank
+
+**The preamp's noise was set by its settling time.** Integrated output noise over the gain scales as 1/(gm tau), so
+a wider pair or a larger load alone trades noise against settling one for one. The tail went to 80 uA fast and
+3.6 uA slow, the pair to 8 fingers of 6u/0.2u, the cross-coupled load to 14 of 16 fingers, and each output got
+25 fF, which gives 0.397 mV fast and 0.265 mV slow at the input pins.
+
+**The neutralization capacitors set the attenuation.** The capacitors from each gate to the opposite output present
+a negative Miller capacitance at the inputs. At 22 fF the comparator's input is 61 fF in fast mode and the
+attenuation from pin to top plate 0.601, which lowers the input-referred noise by 5% at no cost in current.
+
+**VBP settled slowly with a large tail.** With 80 fingers of 2u/0.5u, VBP took 218 ns after a change to fast mode,
+because the single diode at 1 uA discharges the tail's gate capacitance. The unit is now 1u/0.5u in the tail and in
+the bias bank's diodes, and VBP settles in 135 to 160 ns over the corners and crossings.
+
+**The VCM precharge was off by up to 1.8%.** The switches' on-resistances add to the divider's legs in a ratio that
+moves with the corner, the divider's 85 uA drops 4 mV across the 50 ohm reference source, and the switches' charge at
+release pulls VCM down. A 9u PMOS at the top and a stacked 2 x 8u NMOS at the bottom bring VCM within 0.9% at
+release at tt, ss_cold and ff_hot. At ff with 1.08 V and 70 C it is 1.57% off at release and within 1% 476 ns later.
+
+**The noise bench read wrong at first.** KLU gives wrong .noise results, so the bench uses the sparse solver. The
+rppd check first read 4.3 times 4kT/R because of the resistor's flicker noise at 1 kHz, and now reads the density
+between 1 and 10 MHz. The output latch has no defined state at an operating point with LATCH low, and a 1 kohm
+pull-down holds it decided.
+
+**A wire drawn through a pin connects to it in xschem.** The first bias bank drawing ran the VBP wire through a
+diode's source and body pins and shorted VBP to VDDA, which xschem reported only by its exit code. Each wire now ends
+on pins or on other wires' ends, and each netlist was compared device by device with the one that was sized.
+
+## Benches
+
+**The residue after the last decision carries the chopper's crossing.** The last decision of the first conversion
+and the chopper's crossing come on the same edge, and the preamp's gate charge then moves the top plates by about
+14% of the residue. The offset and agreement benches read each held value from the DAC's trial code and the top
+plates while LATCH is low before the last decision.
+
+**An offset row on the word itself cannot be judged.** With the chopper working, the word near zero came out the
+same in every mismatch sample, and signoff refuses a row whose figure does not move with mismatch. The word's offset
+is printed beside the residue offset, without a row.
+
+**A fast start made the mode-change measurement see two MODE edges.** MODE rises with the supply ramp in the fast to
+slow case. The measurement counts only MODE edges after the supply has come up.
+
+**The switch bench's settling check voided its sf run.** A leak of under 1 pA drifted by 0.12 pA between the two
+halves of its window, over the 0.1 pA floor. The floor is now 0.5 pA, 2.5% of the 20 pA aim.
