@@ -20,28 +20,33 @@ xclk clk clk_source vddd 0 sg13g2_buf_1
 xmode mode mode_source vddd 0 sg13g2_buf_1
 
 * Input path alone
-* A second analog core with its own bias bank samples the same sine at the converter's nominal edges.
-* Its DAC holds the first trial code and its comparator never latches, so its top plates keep the
-* charge they froze, with the same loads as the converter's.
+* A second analog core with its own bias bank samples the same sine at the converter's nominal edges,
+* with the same loads. Its comparator never latches and its DAC holds the first trial code, so the top
+* plates show the held input 15 ns after each edge, and bit 8 then steps the DAC by a quarter of full
+* scale, which gives the attenuation.
 rinput_path_p vinp_source path_vinp 1k
 rinput_path_n vinn_source path_vinn 1k
 rpath_ref vref_source path_vref 50
 ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
 vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
 vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2.5*tclk-tedge} {tsample})
+vpath_step_source path_step_source 0 pulse(0 {vdd} {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
+vpath_step_b_source path_step_b_source 0 pulse({vdd} 0 {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
 xpath_top path_sample_top path_top_source vddd 0 sg13g2_buf_4
 xpath_sample path_sample path_sample_source vddd 0 sg13g2_buf_4
+xpath_step path_step path_step_source vddd 0 sg13g2_buf_1
+xpath_step_b path_step_b path_step_b_source vddd 0 sg13g2_buf_1
 xpath vdda 0 path_vinp path_vinn path_vref path_ibias rst_n path_sample_top path_sample 0 0 vdda
-+ vdda 0 0 0 0 0 0 0 0 0
-+ 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda path_step 0 0 0 0 0 0 0 0
++ 0 path_step_b vdda vdda vdda vdda vdda vdda vdda vdda
 + path_outp path_outn cluvik_core
 
 * Two warm-ups, two samples at zero crossings and four sine samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
 + v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
-+ v(path_sample_top) v(xpath.topp) v(xpath.topn) v(xpath.vcm) v(xpath.x_dac_p.bottom9) v(xpath.x_dac_n.bottom9)
-.tran 0.1n {first_edge+191.5*tclk}
++ v(path_sample_top) v(xpath.topp) v(xpath.topn)
+.tran 0.2n {first_edge+191.5*tclk}
 
 .control
 set wr_singlescale
@@ -50,6 +55,6 @@ option numdgt=9
 echo "agreement: transient of eight fast samples"
 run
 echo "agreement: writing the waveforms"
-wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(xpath.topp) v(xpath.topn) v(xpath.vcm) v(xpath.x_dac_p.bottom9) v(xpath.x_dac_n.bottom9)
+wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(xpath.topp) v(xpath.topn)
 .endc
 .end

@@ -134,3 +134,118 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
        extracted netlist, keeping bias_bank as the schematic driver. Until it is drawn, the row stays on the pending
        list.
      - Not built yet: ``comparator_layout`` and ``comparator_analog_configuration`` on the pending list.
+   * - R3-1
+     - The C-DAC's bus switches were transmission gates with fixed gates, whose R_on rose to 9.3 kohm near
+       mid-supply at ss_cold, so a moving input lost about 11 dB of SNDR and the sine at ss_cold lost its fit.
+     - fatal
+     - NMOS bus switches in isolated p-wells tied to BUS, gated by the bootstrapped GATE, which the bootstrap switch
+       brings out. BUS is held at VSSA outside SAMPLE.
+     - input_path bench, R_on of the whole path at 0 to 1 V: 141.6 to 147.4 ohm at tt, 173.7 to 185.0 ohm at
+       ss_cold, 137.8 to 141.4 ohm at ff_hot, within +-3.2% of the mean (dev), met. Sine at ss_cold: see the README.
+   * - R3-2
+     - The isolated well of the upper bootstrap device rose to 2.38 V, 1.06 V above VDDA, with no well terminal
+       or junction in the netlist.
+     - serious
+     - Every isolated p-well is drawn with the kit's isolation box, which carries both junctions, and no well sits
+       on a node that rises above VDDA.
+     - input_path bench at ff_hot, wells against VDDA: the BUS and bottom-plate wells at most 1.3 mV above VDDA, the
+       slow node's well 25 mV on switching edges (dev).
+   * - R3-3
+     - The comparator's noise was 0.69 to 0.84 mV rms per decision at the top plates, about 1.7 times that at the
+       input, which leaves no margin for the slow stretch row.
+     - serious
+     - Tail of 80 uA fast and 3.6 uA slow, a wider pair with a 25 fF load on each output, a stronger cross-coupled
+       load and neutralization capacitors that lower the input capacitance.
+     - comparator_noise bench at tt, estimate from .noise: 0.397 mV fast and 0.265 mV slow at the input pins,
+       attenuation 0.601 and 0.607 (dev), met.
+   * - R3-4
+     - The comparator could not be drawn common-centroid: odd finger counts, single-finger latch pairs, loads with
+       no common unit, and a tail whose unit differed from its diode's.
+     - serious
+     - Every matched group is an even number of equal fingers, and the tail is 80 fingers of the 1u/0.5u unit of
+       the bias bank's diodes.
+     - comparator layout, DRC and LVS in ``signoff/comparator.toml`` (CI).
+   * - R3-5
+     - The mode_change bench judged the third fast word against the sixth of the same run, so FAST held low gave
+       1536 against an ideal of 1330 and still 0 LSB.
+     - serious
+     - The settled word, the mean of the fifth and sixth, is also held against the input's ideal word by the row
+       mode_change_settled, and three more cases run by ``make mode-cases``.
+     - mode_change and mode_change_settled at every corner (CI); ``make mode-cases`` at tt (README); tests with every
+       word wrong by the same amount and with words missing.
+   * - R3-6
+     - The DC rows sat at code centres, so 0 LSB meant only an error under half an LSB, and a converter that stopped
+       after its first word still met them.
+     - serious
+     - The inputs sit a third of an LSB off the code centres, and the measurement fails unless it gets the four
+       words that the bench gives.
+     - fast_dc_error and slow_dc_error at every corner (CI); tests of a converter that stops early.
+   * - R3-7
+     - The aperture delay came from warm-up samples near the sine's peaks, nothing compared the two delays, and the
+       fit failed at ss_cold.
+     - serious
+     - See R4-4.
+     - agreement bench.
+   * - R3-8
+     - Power counted the IBIAS pin's share, which VDDA already carries, 0.91 uW of the 4.78 uW slow figure.
+     - moderate
+     - Power is VDDA and VREF only, and the IBIAS pin's share is printed apart as ibias_pin_uw.
+     - power_slow and power_fast (CI); a test of the power's terms.
+   * - R3-9
+     - Every bench set VCM and VBP with initial conditions, hiding a VCM start-up of 100 to 140 us.
+     - moderate
+     - The bias bank precharges VCM from a switched divider while RST_N is low, and the converter benches hold RST_N
+       low for 200 ns after the reference is up, with no initial condition. The supplies ramp from zero under reset,
+       so the operating point is the trivial one and ngspice's log shows no stepping.
+     - bias bench from power-up: VCM within 0.9% at release and within 1% by 241 ns at tt, ss_cold and ff_hot, VBP
+       within 1% by 239 ns (dev); at ff, 1.08 V and 70 C VCM is 1.57% off at release, listed as
+       ``crossing_vcm_precharge``.
+   * - R3-10
+     - The offset's per-sample values came in 0.125 LSB steps from the codes, and the input-path bench used an ideal
+       resistor and a fixed source for the reset path and VCM.
+     - moderate
+     - The offset is taken from the DAC's trial code and the top plates before each conversion's last decision,
+       with the attenuation read across the second trial's step, from one warm-up and one input 0.3 LSB above zero.
+       The input-path bench uses the C-DAC's own reset switches and the bias bank's VCM.
+     - offset row, 30 mismatch samples at tt (CI).
+   * - R3-11
+     - Chopper and reset-switch leakage exceeded 20 pA at ff with low supply and hot, and the switch bench's own
+       settling check voided its sf run.
+     - minor
+     - The settling floor is 0.5 pA. The leakage could not be brought to 20 pA without breaking the reset's
+       settling or the noise limit, after four reset and three chopper sizings.
+     - ``make crossings``: see the README; open as ``switch_leakage``.
+   * - R4-1
+     - At the start of tracking GATE rose near 2.3 V while a bottom plate still held 0 V, putting 1.8 to 2.3 V
+       across the main and bus switches.
+     - serious
+     - BUS resets to VSSA outside SAMPLE, GATE is lifted about VDDA above BUS, and the main and bus switches sit in
+       wells tied to BUS.
+     - input_path bench at ff_hot, each device's peak over a whole sample from plates at 0 and at VREF: main, bus and
+       follow switches at most 1.35 V; 1.470 V on C-DAC driver pulldowns (dev); open as ``bootstrap_stress``.
+   * - R4-2
+     - After TOP opens, GATE and BUS step by an input-dependent amount, and 1.4 fF to TOP moves the held sample by
+       1 LSB.
+     - serious
+     - GATE and BUS are to be routed away from TOP, and the core netlist carries 0.5 fF from each to its own TOP,
+       equal on P and N.
+     - fast_dc_error and slow_dc_error at every corner, which include it (CI).
+   * - R4-3
+     - The noise budget took 0.4 mV at the top plates and left out the factor from top plate to input.
+     - serious
+     - Noise is specified and measured at the input pins, through the attenuation measured on the C-DAC.
+     - comparator_noise bench (dev, see R3-3).
+   * - R4-4
+     - A 0.2 ns check between delays from the two warm-up words fails correct converters, because the words carry
+       quantization and DC error.
+     - serious
+     - The delay comes from the held values of one rising and one falling zero crossing after the warm-ups, as
+       their mean, with the DC error printed, and a second analog core with the same loads, sampling alone at the
+       nominal edges, gives the path's own delay. The bench fails when the two differ by more than 0.2 ns.
+     - agreement bench at tt (CI); tests of an agreeing and a disagreeing pair and of a DC error.
+   * - R4-5
+     - The plan judged the third fast word against the ideal word instead of its settled value.
+     - serious
+     - The locked figure is the third word against the mean of the fifth and sixth, and mode_change_settled holds
+       the settled word against the ideal.
+     - mode_change and mode_change_settled at every corner (CI).

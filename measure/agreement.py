@@ -6,11 +6,14 @@ import sys
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, reference_voltage, worst
-from measure.residue import DAC_BITS, held_input
+from measure.residue import DAC_BITS, MID_CODE, held_input, held_value, top_difference
 from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
 
 # Samples after the warm-ups at a rising and a falling zero crossing
 CROSSINGS = 2
+# Times after the input path's edge at which its DAC holds the first trial code and then bit 8
+PATH_SETTLE = 15e-9
+PATH_STEP = 21e-9
 MEASURED = 4
 DELAY_AGREEMENT = 0.2e-9
 
@@ -41,23 +44,21 @@ def crossing_delays(time, source, helds, edges):
     return 0.5 * (first + second), -0.5 * (first - second) * first_slope
 
 
-def frozen_input(time, bottom, top, common, edge, settle, hold):
-    """Input that a top plate froze at a sampling edge.
+def path_held(data, edge, reference, settle=PATH_SETTLE, step=PATH_STEP):
+    """Held input of the input path alone, from its top plates with the DAC at the first trial code.
 
-    Once the top plate is open its charge is fixed, so bottom less k times the top plate's excursion from
-    VCM stays constant while the bottom plates go on tracking, with k the top node's total over sampled
-    capacitance. k is read from the same waveform between settle and hold after the edge.
+    Bit 8 steps the DAC by VREF/2 differential after settle, and the top plates' step over it gives the
+    attenuation.
     """
-    early, late = edge + settle, edge + hold
-    bottom_move = sample(time, bottom, late)[0] - sample(time, bottom, early)[0]
-    top_move = sample(time, top, late)[0] - sample(time, top, early)[0]
-    if abs(top_move) < 1e-5:
-        raise MeasurementError(f"the top plate does not follow its bottom plates after {edge:.4g} s")
-    ratio = bottom_move / top_move
-    return sample(time, bottom, early)[0] - ratio * (sample(time, top, early)[0] - sample(time, common, edge)[0])
+    before = top_difference(data, edge + settle, "xpath")
+    after = top_difference(data, edge + step, "xpath")
+    gain = abs(after - before) / (0.5 * reference)
+    if not 0.2 < gain < 1.0:
+        raise MeasurementError(f"the input path's DAC step after {edge:.4g} s gives an attenuation of {gain:.3f}")
+    return held_value(MID_CODE, before, gain, reference)
 
 
-def path_delay(data, warmup, settle, hold, threshold):
+def path_delay(data, warmup, reference, threshold):
     """Aperture delay of the input path alone, at the same two crossings."""
     time = data["time"]
     edges = crossings(time, column(data, "v(path_sample_top)"), threshold, rising=False)
@@ -65,12 +66,7 @@ def path_delay(data, warmup, settle, hold, threshold):
         raise MeasurementError(f"only {len(edges)} sampling edges of the input path alone")
     edges = edges[warmup:warmup + CROSSINGS]
     source = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
-    common = column(data, "v(xpath.vcm)")
-    helds = []
-    for edge in edges:
-        sides = [frozen_input(time, column(data, f"v(xpath.x_dac_{side}.bottom9)"), column(data, f"v(xpath.top{side})"),
-                              common, edge, settle, hold) for side in ("p", "n")]
-        helds.append(sides[0] - sides[1])
+    helds = [path_held(data, edge, reference) for edge in edges]
     return crossing_delays(time, source, helds, edges)
 
 
@@ -79,8 +75,6 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file", default="agreement.txt")
     parser.add_argument("--warmup", type=int, default=2)
-    parser.add_argument("--settle", type=float, default=2e-9)
-    parser.add_argument("--hold", type=float, default=7e-9)
     parser.add_argument("--vref")
     args = parser.parse_args(argv)
 
@@ -98,7 +92,7 @@ def main(argv=None):
     edges = [result["edge"] for result in results[:CROSSINGS]]
     helds = [held_input(data, edge, period, reference, threshold)[0] for edge in edges]
     delay, midscale = crossing_delays(time, source, helds, edges)
-    alone, alone_midscale = path_delay(data, args.warmup, args.settle, args.hold, threshold)
+    alone, alone_midscale = path_delay(data, args.warmup, reference, threshold)
     print(f"aperture_delay_ns = {delay * 1e9:.4f}")
     print(f"midscale_error_lsb = {midscale / lsb:.4f}")
     print(f"path_delay_ns = {alone * 1e9:.4f}")

@@ -25,11 +25,11 @@ def dac_code(data, at, threshold):
     return read_word(data, "xdut.dp{}", DAC_BITS, at, threshold)
 
 
-def top_difference(data, at):
-    """Differential top-plate voltage at one instant, in V."""
+def top_difference(data, at, core="xdut.x_core"):
+    """Differential top-plate voltage of one analog core at one instant, in V."""
     time = data["time"]
-    return (sample(time, column(data, "v(xdut.x_core.topp)"), at)[0]
-            - sample(time, column(data, "v(xdut.x_core.topn)"), at)[0])
+    return (sample(time, column(data, f"v({core}.topp)"), at)[0]
+            - sample(time, column(data, f"v({core}.topn)"), at)[0])
 
 
 def attenuation(data, edge, period, reference):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import agreement
-from measure.agreement import crossing_delays, frozen_input
+from measure.agreement import crossing_delays, path_held
 from measure.waveform import MeasurementError
 from synthetic import chopped_lines, converter_columns, digital, sampling_edges, run_module
 
@@ -15,7 +15,6 @@ DELAY = 1.2e-9
 AMPLITUDE = 0.9
 FREQUENCY = 15 / 32 / (24 * PERIOD)
 VCM = 0.3
-RATIO = 1.65
 COUNT = 8
 EDGES = sampling_edges(COUNT, PERIOD)
 # Sample 2 sits on a rising zero crossing of the held input and sample 3 near a falling one
@@ -44,17 +43,15 @@ def agreement_run(delay=DELAY, path=1.1e-9, held_error=0.0, word_errors=(0, 0, 0
     columns["v(vinp_source)"] = 0.5 + source(time) / 2
     columns["v(vinn_source)"] = 0.5 - source(time) / 2
 
-    # Input path alone: top plates at VCM while tracking, then following their bottom plates by 1/k
+    # Input path alone: the DAC at the first trial code from 12 ns after each edge and bit 8 from 16 ns
     columns["v(path_sample_top)"] = digital(time, [(edge - 2 * PERIOD, edge - 1e-9) for edge in EDGES])
-    columns["v(xpath.vcm)"] = np.full_like(time, VCM)
-    for sign, side in ((1, "p"), (-1, "n")):
-        bottom = 0.5 + sign * source(time - path) / 2
-        top = np.full_like(time, VCM)
-        for edge in EDGES:
-            follow = (time >= edge) & (time < edge + PERIOD / 2)
-            top[follow] = VCM + (bottom[follow] - (0.5 + sign * source(edge - path) / 2)) / RATIO
-        columns[f"v(xpath.top{side})"] = top
-        columns[f"v(xpath.x_dac_{side}.bottom9)"] = bottom
+    difference = np.zeros_like(time)
+    for edge in EDGES:
+        held = float(source(edge - path))
+        difference[(time >= edge + 12e-9) & (time < edge + 16e-9)] = -GAIN * held
+        difference[(time >= edge + 16e-9) & (time < edge + 22e-9)] = -GAIN * (held - 0.5)
+    columns["v(xpath.topp)"] = VCM + difference / 2
+    columns["v(xpath.topn)"] = VCM - difference / 2
     return columns
 
 
@@ -62,21 +59,21 @@ def figures_of(text):
     return dict(line.split(" = ") for line in text.splitlines())
 
 
-# Frozen input of the path alone
+# Held input of the path alone
 
-@pytest.mark.parametrize("ratio", [1.3, 2.1])
-def test_frozen_input_with_any_ratio(ratio):
+@pytest.mark.parametrize("held", [-0.31, 0.0, 0.42])
+def test_path_held_from_its_top_plates(held):
     time = np.linspace(0, 40e-9, 4001)
-    bottom = 0.2 + 1e7 * time
-    top = np.where(time < 10e-9, VCM, VCM + (bottom - 0.3) / ratio)
-    frozen = frozen_input(time, bottom, top, np.full_like(time, VCM), 10e-9, 2e-9, 7e-9)
-    assert frozen == pytest.approx(0.3, abs=1e-9)
+    difference = np.where(time < 16e-9, -0.7 * held, -0.7 * (held - 0.5))
+    data = {"time": time, "v(xpath.topp)": VCM + difference / 2, "v(xpath.topn)": VCM - difference / 2}
+    assert path_held(data, 0.0, 1.0) == pytest.approx(held, abs=1e-9)
 
 
-def test_frozen_input_with_a_still_top_plate_fails():
+def test_path_without_its_dac_step_fails():
     time = np.linspace(0, 40e-9, 4001)
-    with pytest.raises(MeasurementError, match="does not follow"):
-        frozen_input(time, 0.2 + 1e7 * time, np.full_like(time, VCM), np.full_like(time, VCM), 10e-9, 2e-9, 7e-9)
+    data = {"time": time, "v(xpath.topp)": np.full_like(time, VCM), "v(xpath.topn)": np.full_like(time, VCM)}
+    with pytest.raises(MeasurementError, match="attenuation"):
+        path_held(data, 0.0, 1.0)
 
 
 # Delay at the two crossings
@@ -138,7 +135,7 @@ def test_main_word_error_shows_in_the_sine_error(write_wrdata, tmp_path, capsys)
     assert float(figures["sine_error_lsb"]) == pytest.approx(abs(float(figures["error2_lsb"])), abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["v(xpath.x_dac_n.bottom9)", "v(xpath.topp)", "v(xdut.x_core.topp)", "v(xdut.dp3)"])
+@pytest.mark.parametrize("name", ["v(xpath.topn)", "v(path_sample_top)", "v(xdut.x_core.topp)", "v(xdut.dp3)"])
 def test_main_missing_column_fails(write_wrdata, tmp_path, name):
     columns = agreement_run()
     del columns[name]
