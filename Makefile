@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff convert clean
+.PHONY: all netlists rtl layout test pytest signoff convert clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -28,6 +28,18 @@ build/design/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/design -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw the comparator
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl build/design/comparator.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for the comparator"; exit 1; }
+
+# Picture of the comparator layout
+doc/plots/comparator_layout.png: layout/plot.py build/layout/comparator.gds
+	$(PYTHON_EXE) $< build/layout/comparator.gds $@
 
 # Run the tests and the sign-off
 test: pytest signoff

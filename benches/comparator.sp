@@ -8,7 +8,9 @@ rref ref_source vref 50
 ibias ibias 0 {ibias}
 vfast_in fast_in 0 {vdd}
 xfast fast fast_in vdda 0 sg13g2_buf_1
-xbias vdda 0 vref ibias fast vbp vcm bias_bank
+vreset_in reset_in 0 {vdd}
+xreset rst_n reset_in vdda 0 sg13g2_buf_1
+xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 
 * Inputs track VCM through 1 Meg, so the 640 fF holds its charge over the run.
 bsource_p source_p 0 v=v(vcm)+{cm}+{diff}/2

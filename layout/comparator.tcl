@@ -1,0 +1,758 @@
+# Comparator layout
+
+set netlist_path [expr {[info exists env(NETLIST)] ? $env(NETLIST) : "build/design/comparator.spice"}]
+set output_dir [expr {[info exists env(OUTPUT)] ? $env(OUTPUT) : "build/layout"}]
+file mkdir $output_dir
+
+# Row order, left to right
+# An entry is {device NAME}, {pair A B} for an ABBA row of unit fingers with
+# dummies at both ends and every second finger mirrored, so that neighbours
+# face each other with like terminals, {matched A B ...} for devices in one
+# row with dummies at both ends and the second half mirrored, {mirror A B ...}
+# for devices whose second half is the mirror image of the first, {space
+# NAME} for the gap that lines a block up with its other half in the other
+# row, or {mark NAME} for a place that later steps refer to.
+set top_row {
+    {device XMchop_bar_p}
+    {device XMdirect_select_up_a} {device XMdirect_select_up_b} {device XMdirect_bar_p}
+    {device XMdirect_drive_p} {device XMdirect_delay_p} {device XMdirect_late_p}
+    {device XMcross_select_up_a} {device XMcross_select_up_b} {device XMcross_bar_p}
+    {device XMcross_drive_p} {device XMcross_delay_p} {device XMcross_late_p}
+    {device XMtail}
+    {space chopper} {mark chopper_start}
+    {matched XMswitch_direct_p_p XMswitch_cross_p_p XMswitch_cross_n_p XMswitch_direct_n_p}
+    {mark chopper_end}
+    {space preamp} {mark preamp_start}
+    {pair XMinput_p XMinput_n}
+    {mark preamp_end}
+    {device XMclock_bar_p} {device XMlatch_tail}
+    {space strongarm} {mark strongarm_start}
+    {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
+    {mark strongarm_end}
+    {space latch} {mark latch_start}
+    {mirror XMset_bar_p XMhold_p_up XMhold_p_keep_up XMhold_n_keep_up XMhold_n_up XMreset_bar_p}
+    {mark latch_end}
+}
+set bottom_row {
+    {device XMchop_bar_n}
+    {device XMdirect_select_down_a} {device XMdirect_select_down_b} {device XMdirect_bar_n}
+    {device XMdirect_drive_n} {device XMdirect_delay_n} {device XMdirect_late_n}
+    {device XMcross_select_down_a} {device XMcross_select_down_b} {device XMcross_bar_n}
+    {device XMcross_drive_n} {device XMcross_delay_n} {device XMcross_late_n}
+    {space chopper} {mark chopper_start}
+    {matched XMswitch_direct_p_n XMswitch_cross_p_n XMswitch_cross_n_n XMswitch_direct_n_n}
+    {mark chopper_end}
+    {space preamp} {mark preamp_start}
+    {pair XMload_p XMload_n} {pair XMcross_load_p XMcross_load_n}
+    {mark preamp_end}
+    {device XMclock_bar_n}
+    {space strongarm} {mark strongarm_start}
+    {pair XMlatch_down_p XMlatch_down_n}
+    {mark strongarm_end}
+    {space latch} {mark latch_start}
+    {mirror XMreset_internal_p XMreset_decision_p XMset_bar_n XMhold_p_pull XMhold_p_keep
+        XMhold_n_keep XMhold_n_pull XMreset_bar_n XMreset_decision_n XMreset_internal_n}
+    {mark latch_end}
+}
+
+# Capacitors over the preamp, left to right, each half the mirror image of the other
+set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
+
+# Channel tracks
+# The halves of each pair lie on adjacent tracks with a ground track after
+# each pair, so that both halves see the same neighbours over the same length.
+# With one track per net in netlist order the halves differed by a few
+# femtofarads, and the extracted comparator then decided the same way in both
+# chop phases for a 1 mV input.
+set paired_tracks {pre_p gate_p INP decision_p latch_int_p set_b hold_p OUTP}
+set regions {chopper preamp strongarm latch}
+set pairs {
+    {INP INN} {gate_p gate_n} {pre_p pre_n} {decision_p decision_n}
+    {latch_int_p latch_int_n} {set_b reset_b} {OUTP OUTN} {hold_p hold_n}
+    {direct cross} {direct_b cross_b} {direct_stack cross_stack}
+    {direct_select cross_select} {direct_delayed cross_delayed} {direct_late cross_late}
+}
+
+# Geometry in um
+set track_pitch 0.42
+set via_end 0.145
+set side_offset 0.5
+set device_gap 0.8
+set well_gap 2.6
+
+# Space the chopper switches apart
+# Every terminal reaches its track on a stub across the channel, and a stub
+# beside another switch's stub couples a fraction of a femtofarad to it, enough
+# to move the held input by a millivolt at each chopper edge.
+set matched_gap 2.0
+
+# Units of a pair face each other with like terminals, so they can sit close.
+set facing_gap 0.6
+set dummy_gap 1.0
+
+proc um {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half_x half_y} {
+    draw $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+proc spice_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set suffix [string index $text end]
+    if {[dict exists $scale $suffix]} {
+        return [expr {[string range $text 0 end-1] * [dict get $scale $suffix] * 1e6}]
+    }
+    return [expr {$text * 1e6}]
+}
+
+# Read the netlisted schematic
+puts "comparator layout: reading $netlist_path"
+set ports {}
+set handle [open $netlist_path]
+set text [string map {"\n+" " "} [read $handle]]
+close $handle
+set devices [dict create]
+foreach line [split $text "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words 0] eq ".subckt"} {
+        set ports [lrange $words 2 end]
+        continue
+    }
+    set model [lindex $words 5]
+    if {$model eq "sg13_lv_nmos" || $model eq "sg13_lv_pmos"} {
+        set entry [dict create model $model d [lindex $words 1] g [lindex $words 2] \
+            s [lindex $words 3] b [lindex $words 4] ng 1]
+        foreach word [lrange $words 6 end] {
+            lassign [split $word =] key value
+            if {$key in {w l}} {dict set entry $key [spice_value $value]}
+            if {$key eq "ng"} {dict set entry ng $value}
+        }
+        dict set devices [lindex $words 0] $entry
+    } elseif {[lindex $words 3] eq "cap_cmim"} {
+        set entry [dict create model cap_cmim top [lindex $words 1] bottom [lindex $words 2]]
+        foreach word [lrange $words 4 end] {
+            lassign [split $word =] key value
+            if {$key in {w l}} {dict set entry $key [spice_value $value]}
+        }
+        dict set devices [lindex $words 0] $entry
+    }
+}
+puts "comparator layout: [dict size $devices] devices, ports $ports"
+
+# Split a matched device into units
+# The units are as large as an even count allows, which keeps the row short.
+# With four or more units per device the row runs ABBA BAAB and puts one
+# device's unit at each end. Otherwise the same device ends the row at both
+# sides, and the dummies stand further off so that they load it less.
+proc unit_fingers {fingers} {
+    for {set unit 6} {$unit >= 1} {incr unit -1} {
+        if {$fingers % $unit == 0 && ($fingers / $unit) % 2 == 0} {return $unit}
+    }
+    error "$fingers fingers can't be split into an even number of units"
+}
+
+# Expand rows into drawn units
+# A unit is {model w l nf d g s b gap mirrored}, w for one finger. Dummies
+# tie every terminal to the bulk.
+proc unit_of {name fingers} {
+    global devices
+    set device [dict get $devices $name]
+    dict with device {
+        return [list $model [expr {$w / $ng}] $l $fingers $d $g $s $b]
+    }
+}
+
+proc dummy_of {unit} {
+    lassign $unit model w l nf d g s b
+    return [list $model $w $l 1 $b $b $b $b]
+}
+
+proc expand_row {row} {
+    global devices matched_gap dummy_gap facing_gap
+    set units {}
+    set placed {}
+    foreach entry $row {
+        set kind [lindex $entry 0]
+        set names [lrange $entry 1 end]
+        if {$kind in {mark space}} {
+            lappend units $entry
+            continue
+        }
+        foreach name $names {
+            if {![dict exists $devices $name]} {error "device $name is not in the schematic"}
+            if {$name ni $placed} {lappend placed $name}
+        }
+        switch $kind {
+            device {
+                set name [lindex $names 0]
+                lappend units [unit_of $name [dict get $devices $name ng]]
+            }
+            pair {
+                lassign $names first second
+                set fingers [dict get $devices $first ng]
+                if {[dict get $devices $second ng] != $fingers} {error "$first and $second differ in fingers"}
+                set unit_fingers [unit_fingers $fingers]
+                set count [expr {$fingers / $unit_fingers}]
+                set a [unit_of $first $unit_fingers]
+                set b [unit_of $second $unit_fingers]
+                set end_gap [expr {$count % 4 == 0 ? "" : $dummy_gap}]
+                lappend units [list {*}[dummy_of $a] $end_gap 0]
+                for {set k 0} {$k < 2 * $count} {incr k} {
+                    set first_in_block [expr {($k / 4) % 2 == 0 ? $a : $b}]
+                    set second_in_block [expr {($k / 4) % 2 == 0 ? $b : $a}]
+                    set unit [expr {$k % 4 == 0 || $k % 4 == 3 ? $first_in_block : $second_in_block}]
+                    set gap [expr {$k == 2 * $count - 1 ? $end_gap : $facing_gap}]
+                    lappend units [list {*}$unit $gap [expr {$k % 2}]]
+                }
+                lappend units [list {*}[dummy_of $a] "" 1]
+            }
+            matched {
+                set members {}
+                foreach name $names {
+                    lappend members [unit_of $name [dict get $devices $name ng]]
+                }
+                set members [list [dummy_of [lindex $members 0]] {*}$members [dummy_of [lindex $members end]]]
+                set half [expr {[llength $members] / 2}]
+                set index 0
+                foreach unit $members {
+                    lappend units [list {*}$unit $matched_gap [expr {$index >= $half}]]
+                    incr index
+                }
+            }
+            mirror {
+                set half [expr {[llength $names] / 2}]
+                set index 0
+                foreach name $names {
+                    lappend units [list {*}[unit_of $name [dict get $devices $name ng]] "" [expr {$index >= $half}]]
+                    incr index
+                }
+            }
+            default {error "unknown row entry $kind"}
+        }
+    }
+    return [list $units $placed]
+}
+
+# Generate each cell once
+set cells [dict create]
+proc generated_cell {model args} {
+    global cells
+    set key [list $model {*}$args]
+    if {![dict exists $cells $key]} {
+        box 0 0 0 0
+        set name generated_[dict size $cells]
+        magic::gencell sg13g2::$model $name {*}$args
+        select cell $name
+        dict set cells $key [instance list celldef $name]
+        delete
+    }
+    return [dict get $cells $key]
+}
+
+# Gates are contacted on the channel side only, which moves the diffusion off
+# the cell's origin, away from the contact, by half the contact's extra reach.
+# Under 0.3 um the contact columns reach past the channel, so the gate contact
+# moves out to keep its Metal1 spacing to them.
+proc gate_reach {w} {
+    return [expr {$w < 0.3 ? 0.27 : 0.22}]
+}
+
+# The generator widens the diffusion at the contacts of a finger under 0.3 um
+# and moves the contacts out, and moves the gate contact out as well when the
+# gate is also under 0.3 um long.
+proc drawn_reach {w l} {
+    return [expr {[gate_reach $w] + ($w < 0.3 && $l < 0.3 ? (0.3 - $w) / 2.0 : 0.0)}]
+}
+
+proc column_pitch {w l} {
+    return [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+}
+
+proc device_cell {model w l nf direction} {
+    set contacts [expr {$direction > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    return [generated_cell $model w [format %.3f $w] l [format %.3f $l] nf $nf viagate 0 \
+        gate_to_polycont [gate_reach $w] {*}$contacts]
+}
+
+# Terminal list: {net x y kind}
+set terminals {}
+set marks [dict create]
+
+proc add_terminal {net x y layer} {
+    global terminals
+    lappend terminals [list $net $x $y $layer]
+}
+
+# Place one row of units
+# The channel side of every diffusion lines up at edge_y. The top row turns
+# its terminals down on Metal2, the bottom row up on Metal4.
+proc place_row {row units edge_y direction} {
+    global side_offset device_gap well_gap marks spacers drawing
+    set x 0.0
+    set segments {}
+    set bulk_now ""
+    set far_edge $edge_y
+    set index 0
+    foreach unit $units {
+        switch [lindex $unit 0] {
+            mark {
+                dict set marks $row:[lindex $unit 1] $x
+                continue
+            }
+            space {
+                if {[dict exists $spacers $row:[lindex $unit 1]]} {
+                    set x [expr {$x + [dict get $spacers $row:[lindex $unit 1]]}]
+                }
+                continue
+            }
+        }
+        lassign $unit model w l nf d g s b gap mirrored
+        if {$gap eq ""} {set gap $device_gap}
+        if {$b ne $bulk_now} {
+            if {$bulk_now ne ""} {
+                lset segments end 1 [expr {$x - $device_gap + 0.3}]
+                set x [expr {$x + $well_gap}]
+            }
+            lappend segments [list $x 0 $b $x]
+            set x [expr {$x + $device_gap}]
+            set bulk_now $b
+        }
+
+        # A mirrored device has its gate stub on the left and its drain on the right
+        set pitch [column_pitch $w $l]
+        if {$mirrored eq "1"} {
+            set side_x $x
+            set first_column [expr {$x + $side_offset}]
+        } else {
+            set first_column $x
+            set side_x [expr {$x + $nf * $pitch + $side_offset}]
+        }
+        set last_column [expr {$first_column + $nf * $pitch}]
+        set next_x [expr {max($side_x, $last_column) + $gap}]
+        set top [expr {$edge_y + $direction * ($w / 2.0 + max($w / 2.0, 0.26) + 0.8)}]
+        if {$direction * ($top - $far_edge) > 0} {set far_edge $top}
+
+        set center_x [expr {$first_column + $nf / 2.0 * $pitch}]
+        set center_y [expr {$edge_y + $direction * $w / 2.0}]
+        if {$drawing} {
+            set cell [device_cell $model $w $l $nf $direction]
+            box 0 0 0 0
+            getcell $cell child 0 0 parent [um $center_x] [um [expr {$center_y - $direction * ([drawn_reach $w $l] - 0.03) / 2.0}]]
+            identify device_${row}_$index
+            incr index
+        }
+
+        # Source and drain columns alternate from the drain
+        # Narrow columns get more Metal1 on the far side for the area rule. The
+        # drain columns of a unit are strapped on Metal2 beyond the far side
+        # of the diffusion and leave on one stub, away from the gate stub,
+        # which keeps the number of stubs across the channel down.
+        set strap_y [expr {$center_y + $direction * (max($w / 2.0, 0.26) + 0.35)}]
+        set drain_columns {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set from_drain [expr {$mirrored eq "1" ? $nf - $i : $i}]
+            set column_x [expr {$first_column + $i * $pitch}]
+            draw metal1 [expr {$column_x - 0.13}] [expr {$center_y - $direction * 0.105}] \
+                [expr {$column_x + 0.13}] [expr {$center_y + $direction * max(0.25, $w / 2.0 - 0.045)}]
+            if {$from_drain % 2 == 0} {
+                lappend drain_columns $column_x
+            } else {
+                add_terminal $s $column_x $center_y column
+            }
+        }
+        add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y column
+        if {[llength $drain_columns] > 1} {
+            foreach column_x $drain_columns {
+                draw metal2 [expr {$column_x - 0.1}] $center_y [expr {$column_x + 0.1}] [expr {$strap_y + $direction * 0.1}]
+            }
+            draw metal2 [expr {[lindex $drain_columns 0] - 0.1}] [expr {$strap_y - 0.1}] \
+                [expr {[lindex $drain_columns end] + 0.1}] [expr {$strap_y + 0.1}]
+        }
+
+        # Join the channel-side gate contacts and take the gate out beside the device
+        set gate_y [expr {$edge_y - $direction * [drawn_reach $w $l]}]
+        set bar_low [expr {min($side_x, $first_column + $pitch / 2.0 - 0.1)}]
+        set bar_high [expr {max($side_x, $last_column - $pitch / 2.0 + 0.1)}]
+        draw metal1 $bar_low [expr {$gate_y - 0.08}] $bar_high [expr {$gate_y + 0.08}]
+        square metal1 $side_x $gate_y 0.105 0.145
+        square via1 $side_x $gate_y 0.1 0.1
+        square metal2 $side_x $gate_y 0.1 0.145
+        add_terminal $g $side_x $gate_y side
+        set x $next_x
+    }
+    lset segments end 1 [expr {$x - $device_gap + 0.3}]
+    return [list $segments $far_edge $x]
+}
+
+# Draw the well taps along the far side of a row
+proc draw_taps {segments far_edge direction} {
+    set tap_low [expr {$far_edge + $direction * 0.5}]
+    set tap_high [expr {$tap_low + $direction * 0.3}]
+    set tap_mid [expr {($tap_low + $tap_high) / 2.0}]
+    foreach segment $segments {
+        lassign $segment start end bulk stub_x
+        if {$direction > 0} {
+            draw nsd [expr {$start - 0.3}] $tap_low $end $tap_high
+            draw nsc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
+        } else {
+            draw psd [expr {$start - 0.3}] $tap_low $end $tap_high
+            draw psc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
+        }
+        draw metal1 [expr {$start - 0.28}] [expr {$tap_mid - 0.08}] [expr {$end - 0.02}] [expr {$tap_mid + 0.08}]
+        square metal1 $stub_x $tap_mid 0.105 0.145
+        square via1 $stub_x $tap_mid 0.1 0.1
+        square metal2 $stub_x $tap_mid 0.1 0.145
+        add_terminal $bulk $stub_x $tap_mid side
+    }
+    return $tap_high
+}
+
+# Build the cell
+load comparator -force
+box 0 0 0 0
+lassign [expand_row $top_row] top_units top_names
+lassign [expand_row $bottom_row] bottom_units bottom_names
+set drawn [concat $top_names $bottom_names $capacitors]
+foreach name [dict keys $devices] {
+    if {$name ni $drawn} {error "device $name has no place in the rows"}
+}
+set nets {}
+foreach unit [concat $top_units $bottom_units] {
+    foreach net [lrange $unit 4 7] {
+        if {$net ni $nets && [lindex $unit 0] ni {mark space}} {lappend nets $net}
+    }
+}
+foreach name $capacitors {
+    foreach net [list [dict get $devices $name top] [dict get $devices $name bottom]] {
+        if {$net ni $nets} {lappend nets $net}
+    }
+}
+
+proc partner {net} {
+    global pairs
+    foreach pair $pairs {
+        lassign $pair first second
+        if {$net eq $first} {return $second}
+        if {$net eq $second} {return $first}
+    }
+    return $net
+}
+
+# Place the capacitors over the preamp
+# The two halves are mirror images, each capacitor with its TopVia1 on the
+# outer side. Each plate drops on Metal4 across the top row, which uses no
+# Metal4, and shifts outward first until it stands 0.8 um clear of every
+# Metal4 stub of the bottom row.
+proc clear_at {x} {
+    global bottom_terminals terminals
+    foreach terminal [concat $bottom_terminals $terminals] {
+        if {abs([lindex $terminal 1] - $x) < 0.8} {return 0}
+    }
+    return 1
+}
+
+# Find the smallest outward shift that clears a drop
+proc free_offset {center offset side} {
+    while {![clear_at [expr {$center + $side * $offset}]]} {
+        set offset [expr {$offset + 0.1}]
+    }
+    return $offset
+}
+
+proc drop_point {net x y stub_x} {
+    square via4 $x $y 0.1 0.1
+    square metal4 $x $y 0.1 0.145
+    draw metal4 [expr {min($x, $stub_x) - 0.1}] [expr {$y - 0.145}] [expr {max($x, $stub_x) + 0.1}] [expr {$y + 0.145}]
+    add_terminal $net $stub_x $y plate
+}
+
+proc place_capacitors {top_tap} {
+    global capacitors devices marks drawing
+    set center [expr {([dict get $marks top:preamp_start] + [dict get $marks top:preamp_end]) / 2.0}]
+    set count [expr {[llength $capacitors] / 2}]
+    set left [lreverse [lrange $capacitors 0 [expr {$count - 1}]]]
+    set right [lrange $capacitors $count end]
+    set edge 0.5
+    foreach left_name $left right_name $right {
+        set entry [dict get $devices $left_name]
+        set half [expr {max([dict get $entry w], [dict get $entry l]) / 2.0}]
+        set cap_offset [expr {$edge + $half + 0.6}]
+        set via_offset [expr {$cap_offset + $half + 1.6}]
+        set cap_y [expr {$top_tap + 2.1 + $half}]
+        set plate_low [expr {$cap_y - [dict get $entry l] / 2.0 - 0.6}]
+        foreach side {-1 1} name [list $left_name $right_name] {
+            set entry [dict get $devices $name]
+            set cap_x [expr {$center + $side * $cap_offset}]
+            set via_x [expr {$center + $side * $via_offset}]
+            if {$drawing} {
+                set cell [generated_cell cap_cmim w [format %.3f [dict get $entry w]] l [format %.3f [dict get $entry l]]]
+                box 0 0 0 0
+                getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
+                identify capacitor_$name
+            }
+
+            draw metal5 [expr {$cap_x - 0.3}] [expr {$plate_low - 1.0}] [expr {$cap_x + 0.3}] $plate_low
+            set plate_stub [free_offset $center $cap_offset $side]
+            drop_point [dict get $entry bottom] $cap_x [expr {$plate_low - 0.7}] [expr {$center + $side * $plate_stub}]
+
+            draw metal6 [expr {$cap_x - $half}] [expr {$cap_y - $half}] [expr {$cap_x + $half}] [expr {$cap_y + $half}]
+            draw metal6 $cap_x [expr {$cap_y - 0.85}] [expr {$via_x + $side * 0.9}] [expr {$cap_y + 0.85}]
+            square via5 $via_x $cap_y 0.45 0.45
+            square metal5 $via_x $cap_y 0.5 0.5
+            set via_stub [free_offset $center $via_offset $side]
+            drop_point [dict get $entry top] $via_x $cap_y [expr {$center + $side * $via_stub}]
+        }
+        set edge [expr {$via_offset + 2.6}]
+    }
+}
+
+# Place rows, wells, taps and capacitors
+proc place_all {top_edge bottom_edge} {
+    global terminals top_units bottom_units top_terminals bottom_terminals cap_terminals
+    global top_tap top_end bottom_end
+    set terminals {}
+    lassign [place_row top $top_units $top_edge 1] top_segments top_far top_end
+    set top_tap [draw_taps $top_segments $top_far 1]
+    foreach segment $top_segments {
+        lassign $segment start end
+        draw nwell [expr {$start - 0.6}] [expr {$top_edge - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
+    }
+    set top_terminals $terminals
+
+    set terminals {}
+    lassign [place_row bottom $bottom_units $bottom_edge -1] bottom_segments bottom_far bottom_end
+    set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA [lindex $bottom_segments 0 3]]]
+    draw_taps $bottom_segments $bottom_far -1
+    set bottom_terminals $terminals
+
+    set terminals {}
+    place_capacitors $top_tap
+    set cap_terminals $terminals
+}
+
+# Line the matched blocks up in both rows
+# Each block starts at the same place in both rows and the narrower half is
+# centred over the wider, so that the blocks' mirror axes coincide.
+puts "comparator layout: planning the rows"
+set drawing 0
+set spacers [dict create]
+foreach region $regions {
+    place_all 10.0 -1.0
+    set widths {}
+    foreach row {top bottom} {
+        lappend widths [expr {[dict get $marks $row:${region}_end] - [dict get $marks $row:${region}_start]}]
+    }
+    set start [expr {max([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
+    set widest [tcl::mathfunc::max {*}$widths]
+    foreach row {top bottom} width $widths {
+        dict set spacers $row:$region [expr {$start - [dict get $marks $row:${region}_start] + ($widest - $width) / 2.0}]
+    }
+}
+place_all 10.0 -1.0
+
+# Find the reach of each net
+set spans [dict create]
+foreach terminal [concat $top_terminals $bottom_terminals $cap_terminals] {
+    lassign $terminal net x
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+set low_all 1e9
+set high_all -1e9
+dict for {net span} $spans {
+    lassign $span low high
+    set low_all [expr {min($low_all, $low)}]
+    set high_all [expr {max($high_all, $high)}]
+}
+
+# Give both halves of a pair the same span
+foreach pair $pairs {
+    lassign $pair first second
+    if {![dict exists $spans $first] || ![dict exists $spans $second]} continue
+    lassign [dict get $spans $first] low_first high_first
+    lassign [dict get $spans $second] low_second high_second
+    set span [list [expr {min($low_first, $low_second)}] [expr {max($high_first, $high_second)}]]
+    dict set spans $first $span
+    dict set spans $second $span
+}
+
+# Run every track that enters a matched block across all of it
+# The blocks are drawn as their own mirror images, and a track that stopped
+# inside one would cross the stubs of one half only.
+set reach $spans
+dict for {net span} $reach {
+    lassign $span low high
+    foreach region $regions {
+        set region_low [expr {min([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
+        set region_high [expr {max([dict get $marks top:${region}_end], [dict get $marks bottom:${region}_end])}]
+        if {$high >= $region_low && $low <= $region_high} {
+            lassign [dict get $spans $net] low_now high_now
+            dict set spans $net [list [expr {min($low_now, $region_low)}] [expr {max($high_now, $region_high)}]]
+        }
+    }
+}
+
+# Pack the tracks
+# Nets whose spans are apart share a track. From the bottom up the channel
+# holds ground, the pairs with a ground track after each half, the other nets
+# and the supply, so that the many ground and supply stubs stay short. The
+# lane of the first net in paired_tracks, which the bottom row loads most,
+# lies lowest.
+proc pack {groups} {
+    global spans
+    set lanes {}
+    set ends {}
+    foreach group [lsort -real -index 1 $groups] {
+        lassign $group name low high
+        set placed 0
+        for {set i 0} {$i < [llength $lanes]} {incr i} {
+            if {[lindex $ends $i] + 1.0 < $low} {
+                lset lanes $i [concat [lindex $lanes $i] [list $name]]
+                lset ends $i $high
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend lanes [list $name]
+            lappend ends $high
+        }
+    }
+    return $lanes
+}
+set paired {}
+set pair_groups {}
+foreach net $paired_tracks {
+    if {$net in $nets} {
+        lappend paired $net [partner $net]
+        lappend pair_groups [list $net {*}[dict get $spans $net]]
+    }
+}
+set single_groups {}
+foreach net $nets {
+    if {$net ni $paired && $net ni {VSSA VDDA}} {
+        lappend single_groups [list $net {*}[dict get $spans $net]]
+    }
+}
+set track_y [dict create]
+set track_count 1
+proc next_track {} {
+    global track_count channel_low track_pitch
+    set y [expr {$channel_low + $track_count * $track_pitch}]
+    incr track_count
+    return $y
+}
+set channel_low 0.0
+set shields [list [next_track]]
+set pair_lanes [pack $pair_groups]
+set first_lane 0
+for {set i 0} {$i < [llength $pair_lanes]} {incr i} {
+    if {[lindex $paired_tracks 0] in [lindex $pair_lanes $i]} {set first_lane $i}
+}
+foreach lane [list [lindex $pair_lanes $first_lane] {*}[lreplace $pair_lanes $first_lane $first_lane]] {
+    set y_first [next_track]
+    set y_second [next_track]
+    lappend shields [next_track]
+    foreach net $lane {
+        dict lappend track_y $net $y_first
+        dict lappend track_y [partner $net] $y_second
+    }
+}
+foreach lane [pack $single_groups] {
+    set y [next_track]
+    foreach net $lane {dict lappend track_y $net $y}
+}
+dict set track_y VSSA $shields
+dict set track_y VDDA [next_track]
+dict set spans VSSA [list [expr {$low_all - 1.2}] [expr {$high_all + 1.2}]]
+set channel_high [expr {$channel_low + $track_count * $track_pitch}]
+set top_edge [expr {$channel_high + 0.8}]
+set bottom_edge [expr {$channel_low - 0.8}]
+puts "comparator layout: [llength $nets] nets on [expr {$track_count - 1}] tracks"
+
+# Draw everything
+puts "comparator layout: placing the devices"
+set drawing 1
+place_all $top_edge $bottom_edge
+
+# Lay the Metal3 tracks
+dict for {net span} $spans {
+    lassign $span low high
+    foreach y [dict get $track_y $net] {
+        draw metal3 [expr {$low - 0.2}] [expr {$y - 0.1}] [expr {max($high + 0.2, $low + 0.6)}] [expr {$y + 0.1}]
+    }
+}
+
+# Drop the top row on Metal2
+foreach terminal $top_terminals {
+    lassign $terminal net x y
+    set ty [tcl::mathfunc::max {*}[dict get $track_y $net]]
+    draw metal2 [expr {$x - 0.1}] [expr {$ty - $via_end}] [expr {$x + 0.1}] $y
+    square via2 $x $ty 0.1 0.1
+}
+
+# Raise the bottom row on Metal4
+# The pads under each via stack are lengthened to the area rule of Metal2 and Metal3.
+foreach terminal $bottom_terminals {
+    lassign $terminal net x y
+    set ty [tcl::mathfunc::min {*}[dict get $track_y $net]]
+    draw metal2 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+    draw metal3 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+    square via2 $x $y 0.1 0.1
+    square via3 $x $y 0.1 0.1
+    draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$ty + $via_end}]
+    square via3 $x $ty 0.1 0.1
+}
+
+# Drop the capacitor plates on Metal4
+foreach terminal $cap_terminals {
+    lassign $terminal net x y
+    set ty [tcl::mathfunc::max {*}[dict get $track_y $net]]
+    draw metal4 [expr {$x - 0.1}] [expr {$ty - $via_end}] [expr {$x + 0.1}] $y
+    square via3 $x $ty 0.1 0.1
+}
+
+# Strap the ground tracks together at both ends
+foreach x [list [expr {$low_all - 1.0}] [expr {$high_all + 1.0}]] {
+    set ys [dict get $track_y VSSA]
+    draw metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] \
+        [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
+    foreach y $ys {square via2 $x $y 0.1 0.1}
+}
+
+# Label the ports on their tracks
+set port_index 1
+foreach net $ports {
+    if {![dict exists $spans $net]} {error "port $net reaches no device"}
+    lassign [dict get $spans $net] low high
+    set y [lindex [dict get $track_y $net] 0]
+    draw metal3 $low [expr {$y - 0.1}] [expr {$low + 0.2}] [expr {$y + 0.1}]
+    label $net c metal3
+    port make $port_index
+    incr port_index
+}
+
+# Check and write
+select top cell
+set bounds [box values]
+puts "comparator layout: bounds $bounds um"
+drc catchup
+puts "comparator layout: Magic DRC count [drc list count total]"
+foreach {why boxes} [drc listall why] {puts "  [llength $boxes] x $why: [lrange $boxes 0 1]"}
+gds write $output_dir/comparator.gds
+puts "comparator layout: wrote $output_dir/comparator.gds"
+quit -noprompt
