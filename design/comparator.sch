@@ -7,8 +7,8 @@ E {}
 T {Chopped comparator} 0 -400 0 0 0.5 0.5 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSSA}
-C {ipin.sym} 400 1400 0 0 {name=p3 lab=INP}
-C {ipin.sym} 350 1350 0 0 {name=p4 lab=INN}
+C {ipin.sym} 400 1340 0 0 {name=p3 lab=INP}
+C {ipin.sym} 350 1300 0 0 {name=p4 lab=INN}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=CHOP}
 C {ipin.sym} -400 -210 0 0 {name=p6 lab=LATCH}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=VBP}
@@ -180,87 +180,108 @@ C {lab_pin.sym} 1720 770 0 1 {name=l77 lab=VDDA}
 C {lab_pin.sym} 1720 800 0 1 {name=l78 lab=VDDA}
 C {lab_pin.sym} 1720 950 0 1 {name=l79 lab=VSSA}
 C {lab_pin.sym} 1720 920 0 1 {name=l80 lab=VSSA}
-T {Input chopper} 400 1300 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=Mswitch_direct_p_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 1 {name=Mswitch_direct_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1500 0 0 {name=l81 lab=direct}
-C {lab_pin.sym} 620 1500 0 1 {name=l82 lab=direct_b}
-C {lab_pin.sym} 520 1500 0 1 {name=l83 lab=VSSA}
-C {lab_pin.sym} 580 1500 0 0 {name=l84 lab=VDDA}
-T {each switch 2 x 0.3u nmos and 2 x 0.6u pmos, R_on near 3 kOhm at VCM for the fast-mode noise} 400 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=Mswitch_cross_n_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 1 {name=Mswitch_cross_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 1500 0 0 {name=l85 lab=cross}
-C {lab_pin.sym} 820 1500 0 1 {name=l86 lab=cross_b}
-C {lab_pin.sym} 720 1500 0 1 {name=l87 lab=VSSA}
-C {lab_pin.sym} 780 1500 0 0 {name=l88 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=Mswitch_cross_p_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 1 {name=Mswitch_cross_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1800 0 0 {name=l89 lab=cross}
-C {lab_pin.sym} 620 1800 0 1 {name=l90 lab=cross_b}
-C {lab_pin.sym} 520 1800 0 1 {name=l91 lab=VSSA}
-C {lab_pin.sym} 580 1800 0 0 {name=l92 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=Mswitch_direct_n_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 1 {name=Mswitch_direct_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 1800 0 0 {name=l93 lab=direct}
-C {lab_pin.sym} 820 1800 0 1 {name=l94 lab=direct_b}
-C {lab_pin.sym} 720 1800 0 1 {name=l95 lab=VSSA}
-C {lab_pin.sym} 780 1800 0 0 {name=l96 lab=VDDA}
-N 520 1470 520 1440 {lab=INP}
-N 520 1440 550 1440 {lab=INP}
-N 550 1440 580 1440 {lab=INP}
-N 580 1440 580 1470 {lab=INP}
-N 520 1530 520 1560 {lab=gate_p}
-N 520 1560 550 1560 {lab=gate_p}
-N 550 1560 580 1560 {lab=gate_p}
-N 580 1560 580 1530 {lab=gate_p}
-N 720 1470 720 1440 {lab=INN}
-N 720 1440 750 1440 {lab=INN}
-N 750 1440 780 1440 {lab=INN}
-N 780 1440 780 1470 {lab=INN}
-N 720 1530 720 1560 {lab=gate_p}
-N 720 1560 750 1560 {lab=gate_p}
-N 750 1560 780 1560 {lab=gate_p}
-N 780 1560 780 1530 {lab=gate_p}
-N 520 1770 520 1740 {lab=INP}
-N 520 1740 550 1740 {lab=INP}
-N 550 1740 580 1740 {lab=INP}
-N 580 1740 580 1770 {lab=INP}
-N 520 1830 520 1860 {lab=gate_n}
-N 520 1860 550 1860 {lab=gate_n}
-N 550 1860 580 1860 {lab=gate_n}
-N 580 1860 580 1830 {lab=gate_n}
-N 720 1770 720 1740 {lab=INN}
-N 720 1740 750 1740 {lab=INN}
-N 750 1740 780 1740 {lab=INN}
-N 780 1740 780 1770 {lab=INN}
-N 720 1830 720 1860 {lab=gate_n}
-N 720 1860 750 1860 {lab=gate_n}
-N 750 1860 780 1860 {lab=gate_n}
-N 780 1860 780 1830 {lab=gate_n}
-N 400 1400 550 1400 {lab=INP}
-N 550 1400 550 1440 {lab=INP}
-N 400 1400 400 1700 {lab=INP}
-N 400 1700 550 1700 {lab=INP}
-N 550 1700 550 1740 {lab=INP}
-N 350 1350 750 1350 {lab=INN}
-N 750 1350 750 1440 {lab=INN}
-N 750 1350 850 1350 {lab=INN}
-N 850 1350 850 1700 {lab=INN}
-N 850 1700 750 1700 {lab=INN}
-N 750 1700 750 1740 {lab=INN}
-N 550 1560 550 1600 {lab=gate_p}
-N 550 1600 750 1600 {lab=gate_p}
-N 750 1560 750 1600 {lab=gate_p}
-N 550 1860 550 1900 {lab=gate_n}
-N 550 1900 750 1900 {lab=gate_n}
-N 750 1860 750 1900 {lab=gate_n}
+T {Input chopper} 400 1180 0 0 0.35 0.35 {}
+T {each switch is a stacked nmos pair of 2 x 0.15u fingers and a pmos of 2 x 0.3u fingers} 400 1230 0 0 0.2 0.2 {}
+T {the stack holds off leakage near 36 pA at ff_hot, and wider switches raise gate tunnelling} 400 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=Mswitch_direct_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1560 0 0 {name=Mswitch_direct_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 1 {name=Mswitch_direct_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
+N 520 1470 520 1530 {lab=direct_p_stack}
+C {lab_pin.sym} 520 1470 0 1 {name=l81 lab=direct_p_stack}
+C {lab_pin.sym} 480 1440 0 0 {name=l82 lab=direct}
+C {lab_pin.sym} 520 1440 0 1 {name=l83 lab=VSSA}
+C {lab_pin.sym} 480 1560 0 0 {name=l84 lab=direct}
+C {lab_pin.sym} 520 1560 0 1 {name=l85 lab=VSSA}
+C {lab_pin.sym} 620 1500 0 1 {name=l86 lab=direct_b}
+C {lab_pin.sym} 580 1500 0 0 {name=l87 lab=VDDA}
+N 520 1410 520 1380 {lab=INP}
+N 520 1380 550 1380 {lab=INP}
+N 550 1380 580 1380 {lab=INP}
+N 580 1380 580 1470 {lab=INP}
+N 520 1590 520 1620 {lab=gate_p}
+N 520 1620 550 1620 {lab=gate_p}
+N 550 1620 580 1620 {lab=gate_p}
+N 580 1620 580 1530 {lab=gate_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=Mswitch_cross_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=Mswitch_cross_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 1 {name=Mswitch_cross_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
+N 720 1470 720 1530 {lab=cross_n_stack}
+C {lab_pin.sym} 720 1470 0 1 {name=l88 lab=cross_n_stack}
+C {lab_pin.sym} 680 1440 0 0 {name=l89 lab=cross}
+C {lab_pin.sym} 720 1440 0 1 {name=l90 lab=VSSA}
+C {lab_pin.sym} 680 1560 0 0 {name=l91 lab=cross}
+C {lab_pin.sym} 720 1560 0 1 {name=l92 lab=VSSA}
+C {lab_pin.sym} 820 1500 0 1 {name=l93 lab=cross_b}
+C {lab_pin.sym} 780 1500 0 0 {name=l94 lab=VDDA}
+N 720 1410 720 1380 {lab=INN}
+N 720 1380 750 1380 {lab=INN}
+N 750 1380 780 1380 {lab=INN}
+N 780 1380 780 1470 {lab=INN}
+N 720 1590 720 1620 {lab=gate_p}
+N 720 1620 750 1620 {lab=gate_p}
+N 750 1620 780 1620 {lab=gate_p}
+N 780 1620 780 1530 {lab=gate_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1840 0 0 {name=Mswitch_cross_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1960 0 0 {name=Mswitch_cross_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 1 {name=Mswitch_cross_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
+N 520 1870 520 1930 {lab=cross_p_stack}
+C {lab_pin.sym} 520 1870 0 1 {name=l95 lab=cross_p_stack}
+C {lab_pin.sym} 480 1840 0 0 {name=l96 lab=cross}
+C {lab_pin.sym} 520 1840 0 1 {name=l97 lab=VSSA}
+C {lab_pin.sym} 480 1960 0 0 {name=l98 lab=cross}
+C {lab_pin.sym} 520 1960 0 1 {name=l99 lab=VSSA}
+C {lab_pin.sym} 620 1900 0 1 {name=l100 lab=cross_b}
+C {lab_pin.sym} 580 1900 0 0 {name=l101 lab=VDDA}
+N 520 1810 520 1780 {lab=INP}
+N 520 1780 550 1780 {lab=INP}
+N 550 1780 580 1780 {lab=INP}
+N 580 1780 580 1870 {lab=INP}
+N 520 1990 520 2020 {lab=gate_n}
+N 520 2020 550 2020 {lab=gate_n}
+N 550 2020 580 2020 {lab=gate_n}
+N 580 2020 580 1930 {lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1840 0 0 {name=Mswitch_direct_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1960 0 0 {name=Mswitch_direct_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 1 {name=Mswitch_direct_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
+N 720 1870 720 1930 {lab=direct_n_stack}
+C {lab_pin.sym} 720 1870 0 1 {name=l102 lab=direct_n_stack}
+C {lab_pin.sym} 680 1840 0 0 {name=l103 lab=direct}
+C {lab_pin.sym} 720 1840 0 1 {name=l104 lab=VSSA}
+C {lab_pin.sym} 680 1960 0 0 {name=l105 lab=direct}
+C {lab_pin.sym} 720 1960 0 1 {name=l106 lab=VSSA}
+C {lab_pin.sym} 820 1900 0 1 {name=l107 lab=direct_b}
+C {lab_pin.sym} 780 1900 0 0 {name=l108 lab=VDDA}
+N 720 1810 720 1780 {lab=INN}
+N 720 1780 750 1780 {lab=INN}
+N 750 1780 780 1780 {lab=INN}
+N 780 1780 780 1870 {lab=INN}
+N 720 1990 720 2020 {lab=gate_n}
+N 720 2020 750 2020 {lab=gate_n}
+N 750 2020 780 2020 {lab=gate_n}
+N 780 2020 780 1930 {lab=gate_n}
+N 400 1340 550 1340 {lab=INP}
+N 550 1340 550 1380 {lab=INP}
+N 400 1340 400 1740 {lab=INP}
+N 400 1740 550 1740 {lab=INP}
+N 550 1740 550 1780 {lab=INP}
+N 350 1300 750 1300 {lab=INN}
+N 750 1300 750 1380 {lab=INN}
+N 750 1300 850 1300 {lab=INN}
+N 850 1300 850 1740 {lab=INN}
+N 850 1740 750 1740 {lab=INN}
+N 750 1740 750 1780 {lab=INN}
+N 550 1620 550 1660 {lab=gate_p}
+N 550 1660 750 1660 {lab=gate_p}
+N 750 1620 750 1660 {lab=gate_p}
+N 550 2020 550 2060 {lab=gate_n}
+N 550 2060 750 2060 {lab=gate_n}
+N 750 2020 750 2060 {lab=gate_n}
 T {Preamplifier} 1000 1300 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=Mtail format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=80u ng=80 m=1 as=15.5p ad=15.2p ps=113u pd=110.4u model=sg13_lv_pmos spiceprefix=X}
 T {80 fingers of the bias unit 1u/0.5u, 80 uA fast and 4 uA slow} 1260 1350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1400 0 0 {name=l97 lab=VBP}
-C {lab_pin.sym} 1220 1370 0 1 {name=l98 lab=VDDA}
-C {lab_pin.sym} 1220 1400 0 1 {name=l99 lab=VDDA}
+C {lab_pin.sym} 1180 1400 0 0 {name=l109 lab=VBP}
+C {lab_pin.sym} 1220 1370 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} 1220 1400 0 1 {name=l111 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1560 0 0 {name=Minput_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.2u w=48u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1560 0 1 {name=Minput_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.2u w=48u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u model=sg13_lv_pmos spiceprefix=X}
 T {8 fingers of 6u/0.2u, moderate inversion in fast mode for gm per uA} 1460 1520 0 0 0.2 0.2 {}
@@ -269,22 +290,22 @@ N 1220 1480 1120 1480 {lab=common}
 N 1120 1480 1120 1530 {lab=common}
 N 1220 1480 1320 1480 {lab=common}
 N 1320 1480 1320 1530 {lab=common}
-C {lab_pin.sym} 1220 1480 0 1 {name=l100 lab=common}
-C {lab_pin.sym} 1120 1560 0 0 {name=l101 lab=common}
-C {lab_pin.sym} 1320 1560 0 1 {name=l102 lab=common}
-N 750 1600 1000 1600 {lab=gate_p}
-N 1000 1600 1000 1560 {lab=gate_p}
+C {lab_pin.sym} 1220 1480 0 1 {name=l112 lab=common}
+C {lab_pin.sym} 1120 1560 0 0 {name=l113 lab=common}
+C {lab_pin.sym} 1320 1560 0 1 {name=l114 lab=common}
+N 750 1660 1000 1660 {lab=gate_p}
+N 1000 1660 1000 1560 {lab=gate_p}
 N 1000 1560 1080 1560 {lab=gate_p}
-N 750 1900 1440 1900 {lab=gate_n}
-N 1440 1900 1440 1560 {lab=gate_n}
+N 750 2060 1440 2060 {lab=gate_n}
+N 1440 2060 1440 1560 {lab=gate_n}
 N 1440 1560 1360 1560 {lab=gate_n}
-C {lab_pin.sym} 1000 1600 0 0 {name=l103 lab=gate_p}
-C {lab_pin.sym} 1440 1900 0 1 {name=l104 lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1760 0 0 {name=Mload_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2.4u ng=12 m=1 as=0.516p ad=0.456p ps=7.96u pd=6.96u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1190 1760 0 1 {name=Mcross_load_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2u ng=10 m=1 as=0.44p ad=0.38p ps=6.8u pd=5.8u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1760 0 0 {name=Mcross_load_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2u ng=10 m=1 as=0.44p ad=0.38p ps=6.8u pd=5.8u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1760 0 1 {name=Mload_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2.4u ng=12 m=1 as=0.516p ad=0.456p ps=7.96u pd=6.96u model=sg13_lv_nmos spiceprefix=X}
-T {diodes 12 and cross pair 10 fingers of 0.2u/0.5u, the ratio 0.83 sets a gain near 9} 1460 1720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 1660 0 0 {name=l115 lab=gate_p}
+C {lab_pin.sym} 1440 2060 0 1 {name=l116 lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1760 0 0 {name=Mload_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=3.2u ng=16 m=1 as=0.668p ad=0.608p ps=10.28u pd=9.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1190 1760 0 1 {name=Mcross_load_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2.8u ng=14 m=1 as=0.592p ad=0.532p ps=9.12u pd=8.12u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1760 0 0 {name=Mcross_load_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2.8u ng=14 m=1 as=0.592p ad=0.532p ps=9.12u pd=8.12u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1760 0 1 {name=Mload_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=3.2u ng=16 m=1 as=0.668p ad=0.608p ps=10.28u pd=9.28u model=sg13_lv_nmos spiceprefix=X}
+T {diodes 16 and cross pair 14 fingers of 0.2u/0.5u, the ratio 0.875 sets a gain near 10} 1460 1720 0 0 0.2 0.2 {}
 N 1120 1590 1120 1650 {lab=pre_p}
 N 1120 1650 1120 1730 {lab=pre_p}
 N 1120 1650 1060 1650 {lab=pre_p}
@@ -299,32 +320,32 @@ N 1380 1650 1380 1760 {lab=pre_n}
 N 1380 1760 1360 1760 {lab=pre_n}
 N 1320 1650 1270 1650 {lab=pre_n}
 N 1270 1650 1270 1730 {lab=pre_n}
-C {lab_pin.sym} 1060 1650 0 0 {name=l105 lab=pre_p}
-C {lab_pin.sym} 1380 1650 0 1 {name=l106 lab=pre_n}
-C {lab_pin.sym} 1210 1760 0 1 {name=l107 lab=pre_n}
-C {lab_pin.sym} 1230 1760 0 0 {name=l108 lab=pre_p}
-C {lab_pin.sym} 1120 1790 0 1 {name=l109 lab=VSSA}
-C {lab_pin.sym} 1120 1760 0 1 {name=l110 lab=VSSA}
-C {lab_pin.sym} 1170 1790 0 1 {name=l111 lab=VSSA}
-C {lab_pin.sym} 1170 1760 0 1 {name=l112 lab=VSSA}
-C {lab_pin.sym} 1270 1790 0 1 {name=l113 lab=VSSA}
-C {lab_pin.sym} 1270 1760 0 1 {name=l114 lab=VSSA}
-C {lab_pin.sym} 1320 1790 0 1 {name=l115 lab=VSSA}
-C {lab_pin.sym} 1320 1760 0 1 {name=l116 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cneutral_p model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
-T {18 fF cancels most of the pair Miller load} 1630 1350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 1370 0 0 {name=l117 lab=gate_p}
-C {lab_pin.sym} 1600 1430 0 0 {name=l118 lab=pre_n}
-C {sg13g2_pr/cap_cmim.sym} 1900 1400 0 0 {name=Cneutral_n model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 1370 0 0 {name=l119 lab=gate_n}
-C {lab_pin.sym} 1900 1430 0 0 {name=l120 lab=pre_p}
+C {lab_pin.sym} 1060 1650 0 0 {name=l117 lab=pre_p}
+C {lab_pin.sym} 1380 1650 0 1 {name=l118 lab=pre_n}
+C {lab_pin.sym} 1210 1760 0 1 {name=l119 lab=pre_n}
+C {lab_pin.sym} 1230 1760 0 0 {name=l120 lab=pre_p}
+C {lab_pin.sym} 1120 1790 0 1 {name=l121 lab=VSSA}
+C {lab_pin.sym} 1120 1760 0 1 {name=l122 lab=VSSA}
+C {lab_pin.sym} 1170 1790 0 1 {name=l123 lab=VSSA}
+C {lab_pin.sym} 1170 1760 0 1 {name=l124 lab=VSSA}
+C {lab_pin.sym} 1270 1790 0 1 {name=l125 lab=VSSA}
+C {lab_pin.sym} 1270 1760 0 1 {name=l126 lab=VSSA}
+C {lab_pin.sym} 1320 1790 0 1 {name=l127 lab=VSSA}
+C {lab_pin.sym} 1320 1760 0 1 {name=l128 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cneutral_p model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+T {22 fF cancels the pair Miller load and lowers the input capacitance} 1630 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1370 0 0 {name=l129 lab=gate_p}
+C {lab_pin.sym} 1600 1430 0 0 {name=l130 lab=pre_n}
+C {sg13g2_pr/cap_cmim.sym} 1900 1400 0 0 {name=Cneutral_n model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1370 0 0 {name=l131 lab=gate_n}
+C {lab_pin.sym} 1900 1430 0 0 {name=l132 lab=pre_p}
 C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=Cload_p model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {25 fF sets the preamp noise bandwidth, 1.3 ns fast and 12 ns slow} 1630 1850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 1870 0 0 {name=l121 lab=pre_p}
-C {lab_pin.sym} 1600 1930 0 0 {name=l122 lab=VSSA}
+T {25 fF sets the preamp noise bandwidth, 1.6 ns fast and 17 ns slow} 1630 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1870 0 0 {name=l133 lab=pre_p}
+C {lab_pin.sym} 1600 1930 0 0 {name=l134 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=Cload_n model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 1870 0 0 {name=l123 lab=pre_n}
-C {lab_pin.sym} 1900 1930 0 0 {name=l124 lab=VSSA}
+C {lab_pin.sym} 1900 1870 0 0 {name=l135 lab=pre_n}
+C {lab_pin.sym} 1900 1930 0 0 {name=l136 lab=VSSA}
 T {StrongARM latch} 1000 2080 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=Mclock_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
 T {drives the tail and four resets} 650 2150 0 0 0.2 0.2 {}
@@ -333,17 +354,17 @@ N 620 2230 620 2260 {lab=latch_b}
 N 620 2260 620 2290 {lab=latch_b}
 N 580 2200 580 2260 {lab=LATCH}
 N 580 2260 580 2320 {lab=LATCH}
-C {lab_pin.sym} 580 2260 0 0 {name=l125 lab=LATCH}
-C {lab_pin.sym} 620 2260 0 1 {name=l126 lab=latch_b}
-C {lab_pin.sym} 620 2170 0 1 {name=l127 lab=VDDA}
-C {lab_pin.sym} 620 2200 0 1 {name=l128 lab=VDDA}
-C {lab_pin.sym} 620 2350 0 1 {name=l129 lab=VSSA}
-C {lab_pin.sym} 620 2320 0 1 {name=l130 lab=VSSA}
+C {lab_pin.sym} 580 2260 0 0 {name=l137 lab=LATCH}
+C {lab_pin.sym} 620 2260 0 1 {name=l138 lab=latch_b}
+C {lab_pin.sym} 620 2170 0 1 {name=l139 lab=VDDA}
+C {lab_pin.sym} 620 2200 0 1 {name=l140 lab=VDDA}
+C {lab_pin.sym} 620 2350 0 1 {name=l141 lab=VSSA}
+C {lab_pin.sym} 620 2320 0 1 {name=l142 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=Mlatch_tail format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=16u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u model=sg13_lv_pmos spiceprefix=X}
 T {8 fingers of 2u, 1 ns at ss_cold} 1260 2150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 2200 0 0 {name=l131 lab=latch_b}
-C {lab_pin.sym} 1220 2170 0 1 {name=l132 lab=VDDA}
-C {lab_pin.sym} 1220 2200 0 1 {name=l133 lab=VDDA}
+C {lab_pin.sym} 1180 2200 0 0 {name=l143 lab=latch_b}
+C {lab_pin.sym} 1220 2170 0 1 {name=l144 lab=VDDA}
+C {lab_pin.sym} 1220 2200 0 1 {name=l145 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2340 0 0 {name=Mlatch_input_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2340 0 1 {name=Mlatch_input_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_pmos spiceprefix=X}
 T {4 fingers of 2u, half the tail} 1460 2300 0 0 0.2 0.2 {}
@@ -352,9 +373,9 @@ N 1220 2270 1120 2270 {lab=latch_tail}
 N 1120 2270 1120 2310 {lab=latch_tail}
 N 1220 2270 1320 2270 {lab=latch_tail}
 N 1320 2270 1320 2310 {lab=latch_tail}
-C {lab_pin.sym} 1220 2270 0 1 {name=l134 lab=latch_tail}
-C {lab_pin.sym} 1120 2340 0 0 {name=l135 lab=VDDA}
-C {lab_pin.sym} 1320 2340 0 1 {name=l136 lab=VDDA}
+C {lab_pin.sym} 1220 2270 0 1 {name=l146 lab=latch_tail}
+C {lab_pin.sym} 1120 2340 0 0 {name=l147 lab=VDDA}
+C {lab_pin.sym} 1320 2340 0 1 {name=l148 lab=VDDA}
 N 1060 1760 1060 2340 {lab=pre_p}
 N 1060 2340 1080 2340 {lab=pre_p}
 N 1380 1760 1380 2340 {lab=pre_n}
@@ -366,8 +387,8 @@ N 1120 2370 1120 2400 {lab=latch_int_p}
 N 1120 2400 1120 2430 {lab=latch_int_p}
 N 1320 2370 1320 2400 {lab=latch_int_n}
 N 1320 2400 1320 2430 {lab=latch_int_n}
-C {lab_pin.sym} 1120 2400 0 0 {name=l137 lab=latch_int_p}
-C {lab_pin.sym} 1320 2400 0 1 {name=l138 lab=latch_int_n}
+C {lab_pin.sym} 1120 2400 0 0 {name=l149 lab=latch_int_p}
+C {lab_pin.sym} 1320 2400 0 1 {name=l150 lab=latch_int_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2580 0 0 {name=Mlatch_down_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=2 m=1 as=0.34p ad=0.19p ps=3.36u pd=1.76u model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2580 0 1 {name=Mlatch_down_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=2 m=1 as=0.34p ad=0.19p ps=3.36u pd=1.76u model=sg13_lv_nmos spiceprefix=X}
 T {nmos pair 2 fingers of 0.5u, regenerates once the outputs pass Vtn} 1460 2540 0 0 0.2 0.2 {}
@@ -375,39 +396,39 @@ N 1120 2490 1120 2520 {lab=decision_p}
 N 1120 2520 1120 2550 {lab=decision_p}
 N 1320 2490 1320 2520 {lab=decision_n}
 N 1320 2520 1320 2550 {lab=decision_n}
-C {lab_pin.sym} 1120 2520 0 0 {name=l139 lab=decision_p}
-C {lab_pin.sym} 1320 2520 0 1 {name=l140 lab=decision_n}
-C {lab_pin.sym} 1080 2460 0 0 {name=l141 lab=decision_n}
-C {lab_pin.sym} 1080 2580 0 0 {name=l142 lab=decision_n}
-C {lab_pin.sym} 1360 2460 0 1 {name=l143 lab=decision_p}
-C {lab_pin.sym} 1360 2580 0 1 {name=l144 lab=decision_p}
-C {lab_pin.sym} 1120 2460 0 0 {name=l145 lab=VDDA}
-C {lab_pin.sym} 1320 2460 0 1 {name=l146 lab=VDDA}
-C {lab_pin.sym} 1120 2610 0 0 {name=l147 lab=VSSA}
-C {lab_pin.sym} 1120 2580 0 0 {name=l148 lab=VSSA}
-C {lab_pin.sym} 1320 2610 0 0 {name=l149 lab=VSSA}
-C {lab_pin.sym} 1320 2580 0 0 {name=l150 lab=VSSA}
+C {lab_pin.sym} 1120 2520 0 0 {name=l151 lab=decision_p}
+C {lab_pin.sym} 1320 2520 0 1 {name=l152 lab=decision_n}
+C {lab_pin.sym} 1080 2460 0 0 {name=l153 lab=decision_n}
+C {lab_pin.sym} 1080 2580 0 0 {name=l154 lab=decision_n}
+C {lab_pin.sym} 1360 2460 0 1 {name=l155 lab=decision_p}
+C {lab_pin.sym} 1360 2580 0 1 {name=l156 lab=decision_p}
+C {lab_pin.sym} 1120 2460 0 0 {name=l157 lab=VDDA}
+C {lab_pin.sym} 1320 2460 0 1 {name=l158 lab=VDDA}
+C {lab_pin.sym} 1120 2610 0 0 {name=l159 lab=VSSA}
+C {lab_pin.sym} 1120 2580 0 0 {name=l160 lab=VSSA}
+C {lab_pin.sym} 1320 2610 0 0 {name=l161 lab=VSSA}
+C {lab_pin.sym} 1320 2580 0 0 {name=l162 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2460 0 0 {name=Mreset_decision_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 T {minimum load, resets within the low phase} 1750 2410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 2430 0 1 {name=l151 lab=decision_p}
-C {lab_pin.sym} 1680 2460 0 0 {name=l152 lab=latch_b}
-C {lab_pin.sym} 1720 2490 0 1 {name=l153 lab=VSSA}
-C {lab_pin.sym} 1720 2460 0 1 {name=l154 lab=VSSA}
+C {lab_pin.sym} 1720 2430 0 1 {name=l163 lab=decision_p}
+C {lab_pin.sym} 1680 2460 0 0 {name=l164 lab=latch_b}
+C {lab_pin.sym} 1720 2490 0 1 {name=l165 lab=VSSA}
+C {lab_pin.sym} 1720 2460 0 1 {name=l166 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2460 0 0 {name=Mreset_decision_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 2430 0 1 {name=l155 lab=decision_n}
-C {lab_pin.sym} 1840 2460 0 0 {name=l156 lab=latch_b}
-C {lab_pin.sym} 1880 2490 0 1 {name=l157 lab=VSSA}
-C {lab_pin.sym} 1880 2460 0 1 {name=l158 lab=VSSA}
+C {lab_pin.sym} 1880 2430 0 1 {name=l167 lab=decision_n}
+C {lab_pin.sym} 1840 2460 0 0 {name=l168 lab=latch_b}
+C {lab_pin.sym} 1880 2490 0 1 {name=l169 lab=VSSA}
+C {lab_pin.sym} 1880 2460 0 1 {name=l170 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2460 0 0 {name=Mreset_internal_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 2430 0 1 {name=l159 lab=latch_int_p}
-C {lab_pin.sym} 2000 2460 0 0 {name=l160 lab=latch_b}
-C {lab_pin.sym} 2040 2490 0 1 {name=l161 lab=VSSA}
-C {lab_pin.sym} 2040 2460 0 1 {name=l162 lab=VSSA}
+C {lab_pin.sym} 2040 2430 0 1 {name=l171 lab=latch_int_p}
+C {lab_pin.sym} 2000 2460 0 0 {name=l172 lab=latch_b}
+C {lab_pin.sym} 2040 2490 0 1 {name=l173 lab=VSSA}
+C {lab_pin.sym} 2040 2460 0 1 {name=l174 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 2460 0 0 {name=Mreset_internal_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2200 2430 0 1 {name=l163 lab=latch_int_n}
-C {lab_pin.sym} 2160 2460 0 0 {name=l164 lab=latch_b}
-C {lab_pin.sym} 2200 2490 0 1 {name=l165 lab=VSSA}
-C {lab_pin.sym} 2200 2460 0 1 {name=l166 lab=VSSA}
+C {lab_pin.sym} 2200 2430 0 1 {name=l175 lab=latch_int_n}
+C {lab_pin.sym} 2160 2460 0 0 {name=l176 lab=latch_b}
+C {lab_pin.sym} 2200 2490 0 1 {name=l177 lab=VSSA}
+C {lab_pin.sym} 2200 2460 0 1 {name=l178 lab=VSSA}
 T {Decision hold} 1000 2800 0 0 0.35 0.35 {}
 N 1120 2520 940 2520 {lab=decision_p}
 N 940 2520 940 2960 {lab=decision_p}
@@ -421,10 +442,10 @@ N 1020 2930 1020 2960 {lab=set_b}
 N 1020 2960 1020 2990 {lab=set_b}
 N 980 2900 980 2960 {lab=decision_p}
 N 980 2960 980 3020 {lab=decision_p}
-C {lab_pin.sym} 1020 2870 0 1 {name=l167 lab=VDDA}
-C {lab_pin.sym} 1020 2900 0 1 {name=l168 lab=VDDA}
-C {lab_pin.sym} 1020 3050 0 1 {name=l169 lab=VSSA}
-C {lab_pin.sym} 1020 3020 0 1 {name=l170 lab=VSSA}
+C {lab_pin.sym} 1020 2870 0 1 {name=l179 lab=VDDA}
+C {lab_pin.sym} 1020 2900 0 1 {name=l180 lab=VDDA}
+C {lab_pin.sym} 1020 3050 0 1 {name=l181 lab=VSSA}
+C {lab_pin.sym} 1020 3020 0 1 {name=l182 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2900 0 1 {name=Mreset_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
 T {weak pull-up keeps the threshold above the common-mode rise} 1110 2850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3020 0 1 {name=Mreset_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
@@ -433,14 +454,14 @@ N 1420 2930 1420 2960 {lab=reset_b}
 N 1420 2960 1420 2990 {lab=reset_b}
 N 1460 2900 1460 2960 {lab=decision_n}
 N 1460 2960 1460 3020 {lab=decision_n}
-C {lab_pin.sym} 1420 2870 0 0 {name=l171 lab=VDDA}
-C {lab_pin.sym} 1420 2900 0 0 {name=l172 lab=VDDA}
-C {lab_pin.sym} 1420 3050 0 0 {name=l173 lab=VSSA}
-C {lab_pin.sym} 1420 3020 0 0 {name=l174 lab=VSSA}
+C {lab_pin.sym} 1420 2870 0 0 {name=l183 lab=VDDA}
+C {lab_pin.sym} 1420 2900 0 0 {name=l184 lab=VDDA}
+C {lab_pin.sym} 1420 3050 0 0 {name=l185 lab=VSSA}
+C {lab_pin.sym} 1420 3020 0 0 {name=l186 lab=VSSA}
 N 940 2960 980 2960 {lab=decision_p}
 N 1500 2960 1460 2960 {lab=decision_n}
-C {lab_pin.sym} 1020 2960 0 1 {name=l175 lab=set_b}
-C {lab_pin.sym} 1420 2960 0 0 {name=l176 lab=reset_b}
+C {lab_pin.sym} 1020 2960 0 1 {name=l187 lab=set_b}
+C {lab_pin.sym} 1420 2960 0 0 {name=l188 lab=reset_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3150 0 0 {name=Mhold_p_up format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 T {drives the output load} 950 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 3150 0 0 {name=Mhold_p_keep_up format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
@@ -452,18 +473,18 @@ N 920 3230 920 3280 {lab=OUTP}
 N 920 3230 1080 3230 {lab=OUTP}
 N 1080 3230 1080 3180 {lab=OUTP}
 N 920 3340 920 3400 {lab=hold_p}
-C {lab_pin.sym} 920 3340 0 1 {name=l177 lab=hold_p}
-C {lab_pin.sym} 880 3150 0 0 {name=l178 lab=set_b}
-C {lab_pin.sym} 880 3430 0 0 {name=l179 lab=set_b}
-C {lab_pin.sym} 1040 3150 0 0 {name=l180 lab=OUTN}
-C {lab_pin.sym} 880 3310 0 0 {name=l181 lab=OUTN}
-C {lab_pin.sym} 920 3120 0 1 {name=l182 lab=VDDA}
-C {lab_pin.sym} 920 3150 0 1 {name=l183 lab=VDDA}
-C {lab_pin.sym} 1080 3120 0 1 {name=l184 lab=VDDA}
-C {lab_pin.sym} 1080 3150 0 1 {name=l185 lab=VDDA}
-C {lab_pin.sym} 920 3310 0 1 {name=l186 lab=VSSA}
-C {lab_pin.sym} 920 3460 0 1 {name=l187 lab=VSSA}
-C {lab_pin.sym} 920 3430 0 1 {name=l188 lab=VSSA}
+C {lab_pin.sym} 920 3340 0 1 {name=l189 lab=hold_p}
+C {lab_pin.sym} 880 3150 0 0 {name=l190 lab=set_b}
+C {lab_pin.sym} 880 3430 0 0 {name=l191 lab=set_b}
+C {lab_pin.sym} 1040 3150 0 0 {name=l192 lab=OUTN}
+C {lab_pin.sym} 880 3310 0 0 {name=l193 lab=OUTN}
+C {lab_pin.sym} 920 3120 0 1 {name=l194 lab=VDDA}
+C {lab_pin.sym} 920 3150 0 1 {name=l195 lab=VDDA}
+C {lab_pin.sym} 1080 3120 0 1 {name=l196 lab=VDDA}
+C {lab_pin.sym} 1080 3150 0 1 {name=l197 lab=VDDA}
+C {lab_pin.sym} 920 3310 0 1 {name=l198 lab=VSSA}
+C {lab_pin.sym} 920 3460 0 1 {name=l199 lab=VSSA}
+C {lab_pin.sym} 920 3430 0 1 {name=l200 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3150 0 0 {name=Mhold_n_up format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 T {drives the output load} 1450 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3150 0 0 {name=Mhold_n_keep_up format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
@@ -475,17 +496,17 @@ N 1420 3230 1420 3280 {lab=OUTN}
 N 1420 3230 1580 3230 {lab=OUTN}
 N 1580 3230 1580 3180 {lab=OUTN}
 N 1420 3340 1420 3400 {lab=hold_n}
-C {lab_pin.sym} 1420 3340 0 1 {name=l189 lab=hold_n}
-C {lab_pin.sym} 1380 3150 0 0 {name=l190 lab=reset_b}
-C {lab_pin.sym} 1380 3430 0 0 {name=l191 lab=reset_b}
-C {lab_pin.sym} 1540 3150 0 0 {name=l192 lab=OUTP}
-C {lab_pin.sym} 1380 3310 0 0 {name=l193 lab=OUTP}
-C {lab_pin.sym} 1420 3120 0 1 {name=l194 lab=VDDA}
-C {lab_pin.sym} 1420 3150 0 1 {name=l195 lab=VDDA}
-C {lab_pin.sym} 1580 3120 0 1 {name=l196 lab=VDDA}
-C {lab_pin.sym} 1580 3150 0 1 {name=l197 lab=VDDA}
-C {lab_pin.sym} 1420 3310 0 1 {name=l198 lab=VSSA}
-C {lab_pin.sym} 1420 3460 0 1 {name=l199 lab=VSSA}
-C {lab_pin.sym} 1420 3430 0 1 {name=l200 lab=VSSA}
+C {lab_pin.sym} 1420 3340 0 1 {name=l201 lab=hold_n}
+C {lab_pin.sym} 1380 3150 0 0 {name=l202 lab=reset_b}
+C {lab_pin.sym} 1380 3430 0 0 {name=l203 lab=reset_b}
+C {lab_pin.sym} 1540 3150 0 0 {name=l204 lab=OUTP}
+C {lab_pin.sym} 1380 3310 0 0 {name=l205 lab=OUTP}
+C {lab_pin.sym} 1420 3120 0 1 {name=l206 lab=VDDA}
+C {lab_pin.sym} 1420 3150 0 1 {name=l207 lab=VDDA}
+C {lab_pin.sym} 1580 3120 0 1 {name=l208 lab=VDDA}
+C {lab_pin.sym} 1580 3150 0 1 {name=l209 lab=VDDA}
+C {lab_pin.sym} 1420 3310 0 1 {name=l210 lab=VSSA}
+C {lab_pin.sym} 1420 3460 0 1 {name=l211 lab=VSSA}
+C {lab_pin.sym} 1420 3430 0 1 {name=l212 lab=VSSA}
 N 1080 3230 1300 3230 {lab=OUTP}
 N 1580 3230 1800 3230 {lab=OUTN}

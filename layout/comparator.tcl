@@ -40,7 +40,8 @@ set bottom_row {
     {device XMcross_select_down_a} {device XMcross_select_down_b} {device XMcross_bar_n}
     {device XMcross_drive_n} {device XMcross_delay_n} {device XMcross_late_n}
     {space chopper} {mark chopper_start}
-    {matched XMswitch_direct_p_n XMswitch_cross_p_n XMswitch_cross_n_n XMswitch_direct_n_n}
+    {matched XMswitch_direct_p_n_outer XMswitch_direct_p_n_inner XMswitch_cross_p_n_outer XMswitch_cross_p_n_inner
+        XMswitch_cross_n_n_inner XMswitch_cross_n_n_outer XMswitch_direct_n_n_inner XMswitch_direct_n_n_outer}
     {mark chopper_end}
     {space preamp} {mark preamp_start}
     {pair XMload_p XMload_n} {pair XMcross_load_p XMcross_load_n}
@@ -59,18 +60,20 @@ set bottom_row {
 set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
 
 # Channel tracks
-# The halves of each pair lie on adjacent tracks with a ground track after
-# each pair, so that both halves see the same neighbours over the same length.
+# Each half of a pair has its own track with a ground track after it, so that
+# both halves see the same neighbours over the same length and the halves of
+# the preamp and latch outputs do not load each other.
 # With one track per net in netlist order the halves differed by a few
 # femtofarads, and the extracted comparator then decided the same way in both
 # chop phases for a 1 mV input.
-set paired_tracks {pre_p gate_p INP decision_p latch_int_p set_b hold_p OUTP}
+set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latch_int_p set_b hold_p OUTP}
 set regions {chopper preamp strongarm latch}
 set pairs {
     {INP INN} {gate_p gate_n} {pre_p pre_n} {decision_p decision_n}
     {latch_int_p latch_int_n} {set_b reset_b} {OUTP OUTN} {hold_p hold_n}
     {direct cross} {direct_b cross_b} {direct_stack cross_stack}
     {direct_select cross_select} {direct_delayed cross_delayed} {direct_late cross_late}
+    {direct_p_stack direct_n_stack} {cross_p_stack cross_n_stack}
 }
 
 # Geometry in um
@@ -300,6 +303,7 @@ proc place_row {row units edge_y direction} {
     global side_offset device_gap well_gap marks spacers drawing
     set x 0.0
     set segments {}
+    set ties {}
     set bulk_now ""
     set far_edge $edge_y
     set index 0
@@ -355,8 +359,9 @@ proc place_row {row units edge_y direction} {
         # Source and drain columns alternate from the drain
         # Narrow columns get more Metal1 on the far side for the area rule. The
         # drain columns of a unit are strapped on Metal2 beyond the far side
-        # of the diffusion and leave on one stub, away from the gate stub,
-        # which keeps the number of stubs across the channel down.
+        # of the diffusion and leave on one stub, away from the gate stub. A
+        # column on the bulk's net runs straight to the well tap on Metal1.
+        # Both keep the number of stubs across the channel down.
         set strap_y [expr {$center_y + $direction * (max($w / 2.0, 0.26) + 0.35)}]
         set drain_columns {}
         for {set i 0} {$i <= $nf} {incr i} {
@@ -366,12 +371,18 @@ proc place_row {row units edge_y direction} {
                 [expr {$column_x + 0.13}] [expr {$center_y + $direction * max(0.25, $w / 2.0 - 0.045)}]
             if {$from_drain % 2 == 0} {
                 lappend drain_columns $column_x
+            } elseif {$s eq $b} {
+                lappend ties [list $column_x $center_y]
             } else {
                 add_terminal $s $column_x $center_y column
             }
         }
-        add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y column
-        if {[llength $drain_columns] > 1} {
+        if {$d eq $b} {
+            foreach column_x $drain_columns {lappend ties [list $column_x $center_y]}
+        } else {
+            add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y column
+        }
+        if {[llength $drain_columns] > 1 && $d ne $b} {
             foreach column_x $drain_columns {
                 draw metal2 [expr {$column_x - 0.1}] $center_y [expr {$column_x + 0.1}] [expr {$strap_y + $direction * 0.1}]
             }
@@ -391,14 +402,21 @@ proc place_row {row units edge_y direction} {
         set x $next_x
     }
     lset segments end 1 [expr {$x - $device_gap + 0.3}]
-    return [list $segments $far_edge $x]
+    return [list $segments $far_edge $x $ties]
 }
 
 # Draw the well taps along the far side of a row
-proc draw_taps {segments far_edge direction} {
+# A column tied to the tap keeps only the generator's short Metal2 pad, which
+# is lengthened to the area rule.
+proc draw_taps {segments far_edge direction ties} {
     set tap_low [expr {$far_edge + $direction * 0.5}]
     set tap_high [expr {$tap_low + $direction * 0.3}]
     set tap_mid [expr {($tap_low + $tap_high) / 2.0}]
+    foreach tie $ties {
+        lassign $tie x y
+        draw metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $tap_mid
+        draw metal2 [expr {$x - 0.1}] [expr {$y - $direction * 0.6}] [expr {$x + 0.1}] [expr {$y + $direction * 0.12}]
+    }
     foreach segment $segments {
         lassign $segment start end bulk stub_x
         if {$direction > 0} {
@@ -451,12 +469,12 @@ proc partner {net} {
 # Place the capacitors over the preamp
 # The two halves are mirror images, each capacitor with its TopVia1 on the
 # outer side. Each plate drops on Metal4 across the top row, which uses no
-# Metal4, and shifts outward first until it stands 0.8 um clear of every
+# Metal4, and shifts outward first until it stands 0.6 um clear of every
 # Metal4 stub of the bottom row.
 proc clear_at {x} {
     global bottom_terminals terminals
     foreach terminal [concat $bottom_terminals $terminals] {
-        if {abs([lindex $terminal 1] - $x) < 0.8} {return 0}
+        if {abs([lindex $terminal 1] - $x) < 0.6} {return 0}
     }
     return 1
 }
@@ -521,8 +539,8 @@ proc place_all {top_edge bottom_edge} {
     global terminals top_units bottom_units top_terminals bottom_terminals cap_terminals
     global top_tap top_end bottom_end
     set terminals {}
-    lassign [place_row top $top_units $top_edge 1] top_segments top_far top_end
-    set top_tap [draw_taps $top_segments $top_far 1]
+    lassign [place_row top $top_units $top_edge 1] top_segments top_far top_end top_ties
+    set top_tap [draw_taps $top_segments $top_far 1 $top_ties]
     foreach segment $top_segments {
         lassign $segment start end
         draw nwell [expr {$start - 0.6}] [expr {$top_edge - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
@@ -530,9 +548,9 @@ proc place_all {top_edge bottom_edge} {
     set top_terminals $terminals
 
     set terminals {}
-    lassign [place_row bottom $bottom_units $bottom_edge -1] bottom_segments bottom_far bottom_end
+    lassign [place_row bottom $bottom_units $bottom_edge -1] bottom_segments bottom_far bottom_end bottom_ties
     set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA [lindex $bottom_segments 0 3]]]
-    draw_taps $bottom_segments $bottom_far -1
+    draw_taps $bottom_segments $bottom_far -1 $bottom_ties
     set bottom_terminals $terminals
 
     set terminals {}
@@ -665,6 +683,7 @@ for {set i 0} {$i < [llength $pair_lanes]} {incr i} {
 }
 foreach lane [list [lindex $pair_lanes $first_lane] {*}[lreplace $pair_lanes $first_lane $first_lane]] {
     set y_first [next_track]
+    lappend shields [next_track]
     set y_second [next_track]
     lappend shields [next_track]
     foreach net $lane {
