@@ -13,13 +13,16 @@ rref ref_source vref 50
 ibias ibias 0 {ibias}
 vfast_in fast_in 0 0
 xfast fast fast_in vdda 0 sg13g2_buf_1
-xbias vdda 0 vref ibias fast vbp vcm bias_bank
+vreset_in reset_in 0 {vdd}
+xreset rst_n reset_in vdda 0 sg13g2_buf_1
+xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 .ends
 
 * Chopper with CHOP at chop (0 direct, 1 crossed), INP at VCM + swing and INN at VCM - swing.
 * With one pair of switches on, the other pair is off between INP and INN in parallel, so the
-* INP current is both off switches plus the junctions and gate tunnelling on the INP side. The
-* on switch's NMOS gates at VDDA tunnel into a low input, and this is most of it at ff_hot.
+* INP current is both off switches plus the junctions and gate tunnelling on the INP side. At
+* ff_hot about half of it is the subthreshold leakage of the two off nmos stacks, and most of
+* the rest is gate tunnelling of the preamp pair and of the on stack.
 .subckt chopper_case vdda params: chop=0 swing=0.25
 xreferences vdda vref vbp vcm references
 vchop_in chop_in 0 {chop*vdd}

@@ -3,7 +3,7 @@
 + D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 
 * Analog core
-x_core VDDA VSSA VINP VINN VREF IBIAS SAMPLE_TOP SAMPLE LATCH CHOP FAST
+x_core VDDA VSSA VINP VINN VREF IBIAS RESET_N SAMPLE_TOP SAMPLE LATCH CHOP FAST
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + OUTP OUTN cluvik_core
@@ -53,6 +53,8 @@ a_outputs [sample_top_bit sample_bit latch_bit chop_bit fast_bit
 .model output_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=100p t_fall=100p
 
 * Core control buffers
+* The bias bank precharges VCM while the reset pin is low.
+x_buffer_reset RESET_N RST_N VDDD VSSD sg13g2_buf_1
 x_buffer_sample_top SAMPLE_TOP SAMPLE_TOP_RAW VDDD VSSD sg13g2_buf_4
 x_buffer_sample SAMPLE SAMPLE_RAW VDDD VSSD sg13g2_buf_4
 x_buffer_latch LATCH LATCH_RAW VDDD VSSD sg13g2_buf_4
