@@ -25,10 +25,10 @@ set top_row {
     {space preamp} {mark preamp_start}
     {pair XMinput_p XMinput_n}
     {mark preamp_end}
-    {device XMclock_bar_p} {device XMlatch_tail}
     {space strongarm} {mark strongarm_start}
     {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
     {mark strongarm_end}
+    {device XMlatch_tail} {device XMclock_bar_p}
     {space latch} {mark latch_start}
     {mirror XMset_bar_p XMhold_p_up XMhold_p_keep_up XMhold_n_keep_up XMhold_n_up XMreset_bar_p}
     {mark latch_end}
@@ -46,10 +46,10 @@ set bottom_row {
     {space preamp} {mark preamp_start}
     {pair XMload_p XMload_n} {pair XMcross_load_p XMcross_load_n}
     {mark preamp_end}
-    {device XMclock_bar_n}
     {space strongarm} {mark strongarm_start}
     {pair XMlatch_down_p XMlatch_down_n}
     {mark strongarm_end}
+    {device XMclock_bar_n}
     {space latch} {mark latch_start}
     {mirror XMreset_internal_p XMreset_decision_p XMset_bar_n XMhold_p_pull XMhold_p_keep
         XMhold_n_keep XMhold_n_pull XMreset_bar_n XMreset_decision_n XMreset_internal_n}
@@ -67,6 +67,12 @@ set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
 # femtofarads, and the extracted comparator then decided the same way in both
 # chop phases for a 1 mV input.
 set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latch_int_p set_b hold_p OUTP}
+# Space the tracks of the preamp, chopper and latch outputs
+# At the minimum Metal3 spacing a track couples about 0.2 fF/um to each
+# neighbouring ground track, which made most of these nets' load.
+set sensitive_tracks {pre_p gate_p decision_p latch_int_p}
+set sensitive_steps 3
+
 set regions {chopper preamp strongarm latch}
 set pairs {
     {INP INN} {gate_p gate_n} {pre_p pre_n} {decision_p decision_n}
@@ -158,7 +164,7 @@ puts "comparator layout: [dict size $devices] devices, ports $ports"
 # device's unit at each end. Otherwise the same device ends the row at both
 # sides, and the dummies stand further off so that they load it less.
 proc unit_fingers {fingers} {
-    for {set unit 6} {$unit >= 1} {incr unit -1} {
+    for {set unit 8} {$unit >= 1} {incr unit -1} {
         if {$fingers % $unit == 0 && ($fingers / $unit) % 2 == 0} {return $unit}
     }
     error "$fingers fingers can't be split into an even number of units"
@@ -668,8 +674,9 @@ foreach net $nets {
 }
 set track_y [dict create]
 set track_count 1
-proc next_track {} {
+proc next_track {{steps 1}} {
     global track_count channel_low track_pitch
+    incr track_count [expr {$steps - 1}]
     set y [expr {$channel_low + $track_count * $track_pitch}]
     incr track_count
     return $y
@@ -682,10 +689,14 @@ for {set i 0} {$i < [llength $pair_lanes]} {incr i} {
     if {[lindex $paired_tracks 0] in [lindex $pair_lanes $i]} {set first_lane $i}
 }
 foreach lane [list [lindex $pair_lanes $first_lane] {*}[lreplace $pair_lanes $first_lane $first_lane]] {
-    set y_first [next_track]
-    lappend shields [next_track]
-    set y_second [next_track]
-    lappend shields [next_track]
+    set steps 1
+    foreach net $lane {
+        if {$net in $sensitive_tracks} {set steps $sensitive_steps}
+    }
+    set y_first [next_track $steps]
+    lappend shields [next_track $steps]
+    set y_second [next_track $steps]
+    lappend shields [next_track $steps]
     foreach net $lane {
         dict lappend track_y $net $y_first
         dict lappend track_y [partner $net] $y_second
@@ -702,6 +713,12 @@ set channel_high [expr {$channel_low + $track_count * $track_pitch}]
 set top_edge [expr {$channel_high + 0.8}]
 set bottom_edge [expr {$channel_low - 0.8}]
 puts "comparator layout: [llength $nets] nets on [expr {$track_count - 1}] tracks"
+foreach net $sensitive_tracks {
+    foreach member [list $net [partner $net]] {
+        lassign [dict get $spans $member] low high
+        puts [format "comparator layout: %s track %.1f um" $member [expr {$high - $low}]]
+    }
+}
 
 # Draw everything
 puts "comparator layout: placing the devices"
