@@ -66,11 +66,14 @@ set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
 # With one track per net in netlist order the halves differed by a few
 # femtofarads, and the extracted comparator then decided the same way in both
 # chop phases for a 1 mV input.
-set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latch_int_p set_b hold_p OUTP}
-# Space the tracks of the preamp, chopper and latch outputs
+set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latch_int_p set_b hold_p OUTP direct direct_b}
+
+# Space the tracks of the preamp, chopper and latch outputs and the switch drives
 # At the minimum Metal3 spacing a track couples about 0.2 fF/um to each
-# neighbouring ground track, which made most of these nets' load.
-set sensitive_tracks {pre_p gate_p decision_p latch_int_p}
+# neighbouring ground track, which made most of these nets' load. The direct
+# and cross drives get ground tracks as well, because side by side they swing
+# in opposite directions at each chop and slowed the switches by nanoseconds.
+set sensitive_tracks {pre_p gate_p decision_p latch_int_p direct direct_b}
 set sensitive_steps 3
 
 set regions {chopper preamp strongarm latch}
