@@ -737,10 +737,25 @@ dict for {net span} $spans {
 }
 
 # Drop the top row on Metal2
+# A stub of one half of a pair runs on to its partner's track, so that both
+# halves pass the same neighbours over the same length. With the n stubs
+# ending one track short, direct_b and cross_b coupled 0.1 fF more to gate_p,
+# enough to kick the held gates by a millivolt at each chop.
+proc pair_tracks {net} {
+    global track_y
+    set tracks [dict get $track_y $net]
+    set other [partner $net]
+    if {$other ne $net && [dict exists $track_y $other]} {
+        lappend tracks {*}[dict get $track_y $other]
+    }
+    return $tracks
+}
+
 foreach terminal $top_terminals {
     lassign $terminal net x y
     set ty [tcl::mathfunc::max {*}[dict get $track_y $net]]
-    draw metal2 [expr {$x - 0.1}] [expr {$ty - $via_end}] [expr {$x + 0.1}] $y
+    set reach [tcl::mathfunc::min $ty {*}[pair_tracks $net]]
+    draw metal2 [expr {$x - 0.1}] [expr {$reach - $via_end}] [expr {$x + 0.1}] $y
     square via2 $x $ty 0.1 0.1
 }
 
@@ -753,7 +768,8 @@ foreach terminal $bottom_terminals {
     draw metal3 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
     square via2 $x $y 0.1 0.1
     square via3 $x $y 0.1 0.1
-    draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$ty + $via_end}]
+    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $net]]
+    draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$reach + $via_end}]
     square via3 $x $ty 0.1 0.1
 }
 
