@@ -7,12 +7,12 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff convert mode-cases crossings sine-ss-cold clean
+.PHONY: all netlists rtl layout test pytest signoff convert mode-cases crossings sine-ss-cold clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists rtl layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/design/comparator_estimated.spice
 
 rtl: build/rtl/sar_control.vvp
 
@@ -29,6 +29,23 @@ build/design/%.spice: design/%.sch
 	  -o $(CURDIR)/build/design -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# Add the estimated wire loads to the comparator's netlist
+build/design/comparator_estimated.spice: build/design/comparator.spice design/comparator_wire_loads.spice
+	sed '/^\.ends/e grep -v "^\*" design/comparator_wire_loads.spice' $< > $@
+	@grep -q Cwire_gate_p $@ || { echo "no wire loads in $@"; exit 1; }
+
+# Draw the comparator
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl build/design/comparator.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for the comparator"; exit 1; }
+
+# Picture of the comparator layout
+doc/plots/comparator_layout.png: layout/plot.py build/layout/comparator.gds
+	$(PYTHON_EXE) $< build/layout/comparator.gds $@
+
 # Run the tests and the sign-off
 test: pytest signoff
 
@@ -37,6 +54,7 @@ pytest:
 
 signoff: all
 	signoff run signoff/cluvik.toml
+	signoff run signoff/comparator.toml
 
 # Convert four DC inputs in fast mode at typical
 convert: all

@@ -510,22 +510,3 @@ C {lab_pin.sym} 1420 3460 0 1 {name=l211 lab=VSSA}
 C {lab_pin.sym} 1420 3430 0 1 {name=l212 lab=VSSA}
 N 1080 3230 1300 3230 {lab=OUTP}
 N 1580 3230 1800 3230 {lab=OUTN}
-T {Estimated wire loads} 0 3700 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3800 0 0 {name=Cwire_gate_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3770 0 0 {name=l213 lab=gate_p}
-C {lab_pin.sym} 0 3830 0 0 {name=l214 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 200 3800 0 0 {name=Cwire_gate_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 3770 0 0 {name=l215 lab=gate_n}
-C {lab_pin.sym} 200 3830 0 0 {name=l216 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 400 3800 0 0 {name=Cwire_pre_p model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 3770 0 0 {name=l217 lab=pre_p}
-C {lab_pin.sym} 400 3830 0 0 {name=l218 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 3800 0 0 {name=Cwire_pre_n model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 3770 0 0 {name=l219 lab=pre_n}
-C {lab_pin.sym} 600 3830 0 0 {name=l220 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 800 3800 0 0 {name=Cwire_decision_p model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 3770 0 0 {name=l221 lab=decision_p}
-C {lab_pin.sym} 800 3830 0 0 {name=l222 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1000 3800 0 0 {name=Cwire_decision_n model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 3770 0 0 {name=l223 lab=decision_n}
-C {lab_pin.sym} 1000 3830 0 0 {name=l224 lab=VSSA}
