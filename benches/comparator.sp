@@ -99,11 +99,11 @@ foreach c 1 2 3 4
     let failures = failures + 1
   end
   if decided = 0
-    echo "error: case $c never raised the correct output"
+    echo "comparator: case $c never raised the correct output"
     let failures = failures + 1
   end
   if hold_least le 0
-    echo "error: case $c held a wrong decision, least swing $&hold_least V"
+    echo "comparator: case $c held a wrong decision, least swing $&hold_least V"
     let failures = failures + 1
   end
   if max(delay2, delay3) gt worst
@@ -118,7 +118,8 @@ foreach c 1 2 3 4
 end
 
 if failures gt 0
-  echo "error: $&failures failed checks, so decision_ns is set to 1000"
+  * A wrong or missing decision is a measured miss, so it prints a failing figure rather than voiding the run
+  echo "comparator: $&failures failed checks, so decision_ns is set to 1000"
   let decision_ns = 1000
   let held = 0
 else

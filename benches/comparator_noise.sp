@@ -26,6 +26,8 @@ xbias vdda 0 vref ibias fast rst_n vbp vcm bias_bank
 * estimated wire load, and 10 G to VCM stands in for the open reset switch at DC.
 .subckt dac_side vdda vref vcm params: bus_ac=0 top_ac=0
 vbus bus 0 dc {vref/2} ac {bus_ac}
+* GATE rides VDDA above BUS, as the bootstrapped switch holds it
+vgate gate bus {vdd}
 itop 0 top dc 0 ac {top_ac}
 rtop top vcm 10g
 xwire top 0 cparasitic c=30f
@@ -33,7 +35,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xsample_top sample_top low vdda 0 sg13g2_buf_1
 xsample sample high vdda 0 sg13g2_buf_1
-xdut vdda 0 vref vcm 0 bus top x sample_top sample high low low low low high low low low low cdac
+xdut vdda 0 vref vcm 0 bus gate top x sample_top sample high low low low low high low low low low cdac
 .ends
 
 * Comparator input capacitance, driven by a differential AC current

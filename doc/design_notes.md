@@ -208,3 +208,32 @@ slow case. The measurement counts only MODE edges after the supply has come up.
 
 **The switch bench's settling check voided its sf run.** A leak of under 1 pA drifted by 0.12 pA between the two
 halves of its window, over the 0.1 pA floor. The floor is now 0.5 pA, 2.5% of the 20 pA aim.
+
+## Comparator layout
+
+**The first extracted comparator decided the same way in both chop phases.** Every net had one Metal3 track in
+netlist order, so the halves of each differential net had different neighbours, and `latch_b` coupled 6 fF onto
+one preamp output and almost none onto the other. The halves of each pair now lie on adjacent tracks with a ground
+track after each pair and the same span, the chopper row is drawn as its own mirror image, and the stubs of both
+halves run to the pair's outer track, so the control couplings agree within 0.001 fF.
+
+**The kit's Magic generator gives Metal1 spacing errors under 0.3 um fingers.** It draws the poly contact 0.135 um
+from the widened contact diffusion. The script passes `gate_to_polycont 0.27` for such fingers.
+
+**Two capacitor plate drops landed on one x and shorted VSSA to a preamp output.** A drop now stays clear of the
+drops already placed.
+
+**The extracted comparator misses its decision time.** Three layout attempts are recorded, each with DRC clean and
+LVS matched, judged by `signoff run signoff/comparator.toml`:
+
+| Attempt | Wiring on the preamp outputs, gates, decision nets (fF) | Result at ss_cold |
+|---|---|---|
+| one strip with a shared Metal3 channel | 121, 82, 42 | wrong decisions at VCM + 100 mV, others 5.9 to 7.5 ns |
+| sensitive tracks spaced, loads in 8-finger units, chopper drives shielded | 71, 38, 46 | only two decisions right, 3.7 and 4.2 ns |
+| chopper drivers four times stronger, without L = 0.5 um delay stages | 71, 38, 46 | direct switches on 2.2 ns after CHOP instead of 5.4 ns, still wrong decisions |
+
+The remaining cause is the preamp's settling against 65 to 71 fF of wiring on its outputs, about 4 ns at ss_cold,
+against the 3 fF that the schematic's estimate carries, and the preamp gates' 2 ns settling behind the chopper.
+A compact floorplan with the tail folded under the pair and the StrongARM beside the preamp outputs, or a preamp
+sized for these loads, is the next step. The third attempt's driver resize was not taken into the design, because
+it did not meet the row and was not run through the converter's benches.
