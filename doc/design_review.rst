@@ -4,8 +4,8 @@ Design review
 The plan for Cluvik was reviewed before any design work, by reading and hand calculation against the
 specification and the locked limits. A second reading of the plan added one more case. Each finding below has its
 failing case, its severity, the fix that the design carries, and the test or run that covers it with its present
-result. Results name the run that made them. **dev** is a ``signoff sim`` run of one bench on the schematic, made
-on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` recorded in the README.
+result. Results name the run that made them. **dev** is a ``signoff sim`` run of one bench on the schematic, whose
+commit the README's block figures name, and **CI** is the run of ``.ci/run`` recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +22,14 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - fatal
      - Only the MSB half and one extra unit sample. X resets to XREF (VSSA on P, VREF on N) while the LSB half holds
        the first trial code, and the extra unit goes to XREF after sampling.
-     - cdac bench, range of X over every slot including the first trial at +-0.9 of full scale:
-       X stays between -0.036 and 1.040 V at tt, -0.030 and 1.031 V at ss_cold and -0.043 and 1.047 V at ff_hot (dev). fast_dc_error and slow_dc_error at every corner: fast mode 0 LSB at tt, ss_cold and ff_hot, slow mode 0, 0 and 0.5 LSB (CI), met.
+     - cdac bench, range of X over every slot including the first trial at +-0.9 of full scale: -0.041 to 1.047 V over the crossings (dev). fast_dc_error and slow_dc_error at every corner: 0.67 LSB (CI), met.
    * - DR-2
      - A termination at the wrong level shifts the transitions by 0.5 to 1 LSB, and a 10 fF wire load on X with the
        attenuation cap left at 32/31 unit makes every 32-code step about 0.5 LSB short.
      - serious
      - XREF fixes both levels, X carries a cparasitic load in the core, and the attenuation cap is sized against it,
        (32 + Cx/unit)/31 units.
-     - cdac bench, 511 to 512 transition and the step at every 32-code boundary: at tt and ff_hot the 511 to 512 transition is within 0.01 LSB, every 32-code step lies between 0.990 and 0.999 LSB and every threshold within 0.04 LSB (dev). At ss_cold the 32-code steps lie between 0.972 and 1.006 LSB, but code 512 sits 0.38 LSB above the others, which is open as cdac_mid_scale_ss_cold on the pending list.
+     - cdac bench: the 511 to 512 transition within 0.009 LSB and every 32-code step between 0.984 and 1.011 LSB at tt, ss_cold, ff_hot and the crossings (dev); bit 9 is 0.75 LSB short from the estimated GATE and BUS coupling to TOP.
    * - DR-3
      - The input path lags the pin by about 1 to 2 ns, up to 6 LSB for a full-scale sine at 1.2 MHz, so a perfect
        converter fails the sine row against the pin's value at the SAMPLE_TOP edge.
@@ -38,21 +37,20 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - The ideal is taken at the SAMPLE_TOP edge less the aperture delay. The agreement bench measures that delay on
        its own two warm-up samples, from the charge that the top plates froze, and uses it for the four measured
        samples. The sine runs at 15/32 of the sample rate with a phase that spreads the samples over the range.
-     - agreement bench: sine_error 0.75 LSB at tt with a measured aperture delay of 1.85 ns (CI), met. input_path bench, delay of the bootstrapped switch alone: 0.74 ns at tt, 0.83 ns at ss_cold and 0.67 ns at ff_hot (dev).
+     - agreement bench: sine_error 1.13 LSB at tt with an aperture delay of 1.83 ns measured at two zero crossings, and 1.89 ns from a second analog core sampling alone (CI), met.
    * - DR-4
      - With no VREF source impedance set, a trial's 0.3 pC droop on 5 pF through 1 kohm stays at about 6 LSB at the
        next LATCH edge.
      - serious
      - Benches feed VREF through 50 ohm, and each DAC half has 10 pF of decoupling.
-     - convert benches print the largest VREF deviation at the LATCH edges: at most 0.05 mV, 0.03 LSB, in fast mode at every corner (CI).
+     - convert benches print the largest VREF deviation at the LATCH edges: at most 0.41 mV, 0.21 LSB, at ss_cold in fast mode (CI).
    * - DR-5
      - With FAST reset to 0, the first fast samples convert on the slow bias or while VBP settles, and a bench with no
        warm-up counts them.
      - fatal
      - FAST and its synchronizer reset to 1. Every transistor bench starts with two warm-up samples (the offset
        bench with one).
-     - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); the logic reset row
-       itself is pending. agreement bench: sine_error 0.75 LSB at tt with a measured aperture delay of 1.85 ns (CI), met.
+     - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); the logic reset row is pending. agreement bench with two warm-ups: sine_error 1.13 LSB at tt (CI), met.
    * - DR-6
      - FAST taken only at the start of a sample leaves the third word after a change at slow cycle 23 on a settling
        VBP.
@@ -65,27 +63,26 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - serious
      - Each chopper and reset switch was to leak at most 20 pA at ff_hot with 0.5 V across. The first cut uses stacked
        minimum-length devices, because longer channels leak more in this kit.
-     - switches bench at ff_hot: not met, the reset pair leaks 174 pA and the chopper input node draws 137 pA, mostly gate tunnelling of the on switches (dev); open as switch_leakage on the pending list. slow_dc_error at ff_hot: 0.5 LSB (CI), met.
+     - switches bench at ff_hot: not met, the reset pair leaks 173.5 pA and each chopper switch pin draws 156 pA (dev); open as switch_leakage on the pending list. slow_dc_error at ff_hot: 0.67 LSB (CI), met.
    * - DR-8
      - A logic that samples the comparator on the edge that resets it reads every bit as 0 in silicon, while d_cosim
        still passes.
      - serious
      - An SR latch after the StrongARM holds each decision while LATCH is low.
-     - comparator bench prints whether the outputs held through LATCH low: held through every LATCH-low phase at tt, ss_cold (0 and 70 C) and ff_hot, with the full supply swing held (dev). setup_slack is pending with the
-       flow.
+     - comparator bench prints whether the outputs held through LATCH low: held at tt, ss_cold (0 and 70 C) and ff_hot (dev). setup_slack is pending with the flow.
    * - DR-9
      - At ff_hot with VIN at 1.05 V the boosted gate reaches about 2.3 V, and a cascoded pull-down sees about 1.4 V,
        1.7 V with the input at VDDA.
      - serious
      - The gate pull-down is a stack whose upper device is gated by the boost capacitor's top plate, fed through a
        current limit, and the switch sits in an isolated p-well tied to the capacitor's bottom plate.
-     - input_path bench, largest voltage across any two terminals of a bootstrap device at ff_hot: 1.386 V with the input at 1.05 V, over the 1.32 V aim by switching-edge overshoot lasting under 0.14 ns a sample, and 1.435 V with the input at VDDA, within 1.5 V (dev); the first is open as bootstrap_stress on the pending list.
+     - input_path bench at ff_hot, largest voltage across any two terminals over a whole sample: 1.470 V with the input at 1.05 V, on C-DAC driver pulldowns, with the main, bus and follow switches at most 1.35 V, and 1.470 V with the input at VDDA (dev); open as ``bootstrap_stress``.
    * - DR-10
      - A PMOS pair with a low VCM puts the top plates near -0.12 V at 0.9 of full scale, where the switches leak.
      - serious
      - VCM is 0.3 VREF and a fixed 16-unit capacitor on each top plate shrinks the first-trial swing to about +-0.3 V,
        with the gain left exact.
-     - decision_time at ss_cold at VCM +- 100 mV: decision in 0.41 ns at tt and 1.21 ns (0 C) and 0.87 ns (70 C) at ss_cold on the schematic (dev), under 3 ns; the extracted figure waits for the layout. The DC rows at every corner: fast mode 0 LSB at tt, ss_cold and ff_hot, slow mode 0, 0 and 0.5 LSB (CI), met.
+     - decision_time at ss_cold at VCM +- 100 mV: 1.02 ns (0 C) and 0.69 ns (70 C) on the schematic (CI), under 3 ns. The DC rows at every corner: 0.67 LSB (CI), met.
    * - DR-11
      - The offset bench with eight inputs made most of the CPU time, and a slow run capped at TSTEP took over a
        million steps.
@@ -97,12 +94,12 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
      - serious
      - The comparator is sized at ss, 1.08 V and 70 C at the worst common mode.
-     - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C, on the schematic: decision in 0.41 ns at tt and 1.21 ns (0 C) and 0.87 ns (70 C) at ss_cold on the schematic (dev), under 3 ns; the extracted figure waits for the layout.
+     - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C: 0.32 ns at tt and 1.02 ns (0 C) and 0.69 ns (70 C) at ss_cold on the schematic (CI and dev). The extracted comparator misses the row, open as ``comparator:spec:decision_time``.
    * - DR-13
      - A common-mode step between multiplexed channels disturbs VCM.
      - minor
      - VCM has 12 pF of decoupling, and the comparator is checked at VCM +- 100 mV.
-     - comparator bench: decision in 0.41 ns at tt and 1.21 ns (0 C) and 0.87 ns (70 C) at ss_cold on the schematic (dev), under 3 ns; the extracted figure waits for the layout.
+     - comparator bench: decision in 0.32 ns at tt and 1.02 ns (0 C) and 0.69 ns (70 C) at ss_cold on the schematic (CI and dev), under 3 ns. The extracted comparator misses the row, open as ``comparator:spec:decision_time``.
    * - DR-14
      - Near either end of the range one of the two codes clips, so the chop does not cancel there.
      - minor
@@ -124,7 +121,7 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
        few percent of it.
      - minor
      - About 0.1 LSB was added to the offset budget.
-     - offset row, 30 mismatch samples at tt: 3 sigma about the mean from -0.52 to +0.45 LSB, a sigma of 0.16 LSB, against 3.1 to 3.3 LSB for either conversion alone (CI), met.
+     - offset row, 30 mismatch samples at tt: 3 sigma about the mean from -0.58 to +0.66 LSB, a sigma of 0.21 LSB, against a code sigma of 1.5 and 1.3 LSB for either conversion alone (CI), met.
    * - R2-1
      - The decision-time row is of kind models and its bench simulates the schematic, so a comparator at 2.7 ns on the
        schematic and 3.4 ns after extraction would pass against the 3 ns limit, and nothing checks the comparator's
@@ -133,7 +130,9 @@ on the cells of the CI run's commit, and **CI** is the run of ``.ci/run`` record
      - The comparator gets a configuration of kind analog of its own, with DRC, LVS and the decision_time row on the
        extracted netlist, keeping bias_bank as the schematic driver. Until it is drawn, the row stays on the pending
        list.
-     - Not built yet: ``comparator_layout`` and ``comparator_analog_configuration`` on the pending list.
+     - ``signoff/comparator.toml``: DRC clean and LVS matched (CI), but the extracted comparator misses decision_time at
+       ss_cold after three layout attempts, open as ``comparator:spec:decision_time``, and the converter's benches still
+       simulate the schematic, open as ``comparator_layout_in_converter``.
    * - R3-1
      - The C-DAC's bus switches were transmission gates with fixed gates, whose R_on rose to 9.3 kohm near
        mid-supply at ss_cold, so a moving input lost about 11 dB of SNDR and the sine at ss_cold lost its fit.
