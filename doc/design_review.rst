@@ -89,7 +89,7 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - serious
      - One warm-up and four inputs in the offset bench, a 10 ns step ceiling in slow decks, and xtrtol=7 so that the
        XSPICE devices do not cut every step.
-     - CPU time of each bench in the README and of the CI run: the CI run of e78abcd took 29.5 minutes on 8 cores and 212 CPU minutes, most of them in the 30 offset samples.
+     - CPU time of each bench in the README and of the CI run: the CI run of cb9ab91 took 24 minutes on 8 cores and 148 CPU minutes, 68 of them in the 30 offset samples, which now convert one warm-up and one sample each.
    * - DR-12
      - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
      - serious

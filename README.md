@@ -24,9 +24,8 @@ from the pin to each sampled bottom plate is bootstrapped.
 ## Results
 
 Every row below is judged on the schematic with estimated wire loads and comes from the run of `.ci/run` on a
-clean clone of commit 4b93ade (`signoff run signoff/cluvik.toml`), whose circuits are those of this commit. That run
-ended in SIGNOFF FAIL only because the planted comparator fault voided its bench instead of failing the row, which
-the next commit mends. No figure is yet from an extracted layout or from the model.
+clean clone of commit cb9ab91 (`signoff run signoff/cluvik.toml`), which ended SIGNOFF OPEN on both configurations
+in 24 minutes on eight cores. No figure is yet from an extracted layout or from the model.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
@@ -194,12 +193,12 @@ script in `measure/` turns the waveforms into figures.
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
-| convert_fast | two warm-ups, then DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 387 to 444 s |
-| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 382 to 405 s |
-| agreement | two warm-ups, two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone | sine_error (model_agreement later) | 1112 s |
-| offset | one warm-up and one sample 0.3 LSB above zero, with mismatch | offset | 135 to 211 s a sample, 30 samples |
-| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 423 to 462 s |
-| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 34 to 42 s |
+| convert_fast | two warm-ups, then DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 438 to 461 s |
+| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 416 to 466 s |
+| agreement | two warm-ups, two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone | sine_error (model_agreement later) | 1007 s |
+| offset | one warm-up and one sample 0.3 LSB above zero, with mismatch | offset | 122 to 185 s a sample, 30 samples |
+| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 352 to 384 s |
+| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 25 to 31 s |
 | comparator_noise | .noise of the comparator at its balance point in both modes, and the attenuation on the C-DAC | none | about 30 s |
 | bias | bias bank from power-up, then FAST both ways | none | about 20 s |
 | cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | about 300 s |
@@ -207,10 +206,10 @@ script in `measure/` turns the waveforms into figures.
 | switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | about 10 s |
 | fast_to_slow, mid_conversion, while_tracking | further mode changes, run by `make mode-cases` | none | 300 to 700 s |
 
-The CPU times are the wall times of the single-thread runs in the CI run of 4b93ade, on eight cores that also ran
-other jobs, so they are high. They add up to 165 minutes. Runs alone on the machine took about 280 s for a convert
-bench and 95 s for an offset sample, which puts the whole run near 110 CPU minutes. The offset bench's 30 samples are
-about half of it.
+The CPU times are the wall times of the single-thread runs in the CI run of cb9ab91, eight at a time on eight
+cores, and add up to 148 minutes, of which the offset bench's 30 samples take 68. The comparator's own
+configuration adds about 2 minutes. Runs alone on the machine took about 280 s for a convert bench and 95 s for an
+offset sample, so a machine with fewer, less loaded cores spends fewer CPU minutes.
 
 `signoff run` leaves out the benches that no row uses. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
