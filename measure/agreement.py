@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from measure.conversion import converter_results, error_lsb, reference_voltage, worst
-from measure.residue import DAC_BITS, MID_CODE, held_input, held_value, top_difference
+from measure.conversion import converter_results, error_lsb, ideal_word, reference_voltage, worst
+from measure.residue import MID_CODE, held_input, held_value, lsb_volts, step_gain, top_difference
 from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
 
 # Samples after the warm-ups at a rising and a falling zero crossing
@@ -52,9 +52,7 @@ def path_held(data, edge, reference, settle=PATH_SETTLE, step=PATH_STEP):
     """
     before = top_difference(data, edge + settle, "xpath")
     after = top_difference(data, edge + step, "xpath")
-    gain = abs(after - before) / (0.5 * reference)
-    if not 0.2 < gain < 1.0:
-        raise MeasurementError(f"the input path's DAC step after {edge:.4g} s gives an attenuation of {gain:.3f}")
+    gain = step_gain(before, after, reference, f"the input path's DAC step after {edge:.4g} s")
     return held_value(MID_CODE, before, gain, reference)
 
 
@@ -86,7 +84,7 @@ def main(argv=None):
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
     source = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
     results, _, period = converter_results(data, reference, args.warmup, expect=CROSSINGS + MEASURED)
-    lsb = 2.0 * reference / 2 ** DAC_BITS
+    lsb = lsb_volts(reference)
 
     print("measuring the aperture delay at two zero crossings", file=sys.stderr)
     edges = [result["edge"] for result in results[:CROSSINGS]]
@@ -103,7 +101,7 @@ def main(argv=None):
 
     errors = []
     for index, result in enumerate(results[CROSSINGS:]):
-        ideal = 1023.0 + 1024.0 * sample(time, source, result["edge"] - delay)[0] / reference
+        ideal = ideal_word(sample(time, source, result["edge"] - delay)[0], reference)
         errors.append(error_lsb(result["word"], ideal))
         print(f"word{index} = {result['word']}")
         print(f"ideal{index} = {ideal:.3f}")

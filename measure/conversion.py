@@ -105,7 +105,8 @@ def converter_results(data, reference, warmup, aperture=0.0, expect=None):
     for rise, word in words[warmup:]:
         edge = sampling_edge(edges, rise, period)
         applied = sample(time, differential, edge - aperture)[0]
-        results.append({"done": rise, "edge": edge, "word": word, "ideal": ideal_word(applied, reference)})
+        results.append({"done": rise, "edge": edge, "word": word, "applied": applied,
+                        "ideal": ideal_word(applied, reference)})
     return results, words, period
 
 

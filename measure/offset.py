@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, reference_voltage
-from measure.residue import DAC_BITS, conversions
+from measure.residue import conversions, lsb_volts
 from measure.waveform import MeasurementError, column, read_wrdata
 
 
@@ -14,15 +14,14 @@ def phase_results(data, reference, warmup, expect):
     """Word, codes, residues and held values of every sample after the warm-up."""
     results, _, period = converter_results(data, reference, warmup, expect=expect)
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
-    lsb = 2.0 * reference / 2 ** DAC_BITS
+    lsb = lsb_volts(reference)
     for result in results:
         result["gain"], result["phases"] = conversions(data, result["edge"], period, reference, threshold)
         codes = [phase["code"] for phase in result["phases"]]
         if sum(codes) != result["word"]:
             raise MeasurementError(f"codes {codes[0]} and {codes[1]} do not add up to the word {result['word']}")
-        applied = (result["ideal"] - 1023.0) / 1024.0 * reference
         for phase in result["phases"]:
-            phase["offset"] = (phase["held"] - applied) / lsb
+            phase["offset"] = (phase["held"] - result["applied"]) / lsb
             phase["code_offset"] = phase["code"] - result["ideal"] / 2
     return results
 

@@ -32,17 +32,28 @@ def top_difference(data, at, core="xdut.x_core"):
             - sample(time, column(data, f"v({core}.topn)"), at)[0])
 
 
+def lsb_volts(reference):
+    """One 10-bit LSB of differential input, in V."""
+    return 2.0 * reference / 2 ** DAC_BITS
+
+
+def step_gain(before, after, reference, what):
+    """Top-plate differential step per volt of differential input, across a quarter-scale DAC step."""
+    gain = abs(after - before) / (0.5 * reference)
+    if not 0.2 < gain < 1.0:
+        raise MeasurementError(f"{what} gives an attenuation of {gain:.3f}")
+    return gain
+
+
 def attenuation(data, edge, period, reference):
     """Top-plate differential step per volt of differential input.
 
     After the first decision the DAC moves by exactly a quarter of full scale, VREF/2 differential, either way,
     so that step measures the charge sharing between the sampled capacitors and the whole top node.
     """
-    step = top_difference(data, edge + AFTER_STEP * period) - top_difference(data, edge + BEFORE_STEP * period)
-    gain = abs(step) / (0.5 * reference)
-    if not 0.2 < gain < 1.0:
-        raise MeasurementError(f"the second trial's step at {edge:.4g} s gives an attenuation of {gain:.3f}")
-    return gain
+    return step_gain(top_difference(data, edge + BEFORE_STEP * period),
+                     top_difference(data, edge + AFTER_STEP * period), reference,
+                     f"the second trial's step at {edge:.4g} s")
 
 
 def held_value(code, residue, gain, reference):
@@ -50,8 +61,7 @@ def held_value(code, residue, gain, reference):
 
     The DAC at code c stands for (c - 512) LSB, and the top plates move against the bottom plates.
     """
-    lsb = 2.0 * reference / 2 ** DAC_BITS
-    return (code - MID_CODE) * lsb - residue / gain
+    return (code - MID_CODE) * lsb_volts(reference) - residue / gain
 
 
 def conversions(data, edge, period, reference, threshold):
@@ -62,7 +72,7 @@ def conversions(data, edge, period, reference, threshold):
         at = edge + held_cycles * period
         trial = dac_code(data, at, threshold)
         residue = top_difference(data, at)
-        phases.append({"code": dac_code(data, edge + code_cycles * period, threshold), "trial": trial,
+        phases.append({"code": dac_code(data, edge + code_cycles * period, threshold),
                        "residue": residue, "held": held_value(trial, residue, gain, reference)})
     return gain, phases
 
