@@ -66,7 +66,7 @@ mode-cases: all
 	signoff sim signoff/cluvik.toml fast_to_slow mid_conversion while_tracking --corner tt -j 3 --out build/mode_cases
 
 crossings: all
-	signoff sim benches/crossings.toml input_path cdac switches comparator bias -j 4 --out build/crossings \
+	signoff sim benches/blocks/crossings.toml input_path cdac switches comparator bias -j 4 --out build/crossings \
 	  --corner ss_cold,ff_low_hot,ff_high_cold,sf_typical,fs_typical,ss_best_passives
 
 sine-ss-cold: all

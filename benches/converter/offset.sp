@@ -1,5 +1,5 @@
 Front-end offset near zero input
-.include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter/converter.inc
 .param tclk = {1/57.6e6}
 
 * One warm-up and one sample of the same input, 0.3 LSB above zero

@@ -1,5 +1,5 @@
 * DC conversion body
-.include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter/converter.inc
 
 * Inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale
 * Each new level is applied during the previous sample's conversion, after its sampling edge.

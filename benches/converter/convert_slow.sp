@@ -3,4 +3,4 @@ Slow conversion of four DC inputs
 .param fast_mode = 0
 * A 10 ns step limit keeps the long quiet half cycles cheap.
 .param tmax = 10n
-.include $ROOT/benches/dc_conversion.inc
+.include $ROOT/benches/converter/dc_conversion.inc

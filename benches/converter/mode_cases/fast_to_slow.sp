@@ -3,4 +3,4 @@ Fast to slow mode change
 .param start_fast = 1
 .param switch_cycles = 20.75
 .param after_cycles = 150
-.include $ROOT/benches/mode_change.inc
+.include $ROOT/benches/converter/mode_change.inc

@@ -2,7 +2,7 @@
 * A deck sets start_fast (1 for a fast start), switch_cycles (cycles after the first sampling edge at which
 * MODE and CLK change, at a point where both clocks are low) and after_cycles (cycles of the new clock
 * that the run goes on after the change).
-.include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter/converter.inc
 .param tslow = {1/2.4e6}
 .param tfast = {1/57.6e6}
 .param tclk = {start_fast ? tfast : tslow}

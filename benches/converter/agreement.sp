@@ -1,5 +1,5 @@
 Sine samples and aperture delay in fast mode
-.include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter/converter.inc
 .param tclk = {1/57.6e6}
 .param tsample = {24*tclk}
 

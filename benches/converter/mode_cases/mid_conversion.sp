@@ -3,4 +3,4 @@ Slow to fast mode change in the middle of a conversion
 .param start_fast = 0
 .param switch_cycles = 9.75
 .param after_cycles = 162
-.include $ROOT/benches/mode_change.inc
+.include $ROOT/benches/converter/mode_change.inc

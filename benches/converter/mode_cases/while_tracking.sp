@@ -3,4 +3,4 @@ Slow to fast mode change while tracking
 .param start_fast = 0
 .param switch_cycles = 22.75
 .param after_cycles = 174
-.include $ROOT/benches/mode_change.inc
+.include $ROOT/benches/converter/mode_change.inc
