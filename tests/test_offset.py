@@ -54,6 +54,11 @@ def test_residues_give_each_phase_its_own_error():
     assert phases[1]["code_offset"] == pytest.approx(508 - 511.65, abs=1e-9)
 
 
+def test_a_lone_sample_needs_no_warm_up():
+    results = phase_results(offset_run([SAMPLE]), 1.0, warmup=0, expect=1)
+    assert [phase["offset"] for phase in results[0]["phases"]] == pytest.approx([0.2, -0.1], abs=1e-9)
+
+
 @pytest.mark.parametrize("comparator", [-4.6, -0.4, 0.0, 2.2, 7.9])
 def test_comparator_offset_leaves_the_residue_offset(comparator):
     results = phase_results(offset_run([WARMUP, chopped(0.3, 0.1, comparator)]), 1.0, warmup=1, expect=1)
@@ -100,7 +105,7 @@ def test_fewer_words_than_the_bench_gives_fail():
 # Whole run
 
 def test_main_prints_figures(write_wrdata, tmp_path, capsys):
-    write_wrdata("offset.txt", offset_run([WARMUP, SAMPLE]))
+    write_wrdata("offset.txt", offset_run([SAMPLE]))
     assert offset.main([str(tmp_path), "--vref", "1.0"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert figures["word0"] == "1023"
@@ -116,7 +121,7 @@ def test_main_prints_figures(write_wrdata, tmp_path, capsys):
 
 
 def test_main_without_chopping_shows_in_the_word(write_wrdata, tmp_path, capsys):
-    write_wrdata("offset.txt", offset_run([WARMUP, chopped(0.2, -0.1, 3.3, chop=False)]))
+    write_wrdata("offset.txt", offset_run([chopped(0.2, -0.1, 3.3, chop=False)]))
     assert offset.main([str(tmp_path), "--vref", "1.0"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert float(figures["offset_lsb"]) == pytest.approx(0.05, abs=1e-4)
@@ -125,7 +130,7 @@ def test_main_without_chopping_shows_in_the_word(write_wrdata, tmp_path, capsys)
 
 @pytest.mark.parametrize("name", ["v(xdut.dp0)", "v(xdut.x_core.topn)", "v(vinn_source)"])
 def test_main_missing_column_fails(write_wrdata, tmp_path, name):
-    columns = offset_run([WARMUP, SAMPLE])
+    columns = offset_run([SAMPLE])
     del columns[name]
     write_wrdata("offset.txt", columns)
     with pytest.raises(MeasurementError, match=name.replace("(", "\\(").replace(")", "\\)")):
@@ -134,7 +139,7 @@ def test_main_missing_column_fails(write_wrdata, tmp_path, name):
 
 def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
-    write_wrdata("offset.txt", offset_run([WARMUP, SAMPLE]))
+    write_wrdata("offset.txt", offset_run([SAMPLE]))
     with pytest.raises(MeasurementError, match="reference"):
         offset.main([str(tmp_path)])
 
@@ -147,7 +152,7 @@ def test_main_missing_file_exits_nonzero(tmp_path):
 
 
 def test_main_garbled_file_exits_nonzero(write_wrdata, tmp_path):
-    path = write_wrdata("offset.txt", offset_run([WARMUP, SAMPLE]))
+    path = write_wrdata("offset.txt", offset_run([SAMPLE]))
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")

@@ -2,7 +2,7 @@ Front-end offset near zero input
 .include $ROOT/benches/converter/converter.inc
 .param tclk = {1/57.6e6}
 
-* One warm-up and one sample of the same input, 0.3 LSB above zero
+* One sample, 0.3 LSB above zero, with no warm-up
 .param lsb = {vref/512}
 vinp_source vinp_source 0 pwl(0 0 {tramp} {vref/2+0.15*lsb})
 vinn_source vinn_source 0 pwl(0 0 {tramp} {vref/2-0.15*lsb})
@@ -16,13 +16,13 @@ xmode mode mode_source vddd 0 sg13g2_buf_1
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
 + v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
-.tran 0.2n {first_edge+47.5*tclk}
+.tran 0.2n {first_edge+23.5*tclk}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-echo "offset: transient of one warm-up and one sample"
+echo "offset: transient of one sample"
 run
 echo "offset: writing the waveforms"
 wrdata offset.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
