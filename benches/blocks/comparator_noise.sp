@@ -272,6 +272,8 @@ else
   let noise_slow_top_mv = top_slow*1e3
   let noise_fast_mv = noise_fast_top_mv/attenuation_fast
   let noise_slow_mv = noise_slow_top_mv/attenuation_slow
+  echo "input_fast_ff = $&input_fast_ff"
+  echo "input_slow_ff = $&input_slow_ff"
   echo "attenuation_fast = $&attenuation_fast"
   echo "attenuation_slow = $&attenuation_slow"
   echo "noise_fast_top_mv = $&noise_fast_top_mv"

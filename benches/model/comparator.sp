@@ -34,15 +34,15 @@ xload_p outp_b outp vdda 0 sg13g2_inv_1
 xload_n outn_b outn vdda 0 sg13g2_inv_1
 
 .csparam supply = {vdd}
-.save v(latch) v(outp) v(outn)
+.save v(latch) v(outp) v(outn) v(vcm)
 
 .control
 set num_threads=1
 setplot const
 let failures = 0
 let half = supply/2
-let span = 0.02
-let steps = 8
+let span = 0.012
+let steps = 7
 let thresholds = vector(2)
 
 let chop_level = 0
@@ -54,17 +54,18 @@ while phase lt 2
   * Outcomes at both ends of the search
   alter vfirst dc = 0
   alter vtest dc = $&low_end
-  tran 10p 30n
+  tran 50p 25n
   set last = $curplot
   setplot const
   let low_outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]
   alter vtest dc = $&high_end
-  tran 10p 30n
+  tran 50p 25n
   set last = $curplot
   setplot const
   let high_outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]
+  let vcm_level = {$last}.v(vcm)[length({$last}.time)-1]
   if low_outcome = high_outcome
-    echo "error: the comparator gives one outcome over +-20 mV with CHOP at $&chop_level V"
+    echo "error: the comparator gives one outcome over +-12 mV with CHOP at $&chop_level V"
     let failures = failures + 1
   end
   * Bisection
@@ -73,7 +74,7 @@ while phase lt 2
     let middle = (low_end + high_end)/2
     alter vfirst dc = $&low_end
     alter vtest dc = $&middle
-    tran 10p 30n
+    tran 50p 25n
     set last = $curplot
     setplot const
     let outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]
@@ -103,7 +104,7 @@ while index lt 2
   let test_value = thresholds[0] + overdrives[index]
   alter vfirst dc = $&first_value
   alter vtest dc = $&test_value
-  tran 10p 30n
+  tran 50p 25n
   let edge = -1
   let crossing = -1
   meas tran edge when v(latch)=$&half rise=2
@@ -127,6 +128,7 @@ else
   let threshold_crossed = thresholds[1]
   let delay_1mv = delays[0]
   let regeneration_tau = (delays[1] - delays[0])/ln(10)
+  echo "vcm = $&vcm_level"
   echo "threshold_direct = $&threshold_direct"
   echo "threshold_crossed = $&threshold_crossed"
   echo "delay_1mv = $&delay_1mv"

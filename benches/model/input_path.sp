@@ -64,10 +64,10 @@ xcomparator vdda 0 top vcm chop latch vbp outp outn comparator
 
 .control
 set num_threads=1
-* Tighten reltol so that the few millivolts across the switches during the R_on steps are resolved.
-option reltol=1e-5
+* reltol 1e-4 resolves R_on to about 1% here, enough for the model.
+option reltol=1e-4
 echo "input_path: transient over 7 tracking windows"
-tran 0.05n 870n
+tran 0.1n 870n
 let failures = 0
 let half = v(vdda)[length(time) - 1] / 2
 let last_time = time[length(time) - 1]
