@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl layout test pytest signoff convert mode-cases crossings sine-ss-cold clean
+.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl layout
@@ -59,6 +59,10 @@ signoff: all
 # Convert four DC inputs in fast mode at typical
 convert: all
 	signoff sim signoff/cluvik.toml convert_fast --corner tt
+
+# Take sar_control through the stock flow to a routed design
+flow:
+	flow/run.sh
 
 # Records outside CI
 # Each prints its figures and leaves its runs under build/.
