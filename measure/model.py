@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.spectrum import coherent_frequency, fft_figures, fit_figures, read_words
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +30,13 @@ GROUPS = {("top", f"bottom{bit}"): f"cap{bit}" for bit in range(5, 10)}
 GROUPS.update({("x", f"bottom{bit}"): f"cap{bit}" for bit in range(0, 5)})
 GROUPS.update({("top", "bottom_extra"): "cap_extra", ("top", "x"): "cap_attenuation",
                ("x", "xref"): "cap_termination", ("top", "vssa"): "cap_fixed"})
+
+# Modes: clock period, sample rate and the input frequency sought
+MODES = {"fast": (1e9 / 57.6e6, 2.4e6, 1.2e6), "slow": (1e9 / 2.4e6, 100e3, 50e3)}
+RECORD = 4096
+WARMUPS = 2
+# Input level, -0.5 dB of full scale
+LEVEL = 10 ** (-0.5 / 20)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -220,6 +228,45 @@ def write_parameters(path, parameters, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def compile_model(folder):
+    """Compile the model with the logic and its sine testbench."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasurementError(f"{tool} is not on PATH")
+    sources = [ROOT / "rtl/sar_control.sv", *sorted((ROOT / "model").glob("*.sv")), ROOT / "benches/model/sine_tb.sv"]
+    binary = Path(folder) / "sine_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "sine_tb", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_sine(binary, folder, parameters, mode, frequency, amplitude, samples, warmups=WARMUPS, phase=0.0,
+             seed=1, noise=True, name=None):
+    """Words and sampling instants of the model converting a sine."""
+    period, _, _ = MODES[mode]
+    words = Path(folder) / f"{name or mode}_words.txt"
+    command = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+noise={int(noise)}", f"+seed={seed}",
+               f"+period_ns={period:.9f}", f"+frequency={frequency:.9f}", f"+amplitude={amplitude:.9f}",
+               f"+phase={phase:.12f}", f"+samples={samples}", f"+warmups={warmups}",
+               f"+mode={int(mode == 'fast')}", f"+words={words}"]
+    print(f"model: converting {samples} {mode} samples of a {frequency:.6g} Hz sine", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name or mode}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper() or "error" in result.stdout.lower():
+        raise MeasurementError(f"the model failed in {mode} mode: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_words(words)
+
+
+def sndr(binary, folder, parameters, mode, vref, seed):
+    """SNDR of a coherent sine near the mode's target frequency, by sine fit and by FFT."""
+    _, rate, target = MODES[mode]
+    frequency = coherent_frequency(rate, target, RECORD)
+    words, _ = run_sine(binary, folder, parameters, mode, frequency, LEVEL * vref, RECORD, seed=seed)
+    return fit_figures(words), fft_figures(words), frequency
+
+
 def ktc_noise(parameters):
     """kT/C on each top plate, differential, in volts rms."""
     total = sum(parameters[f"cap{bit}_p"] for bit in range(5, 10)) + parameters["cap_extra_p"]
@@ -258,7 +305,16 @@ def main(argv=None):
     print(f"ktc_noise_mv = {ktc_noise(parameters) * 1e3:.4f}")
     if args.parameters_only:
         return 0
-    raise MeasurementError("the model run is not written yet")
+
+    binary = compile_model(folder)
+    for mode in ("fast", "slow"):
+        fit, fft, frequency = sndr(binary, folder, Path(folder) / "parameters.txt", mode, vref, int(seed) + 1)
+        print(f"sndr_{mode}_frequency_hz = {frequency:.2f}")
+        print(f"sndr_{mode}_db = {fit['sndr_db']:.3f}")
+        print(f"sndr_{mode}_fft_db = {fft['sndr_db']:.3f}")
+        print(f"sfdr_{mode}_db = {fft['sfdr_db']:.3f}")
+        print(f"enob_{mode} = {fit['enob']:.3f}")
+    return 0
 
 
 if __name__ == "__main__":
