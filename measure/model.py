@@ -8,7 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.spectrum import coherent_frequency, fft_figures, fit_figures, read_words
+import numpy as np
+
+from measure.icarus import SimulationError, run_sine
+from measure.spectrum import coherent_frequency, fft_figures, fit_figures, lsb_values, power_spectrum, write_csv
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,43 +231,25 @@ def write_parameters(path, parameters, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compile_model(folder):
-    """Compile the model with the logic and its sine testbench."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise MeasurementError(f"{tool} is not on PATH")
-    sources = [ROOT / "rtl/sar_control.sv", *sorted((ROOT / "model").glob("*.sv")), ROOT / "benches/model/sine_tb.sv"]
-    binary = Path(folder) / "sine_tb.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "sine_tb", "-o", str(binary), *map(str, sources)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
-    return binary
-
-
-def run_sine(binary, folder, parameters, mode, frequency, amplitude, samples, warmups=WARMUPS, phase=0.0,
-             seed=1, noise=True, name=None):
+def convert_sine(folder, parameters, mode, frequency, amplitude, samples, warmups=WARMUPS, phase=0.0, noise=True,
+                 seed=1):
     """Words and sampling instants of the model converting a sine."""
     period, _, _ = MODES[mode]
-    words = Path(folder) / f"{name or mode}_words.txt"
-    command = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+noise={int(noise)}", f"+seed={seed}",
-               f"+period_ns={period:.9f}", f"+frequency={frequency:.9f}", f"+amplitude={amplitude:.9f}",
-               f"+phase={phase:.12f}", f"+samples={samples}", f"+warmups={warmups}",
-               f"+mode={int(mode == 'fast')}", f"+words={words}"]
-    print(f"model: converting {samples} {mode} samples of a {frequency:.6g} Hz sine", file=sys.stderr, flush=True)
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name or mode}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout.upper() or "error" in result.stdout.lower():
-        raise MeasurementError(f"the model failed in {mode} mode: {(result.stdout + result.stderr).strip()[-300:]}")
-    return read_words(words)
+    print(f"model: converting {samples} {mode} samples of a {frequency:.7g} Hz sine", file=sys.stderr, flush=True)
+    try:
+        words, instants = run_sine(folder, parameters, period, frequency, amplitude, samples, warmups=warmups,
+                                   phase=phase, mode=int(mode == "fast"), noise=noise, seed=seed)
+    except SimulationError as error:
+        raise MeasurementError(str(error)) from error
+    return np.array(words, dtype=np.int64), np.array(instants)
 
 
-def sndr(binary, folder, parameters, mode, vref, seed):
+def sndr(folder, parameters, mode, vref, seed):
     """SNDR of a coherent sine near the mode's target frequency, by sine fit and by FFT."""
     _, rate, target = MODES[mode]
-    frequency = coherent_frequency(rate, target, RECORD)
-    words, _ = run_sine(binary, folder, parameters, mode, frequency, LEVEL * vref, RECORD, seed=seed)
-    return fit_figures(words), fft_figures(words), frequency
+    frequency, _ = coherent_frequency(rate, target, RECORD)
+    words, _ = convert_sine(folder, parameters, mode, frequency, LEVEL * vref, RECORD, seed=seed)
+    return fit_figures(words), fft_figures(words), frequency, words
 
 
 def ktc_noise(parameters):
@@ -284,6 +269,7 @@ def environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters-only", action="store_true", help="stop after writing the parameters")
+    parser.add_argument("--spectra", action="store_true", help="write each mode's spectrum as a CSV file")
     args = parser.parse_args(argv)
 
     folder = environment("SIGNOFF_DIR")
@@ -306,9 +292,11 @@ def main(argv=None):
     if args.parameters_only:
         return 0
 
-    binary = compile_model(folder)
     for mode in ("fast", "slow"):
-        fit, fft, frequency = sndr(binary, folder, Path(folder) / "parameters.txt", mode, vref, int(seed) + 1)
+        fit, fft, frequency, words = sndr(folder, Path(folder) / "parameters.txt", mode, vref, int(seed) + 1)
+        if args.spectra:
+            _, rate, _ = MODES[mode]
+            write_csv(Path(folder) / f"spectrum_{mode}.csv", power_spectrum(lsb_values(words)), len(words), rate)
         print(f"sndr_{mode}_frequency_hz = {frequency:.2f}")
         print(f"sndr_{mode}_db = {fit['sndr_db']:.3f}")
         print(f"sndr_{mode}_fft_db = {fft['sndr_db']:.3f}")

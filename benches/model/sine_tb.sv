@@ -48,12 +48,12 @@ module sine_tb;
         #(period_ns / 2.0) clk = ~clk;
     end
 
-    // Differential sine around VCM
+    // Differential sine about half the reference
     task automatic drive();
         real swing;
         swing = 0.5 * amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9 + phase);
-        vinp = model.vcm + swing;
-        vinn = model.vcm - swing;
+        vinp = 0.5 * model.vref + swing;
+        vinn = 0.5 * model.vref - swing;
     endtask
 
     // Update the pins on a grid while the model tracks
