@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, ideal_word, reference_voltage, worst
+from measure.model import block_parameters, convert_sine, figures, write_parameters
 from measure.residue import MID_CODE, held_input, held_value, lsb_volts, step_gain, top_difference
 from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
 
@@ -68,12 +69,50 @@ def path_delay(data, warmup, reference, threshold):
     return crossing_delays(time, source, helds, edges)
 
 
+def sine_settings(folder):
+    """Frequency, differential amplitude and zero time of the deck's sine, from its log."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            found = figures(handle.read())
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    names = ("sine_frequency_hz", "sine_amplitude_v", "sine_zero_s")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"the deck printed no {', '.join(missing)}")
+    return tuple(found[name] for name in names)
+
+
+def model_lag(parameters):
+    """The model's tracking time constant at mid-scale."""
+    return (parameters["source_resistance"] + parameters["ron_2"]) * parameters["sample_capacitance_p"]
+
+
+def model_words(folder, parameters, path, sine, edges, delay, count):
+    """Words of the model, noise off, converting the deck's sine at the transistors' effective instants.
+
+    The model samples at its own SAMPLE_TOP edges through its lag, so the sine's phase is shifted until the
+    model's effective instants fall on the transistors' edges less the input path's delay.
+    """
+    frequency, amplitude, zero = sine
+    _, instants = convert_sine(folder, path, "fast", frequency, amplitude, count, noise=False)
+    lag = model_lag(parameters)
+    shifts = [(edge - delay - zero) - (instant - lag) for edge, instant in zip(edges, instants[-len(edges):])]
+    if max(shifts) - min(shifts) > 1e-12:
+        raise MeasurementError("the model's sampling instants do not keep the transistors' period")
+    phase = 2 * np.pi * frequency * float(np.mean(shifts))
+    words, _ = convert_sine(folder, path, "fast", frequency, amplitude, count, phase=phase, noise=False)
+    return words[-len(edges):]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file", default="agreement.txt")
     parser.add_argument("--warmup", type=int, default=2)
     parser.add_argument("--vref")
+    parser.add_argument("--transistors-only", action="store_true", help="leave out the model's half")
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
@@ -108,6 +147,29 @@ def main(argv=None):
         print(f"error{index}_lsb = {errors[-1]:.3f}")
     _, largest = worst(errors)
     print(f"sine_error_lsb = {abs(largest):.4f}")
+    if args.transistors_only:
+        return 0
+
+    # Model half, on parameters from this corner's block decks
+    print("agreement: the model's parameters from the block decks", file=sys.stderr)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not (header and netlist and temperature):
+        raise MeasurementError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set for the model's half")
+    parameters, _ = block_parameters(args.folder, header, netlist, reference, float(temperature))
+    parameters_path = os.path.join(args.folder, "parameters.txt")
+    write_parameters(parameters_path, parameters, f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}")
+    measured = results[CROSSINGS:]
+    count = CROSSINGS + MEASURED
+    words = model_words(args.folder, parameters, parameters_path, sine_settings(args.folder),
+                        [result["edge"] for result in measured], alone, count)
+    differences = []
+    for index, (result, word) in enumerate(zip(measured, words)):
+        differences.append((int(word) - result["word"]) / 2)
+        print(f"model_word{index} = {int(word)}")
+    _, largest = worst(differences)
+    print(f"model_error_lsb = {abs(largest):.4f}")
     return 0
 
 

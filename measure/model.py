@@ -66,6 +66,19 @@ def spice_init(folder):
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + text)
 
 
+def nominal_header(header, folder):
+    """A copy of the sample's header on the same corner without mismatch.
+
+    .noise holds the comparator at one operating point, and a mismatch sample's offset pushes its
+    cross-coupled preamp off balance there, so the noise deck runs on the corner's nominal devices.
+    """
+    text = Path(header).read_text()
+    nominal = re.sub(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", r"\1", text, flags=re.M)
+    path = Path(folder) / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
 def deck_body(path):
     """A deck without its title line and .end, to go under the sample's header and netlist."""
     lines = Path(path).read_text().splitlines()[1:]
@@ -186,7 +199,8 @@ def block_parameters(folder, header, netlist_path, vref, temperature):
     core = (ROOT / "design/cluvik_core.spice").read_text()
     results = {}
     for name, (path, expect) in DECKS.items():
-        results[name] = run_deck(name, deck_body(ROOT / path), folder, header, netlist_path, expect)
+        deck_header = nominal_header(header, folder) if name == "noise" else header
+        results[name] = run_deck(name, deck_body(ROOT / path), folder, deck_header, netlist_path, expect)
     body, names = capacitor_deck(netlist, core)
     results["capacitors"] = run_deck("capacitors", body, folder, header, netlist_path, names)
     groups = group_capacitors(netlist, results["capacitors"])
@@ -252,6 +266,19 @@ def sndr(folder, parameters, mode, vref, seed):
     return fit_figures(words), fft_figures(words), frequency, words
 
 
+def read_parameters(path):
+    """The model's parameter file as a dictionary."""
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}: cannot read '{line}'")
+        parameters[fields[0]] = float(fields[1])
+    return parameters
+
+
 def ktc_noise(parameters):
     """kT/C on each top plate, differential, in volts rms."""
     total = sum(parameters[f"cap{bit}_p"] for bit in range(5, 10)) + parameters["cap_extra_p"]
@@ -283,7 +310,8 @@ def main(argv=None):
     parameters, aperture = block_parameters(folder, header, netlist, vref, temperature)
     source = f"corner {corner}, mismatch sample {seed}"
     write_parameters(Path(folder) / "parameters.txt", parameters, source)
-    print("model: the comparator noise is an estimate from .noise", flush=True)
+    print("model: the comparator noise is an estimate from .noise, on the corner's devices without mismatch",
+          file=sys.stderr, flush=True)
     print(f"aperture_delay_ns = {aperture:.4f}")
     print(f"sample_capacitance_pf = {parameters['sample_capacitance_p'] * 1e12:.4f}")
     print(f"comparator_noise_fast_mv = {parameters['noise_fast'] * 1e3:.4f}")

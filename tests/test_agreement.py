@@ -99,7 +99,7 @@ def test_crossings_of_one_direction_fail():
 
 def test_main_agreeing_delays(write_wrdata, tmp_path, capsys):
     write_wrdata("agreement.txt", agreement_run())
-    assert agreement.main([str(tmp_path), "--vref", "1.0"]) == 0
+    assert agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert float(figures["aperture_delay_ns"]) == pytest.approx(1.2, abs=2e-3)
     assert float(figures["path_delay_ns"]) == pytest.approx(1.1, abs=2e-3)
@@ -112,13 +112,13 @@ def test_main_agreeing_delays(write_wrdata, tmp_path, capsys):
 def test_main_disagreeing_delays_fail(write_wrdata, tmp_path, path):
     write_wrdata("agreement.txt", agreement_run(path=path))
     with pytest.raises(MeasurementError, match="differ by more than 0.2 ns"):
-        agreement.main([str(tmp_path), "--vref", "1.0"])
+        agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"])
 
 
 @pytest.mark.parametrize("error", [-0.4, 0.7])
 def test_main_dc_error_shows_as_midscale_error(write_wrdata, tmp_path, capsys, error):
     write_wrdata("agreement.txt", agreement_run(held_error=error * LSB))
-    assert agreement.main([str(tmp_path), "--vref", "1.0"]) == 0
+    assert agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert float(figures["aperture_delay_ns"]) == pytest.approx(1.2, abs=5e-3)
     assert float(figures["midscale_error_lsb"]) == pytest.approx(error, abs=0.02)
@@ -126,10 +126,10 @@ def test_main_dc_error_shows_as_midscale_error(write_wrdata, tmp_path, capsys, e
 
 def test_main_word_error_shows_in_the_sine_error(write_wrdata, tmp_path, capsys):
     write_wrdata("agreement.txt", agreement_run())
-    assert agreement.main([str(tmp_path), "--vref", "1.0"]) == 0
+    assert agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"]) == 0
     clean = figures_of(capsys.readouterr().out)
     write_wrdata("agreement.txt", agreement_run(word_errors=(0, 0, 7, 0)))
-    assert agreement.main([str(tmp_path), "--vref", "1.0"]) == 0
+    assert agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert float(figures["error2_lsb"]) == pytest.approx(float(clean["error2_lsb"]) + 3.5, abs=1e-3)
     assert float(figures["sine_error_lsb"]) == pytest.approx(abs(float(figures["error2_lsb"])), abs=1e-3)
@@ -141,7 +141,7 @@ def test_main_missing_column_fails(write_wrdata, tmp_path, name):
     del columns[name]
     write_wrdata("agreement.txt", columns)
     with pytest.raises(MeasurementError, match=name.replace("(", "\\(").replace(")", "\\)")):
-        agreement.main([str(tmp_path), "--vref", "1.0"])
+        agreement.main([str(tmp_path), "--vref", "1.0", "--transistors-only"])
 
 
 def test_main_fewer_samples_fail(write_wrdata, tmp_path):
@@ -159,3 +159,25 @@ def test_main_missing_file_exits_nonzero(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+# Model half
+
+def test_model_words_fall_on_the_transistors_effective_instants(tmp_path):
+    from measure.conversion import ideal_word
+    from measure.icarus import IDEAL_PARAMETERS
+    from measure.model import convert_sine, read_parameters
+
+    parameters = read_parameters(IDEAL_PARAMETERS)
+    frequency, amplitude, zero = 15 / 32 * 2.4e6, 0.9, 401e-9
+    _, instants = convert_sine(tmp_path, IDEAL_PARAMETERS, "fast", frequency, amplitude, 6, noise=False)
+    edges = [instant + 5.3e-9 for instant in instants[2:]]
+    delay = 1.7e-9
+    words = agreement.model_words(tmp_path, parameters, IDEAL_PARAMETERS, (frequency, amplitude, zero), edges,
+                                  delay, 6)
+    slopes = []
+    for word, edge in zip(words, edges):
+        held = amplitude * np.sin(2 * np.pi * frequency * (edge - delay - zero))
+        slopes.append(abs(np.cos(2 * np.pi * frequency * (edge - delay - zero))))
+        assert abs(int(word) - ideal_word(held, 1.0)) / 2 <= 0.55
+    assert max(slopes) > 0.7

@@ -30,8 +30,9 @@ vchop chop_in 0 0
 xlatch latch latch_in vdda 0 sg13g2_buf_1
 xchop chop chop_in vdda 0 sg13g2_buf_1
 xdut vdda 0 inp inn chop latch vbp outp outn comparator
-xload_p outp_b outp vdda 0 sg13g2_inv_1
-xload_n outn_b outn vdda 0 sg13g2_inv_1
+* Loaded as in the core, by the logic's input buffers
+xload_p outp_b outp vdda 0 sg13g2_buf_1
+xload_n outn_b outn vdda 0 sg13g2_buf_1
 
 .csparam supply = {vdd}
 .save v(latch) v(outp) v(outn) v(vcm)
