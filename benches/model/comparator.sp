@@ -93,12 +93,13 @@ while phase lt 2
   let phase = phase + 1
 end
 
-* Delay at 1 mV and 0.1 mV above the direct threshold, from a decision the other way
+* Delay at 1 mV and 10 mV above the direct threshold, from a decision the other way
+* Both lie well beyond the search's resolution of 0.19 mV, and the delay grows by tau*ln(10) between them.
 alter vchop dc = 0
 let delays = vector(2)
 let overdrives = vector(2)
 let overdrives[0] = 1e-3
-let overdrives[1] = 0.1e-3
+let overdrives[1] = 10e-3
 let index = 0
 while index lt 2
   let first_value = thresholds[0] - 5e-3
@@ -128,7 +129,7 @@ else
   let threshold_direct = thresholds[0]
   let threshold_crossed = thresholds[1]
   let delay_1mv = delays[0]
-  let regeneration_tau = (delays[1] - delays[0])/ln(10)
+  let regeneration_tau = (delays[0] - delays[1])/ln(10)
   echo "vcm = $&vcm_level"
   echo "threshold_direct = $&threshold_direct"
   echo "threshold_crossed = $&threshold_crossed"
