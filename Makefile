@@ -76,5 +76,15 @@ crossings: all
 sine-ss-cold: all
 	signoff sim signoff/cluvik.toml agreement --corner ss_cold --out build/sine_ss_cold
 
+# Datasheet records: the model's spectra and code density at tt, and the comparator's decision time
+records: all
+	signoff sim signoff/cluvik.toml model_records --corner tt --samples 0 --out build/records/model
+	signoff sim signoff/cluvik.toml decision_sweep --corner tt --out build/records/decision_tt
+	signoff sim signoff/cluvik.toml decision_sweep --corner ss_cold --at temp=0,70 --out build/records/decision_ss_cold
+
+# Datasheet plots from the records, titled with the commit that made them
+plots: doc/plots/comparator_layout.png
+	python3 doc/plots.py --records build/records --run $$(git rev-parse --short HEAD)
+
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Datasheet plots from the records that `make records` leaves under build/records."""
+"""Datasheet plots from the records that make records leaves under build/records."""
 import argparse
 import csv
 import re
@@ -31,8 +31,14 @@ def decisions(log):
     return zip(*points)
 
 
+MODEL = Path("model/spec/model_records/tt")
+DECISIONS = [("tt", "decision_tt/spec/decision_sweep/tt/run.log"),
+             ("ss_cold, 0 C", "decision_ss_cold/spec/decision_sweep/ss_cold_temp_0.0/run.log"),
+             ("ss_cold, 70 C", "decision_ss_cold/spec/decision_sweep/ss_cold_temp_70.0/run.log")]
+
+
 def spectrum(records, pictures, mode, label):
-    columns = read_csv(records / f"spectrum_{mode}.csv")
+    columns = read_csv(records / MODEL / f"spectrum_{mode}.csv")
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot([value / 1e3 for value in columns["frequency_hz"][1:]], columns["power_dbfs"][1:], linewidth=0.6)
     axes.set_xlabel("Frequency (kHz)")
@@ -46,7 +52,7 @@ def spectrum(records, pictures, mode, label):
 
 
 def linearity(records, pictures, label):
-    columns = read_csv(records / "linearity.csv")
+    columns = read_csv(records / MODEL / "linearity.csv")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     upper.plot(columns["code"], columns["dnl_lsb"], linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
@@ -91,8 +97,7 @@ def main(argv=None):
     print("plots: DNL and INL", file=sys.stderr)
     linearity(records, pictures, f"Model at tt, code density of a sine (run of {args.run})")
     print("plots: decision time", file=sys.stderr)
-    decision_time(records, pictures, [("tt", "decision_tt.log"), ("ss_cold, 0 C", "decision_ss_cold_0.log"),
-                                      ("ss_cold, 70 C", "decision_ss_cold_70.log")])
+    decision_time(records, pictures, DECISIONS)
     return 0
 
 

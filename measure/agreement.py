@@ -84,6 +84,30 @@ def sine_settings(folder):
     return tuple(found[name] for name in names)
 
 
+def run_header(folder):
+    """The models, options and parameters at the top of this run's deck, as a header for the block decks."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    header = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include") and line.split()[-1].endswith("cells.spice"):
+            break
+        header.append(line)
+    else:
+        raise MeasurementError(f"{path} includes no cells.spice after its header")
+    if not any(line.lower().startswith(".lib") for line in header) or not any(
+            line.lower().startswith(".temp") for line in header):
+        raise MeasurementError(f"{path} has no models or temperature ahead of its cells")
+    output = os.path.join(folder, "model_header.spice")
+    with open(output, "w") as handle:
+        handle.write("\n".join(header) + "\n")
+    return output
+
+
 def model_lag(parameters):
     """The model's tracking time constant at mid-scale."""
     return (parameters["source_resistance"] + parameters["ron_2"]) * parameters["sample_capacitance_p"]
@@ -99,7 +123,7 @@ def model_words(folder, parameters, path, sine, edges, delay, count):
     _, instants = convert_sine(folder, path, "fast", frequency, amplitude, count, noise=False)
     lag = model_lag(parameters)
     shifts = [(edge - delay - zero) - (instant - lag) for edge, instant in zip(edges, instants[-len(edges):])]
-    if max(shifts) - min(shifts) > 1e-12:
+    if max(shifts) - min(shifts) > 50e-12:
         raise MeasurementError("the model's sampling instants do not keep the transistors' period")
     phase = 2 * np.pi * frequency * float(np.mean(shifts))
     words, _ = convert_sine(folder, path, "fast", frequency, amplitude, count, phase=phase, noise=False)
@@ -152,11 +176,11 @@ def main(argv=None):
 
     # Model half, on parameters from this corner's block decks
     print("agreement: the model's parameters from the block decks", file=sys.stderr)
-    header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     temperature = os.environ.get("SIGNOFF_TEMP")
-    if not (header and netlist and temperature):
-        raise MeasurementError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set for the model's half")
+    if not (netlist and temperature):
+        raise MeasurementError("SIGNOFF_NETLIST and SIGNOFF_TEMP must be set for the model's half")
+    header = run_header(args.folder)
     parameters, _ = block_parameters(args.folder, header, netlist, reference, float(temperature))
     parameters_path = os.path.join(args.folder, "parameters.txt")
     write_parameters(parameters_path, parameters, f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}")

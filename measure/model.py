@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.icarus import SimulationError, run_sine
+from measure.linearity import linearity, write_csv as write_linearity
 from measure.spectrum import coherent_frequency, fft_figures, fit_figures, lsb_values, power_spectrum, write_csv
 from measure.waveform import MeasurementError
 
@@ -297,6 +298,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters-only", action="store_true", help="stop after writing the parameters")
     parser.add_argument("--spectra", action="store_true", help="write each mode's spectrum as a CSV file")
+    parser.add_argument("--linearity", type=int, metavar="WORDS",
+                        help="also measure DNL and INL by code density over this many fast samples")
     args = parser.parse_args(argv)
 
     folder = environment("SIGNOFF_DIR")
@@ -330,6 +333,17 @@ def main(argv=None):
         print(f"sndr_{mode}_fft_db = {fft['sndr_db']:.3f}")
         print(f"sfdr_{mode}_db = {fft['sfdr_db']:.3f}")
         print(f"enob_{mode} = {fit['enob']:.3f}")
+
+    # Code density of a sine just beyond full scale, so that every code is hit
+    if args.linearity:
+        _, rate, _ = MODES["fast"]
+        frequency, _ = coherent_frequency(rate, 0.1e6, args.linearity)
+        words, _ = convert_sine(folder, Path(folder) / "parameters.txt", "fast", frequency, 1.02 * vref,
+                                args.linearity, seed=int(seed) + 1)
+        result = linearity(words, "sine")
+        write_linearity(Path(folder) / "linearity.csv", result)
+        for name in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
+            print(f"{name}_lsb = {result[name]:.4f}")
     return 0
 
 

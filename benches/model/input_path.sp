@@ -102,6 +102,20 @@ if step_crossing lt 0
 end
 let time_constant = step_crossing - 515.025e-9
 
+* Time constant at each level, for the record
+let window = 2
+foreach level 0 0.25 0.5 0.75 1
+  let step_start = 20e-9 + 120e-9*window + 15.025e-9
+  let step_end = step_start + 9e-9
+  let direction = 1 - 2*($level gt 0.6)
+  let target = $level + direction*0.04*(1 - exp(-1))
+  let crossing = -1
+  meas tran crossing when v(xdac.bottom9)=$&target cross=1 from=$&step_start to=$&step_end
+  let tau_ps = (crossing - step_start)*1e12
+  echo "input_path: time constant $&tau_ps ps at $level V"
+  let window = window + 1
+end
+
 * Path R_on at each level
 * Each switch's R_on is its drain-source voltage over its own current 0.2 ns after the step and after
 * the return step, and the path is the main switch and the MSB bus switch in series.
