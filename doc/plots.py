@@ -31,7 +31,7 @@ def decisions(log):
     return zip(*points)
 
 
-MODEL = Path("model/spec/model_records/tt")
+MODEL = Path("model/spec/model_records/tt_sample_1")
 DECISIONS = [("tt", "decision_tt/spec/decision_sweep/tt/run.log"),
              ("ss_cold, 0 C", "decision_ss_cold/spec/decision_sweep/ss_cold_temp_0.0/run.log"),
              ("ss_cold, 70 C", "decision_ss_cold/spec/decision_sweep/ss_cold_temp_70.0/run.log")]
@@ -92,10 +92,10 @@ def main(argv=None):
     pictures.mkdir(parents=True, exist_ok=True)
 
     print("plots: model spectra", file=sys.stderr)
-    spectrum(records, pictures, "fast", f"Model at tt, fast mode, 4096 samples, -0.5 dBFS (run of {args.run})")
-    spectrum(records, pictures, "slow", f"Model at tt, slow mode, 4096 samples, -0.5 dBFS (run of {args.run})")
+    spectrum(records, pictures, "fast", f"Model at tt, mismatch sample 1, fast mode, 4096 samples, -0.5 dBFS (run of {args.run})")
+    spectrum(records, pictures, "slow", f"Model at tt, mismatch sample 1, slow mode, 4096 samples, -0.5 dBFS (run of {args.run})")
     print("plots: DNL and INL", file=sys.stderr)
-    linearity(records, pictures, f"Model at tt, code density of a sine (run of {args.run})")
+    linearity(records, pictures, f"Model at tt, mismatch sample 1, code density of 65536 samples (run of {args.run})")
     print("plots: decision time", file=sys.stderr)
     decision_time(records, pictures, DECISIONS)
     return 0
