@@ -237,3 +237,44 @@ against the 3 fF that the schematic's estimate carries, and the preamp gates' 2 
 A compact floorplan with the tail folded under the pair and the StrongARM beside the preamp outputs, or a preamp
 sized for these loads, is the next step. The third attempt's driver resize was not taken into the design, because
 it did not meet the row and was not run through the converter's benches.
+
+## Model
+
+**The offset bench's warm-up changed nothing but its run time.** With no warm-up, mismatch samples 1 to 4 gave
+residue offsets within 0.007 LSB of the runs with one warm-up (-0.322, -0.159, +0.081 and -0.010 LSB against
+-0.322, -0.156, +0.087 and -0.015), in 73 s a sample against 127 s, on the circuits of 75de2fe. The bench now
+converts its one sample straight after reset. A larger time-step limit (1 ns against 0.2 ns) changed no word and
+saved under 10%, so it was left at 0.2 ns.
+
+**The input path's ramp delay is not its time constant.** The model's input-path deck measured 2.38 ns from the
+source to the MSB bottom plate at the SAMPLE_TOP edge during a ramp, but a 40 mV step settles with a time constant of
+0.66 ns at tt, flat within 1% from 0 to 1 V. The rest of the ramp delay is the time that the top plates take to open
+as SAMPLE_TOP falls. The model therefore takes its sampled capacitance from the step (0.57 pF with 1 kohm and 144.5
+ohm), and samples at its own SAMPLE_TOP edge.
+
+**The noise deck failed on six of eight mismatch samples.** The comparator's preamp has cross-coupled loads and a DC
+gain near 800, so a sample's offset pushes it off balance at the operating point that .noise holds, and a noise or
+gain figure came out negative. The model bench runs the noise deck on the corner's devices without mismatch, and
+takes the offset and delay of each sample from its own comparator deck.
+
+**A decision 0.1 mV beyond the threshold was sometimes no decision.** The comparator deck's bisection resolves the
+threshold to 0.19 mV, so a probe 0.1 mV above it could lie below the true threshold (mismatch sample 3). The deck now
+takes the regeneration time constant from the delays at 1 and 10 mV.
+
+**The sine testbench centred its input on VCM.** The model's VCM (0.3 V) is the top plates' reset level, not the
+input common mode, which is VREF/2. The testbench now centres the sine on VREF/2, where R_on is read.
+
+**The model and the transistors differ by 1 LSB on two sine samples.** At tt the transistor words of the agreement
+bench's samples near +0.75 of the amplitude lie 1.13 and 0.78 LSB above the ideal, while the model's lie within 0.37
+LSB of it, so model_agreement reads exactly its limit of 1 LSB. The path's time constant is flat over the range, so a
+voltage-dependent sampled capacitance is not the cause. The input-dependent steps of GATE and BUS after the top plates
+open, which the core couples to TOP through its 0.5 fF estimates, are the first suspect and are not in the model.
+
+## Flow
+
+**The DAC outputs leave the logic later than the plan's budget.** At the slow corner dac_n[6] arrives 1.54 ns after
+its clock edge against the 0.6 ns that the plan allows for logic delay. Half a period still leaves 7.1 ns of slack,
+and the DAC and preamp settle within the rest. The LATCH gate (CLK and the falling-edge enable) has no clock-gating
+check in OpenSTA, which also refuses an output delay on the port that carries its own generated clock. From the
+flow's reports the enable changes 0.19 ns (fast) and 0.45 ns (slow) after CLK has fallen at the gate, which no bench
+checks.
