@@ -265,8 +265,8 @@ takes the regeneration time constant from the delays at 1 and 10 mV.
 input common mode, which is VREF/2. The testbench now centres the sine on VREF/2, where R_on is read.
 
 **The model and the transistors differ by 1 LSB on two sine samples.** At tt the transistor words of the agreement
-bench's samples near +0.75 of the amplitude lie 1.13 and 0.78 LSB above the ideal, while the model's lie within 0.37
-LSB of it, so model_agreement reads exactly its limit of 1 LSB. The path's time constant is flat over the range, so a
+bench's samples at +0.56 and +0.83 of the amplitude lie 1.13 and 0.78 LSB above the ideal, while the model's four
+words lie within 0.22 LSB of it, so model_agreement reads exactly its limit of 1 LSB. The path's time constant is flat over the range, so a
 voltage-dependent sampled capacitance is not the cause. The input-dependent steps of GATE and BUS after the top plates
 open, which the core couples to TOP through its 0.5 fF estimates, are the first suspect and are not in the model.
 
