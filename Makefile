@@ -78,7 +78,7 @@ sine-ss-cold: all
 
 # Datasheet records: the model's spectra and code density at tt, and the comparator's decision time
 records: all
-	signoff sim signoff/cluvik.toml model_records --corner tt --samples 1 --out build/records/model
+	signoff sim signoff/cluvik.toml model_records --corner tt --samples 2 --out build/records/model
 	signoff sim signoff/cluvik.toml decision_sweep --corner tt --out build/records/decision_tt
 	signoff sim signoff/cluvik.toml decision_sweep --corner ss_cold --at temp=0,70 --out build/records/decision_ss_cold
 

@@ -67,14 +67,14 @@ def linearity(records, pictures, label):
     plt.close(figure)
 
 
-def decision_time(records, pictures, cases):
+def decision_time(records, pictures, cases, run):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for name, log in cases:
         overdrive, delay = decisions(records / log)
         axes.semilogx(overdrive, [value / 1e3 for value in delay], marker="o", markersize=3, label=name)
     axes.set_xlabel("Input beyond the threshold (mV)")
     axes.set_ylabel("Decision time (ns)")
-    axes.set_title("Comparator schematic with estimated wire loads, fast bias", fontsize=9)
+    axes.set_title(f"Comparator schematic with estimated wire loads, fast bias ({run})", fontsize=9)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -92,12 +92,12 @@ def main(argv=None):
     pictures.mkdir(parents=True, exist_ok=True)
 
     print("plots: model spectra", file=sys.stderr)
-    spectrum(records, pictures, "fast", f"Model at tt, mismatch sample 1, fast mode, 4096 samples, -0.5 dBFS (run of {args.run})")
-    spectrum(records, pictures, "slow", f"Model at tt, mismatch sample 1, slow mode, 4096 samples, -0.5 dBFS (run of {args.run})")
+    spectrum(records, pictures, "fast", f"Model, tt, mismatch sample 1, fast mode, -0.5 dBFS ({args.run})")
+    spectrum(records, pictures, "slow", f"Model, tt, mismatch sample 1, slow mode, -0.5 dBFS ({args.run})")
     print("plots: DNL and INL", file=sys.stderr)
-    linearity(records, pictures, f"Model at tt, mismatch sample 1, code density of 65536 samples (run of {args.run})")
+    linearity(records, pictures, f"Model, tt, mismatch sample 1, code density of 65536 samples ({args.run})")
     print("plots: decision time", file=sys.stderr)
-    decision_time(records, pictures, DECISIONS)
+    decision_time(records, pictures, DECISIONS, args.run)
     return 0
 
 
