@@ -156,7 +156,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file", default="conversion.txt")
-    parser.add_argument("--warmup", type=int, default=2)
+    parser.add_argument("--warmup", type=int, default=1)
     parser.add_argument("--expect", type=int, default=4, help="words the bench gives after the warm-up")
     parser.add_argument("--vref")
     args = parser.parse_args(argv)

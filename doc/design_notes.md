@@ -243,7 +243,9 @@ it did not meet the row and was not run through the converter's benches.
 **The offset bench's warm-up changed nothing but its run time.** With no warm-up, mismatch samples 1 to 4 gave
 residue offsets within 0.007 LSB of the runs with one warm-up (-0.322, -0.159, +0.081 and -0.010 LSB against
 -0.322, -0.156, +0.087 and -0.015), in 73 s a sample against 127 s, on the circuits of 75de2fe. The bench now
-converts its one sample straight after reset. A larger time-step limit (1 ns against 0.2 ns) changed no word and
+converts its one sample straight after reset. The DC benches likewise keep one warm-up of the two: convert_fast at
+tt and convert_slow at ss_cold gave the same four words and the same power within 0.002 uW with one warm-up as with
+two, on the circuits of 8724b6b. A larger time-step limit (1 ns against 0.2 ns) changed no word and
 saved under 10%, so it was left at 0.2 ns.
 
 **The input path's ramp delay is not its time constant.** The model's input-path deck measured 2.38 ns from the

@@ -1,0 +1,141 @@
+# Cluvik datasheet
+
+Cluvik is a 10-bit fully differential SAR ADC hard IP in IHP SG13G2, built on 1.2 V sg13_lv devices. One analog
+core converts at 100 kS/s in slow mode and at 2.4 MS/s in fast mode. Each sample is held on the bottom plates of a
+split-capacitor C-DAC and converted twice, with the comparator's inputs crossed by a chopper for the second
+conversion, and the output word is the sum of the two codes. The comparator's offset therefore cancels in the word,
+while the signal adds.
+
+Each figure below names where it comes from (the model, the schematic with estimated wire loads, or the extracted
+layout) and the run that made it. "CI run" means `.ci/run` on a clean clone of the named commit.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | Analog supply and ground |
+| VDDD, VSSD | supply | Supply and ground of the logic and its buffers |
+| VINP, VINN | input | Differential input, each pin from 0 to VREF about VREF/2 |
+| VREF | input | 1.0 V reference |
+| IBIAS | input | Bias current of 1 uA, sunk from the pin by your system |
+| CLK | input | 24 times the sample rate |
+| RST_N | input | Power-on reset, active low |
+| START | input | Start of conversion, taken on a rising CLK edge while idle |
+| MODE | input | High for fast mode, low for slow mode |
+| D[10:0] | output | Output word, 0 to 2046 |
+| DONE | output | High for one CLK cycle when a new word is on D |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| VREF | | 1.0 | | V |
+| Input common mode | VREF/2 - 0.05 | VREF/2 | VREF/2 + 0.05 | V |
+| Source resistance of each input | | 1 | | kohm |
+| IBIAS | | 1 | | uA |
+| CLK, fast mode | | 57.6 | | MHz |
+| CLK, slow mode | | 2.4 | | MHz |
+
+## Output coding
+
+The word counts half-LSBs. Its ideal value is 1023 + 1024 (VINP - VINN)/VREF, so one LSB is 2 VREF/1024 = 1.953 mV
+and an error in LSB is (D - ideal)/2. The transition from code 511 to 512 of each conversion lies at zero input.
+Near either end of the range one of the two codes clips, so the chopper no longer cancels the comparator's offset
+there. Keep the input within 90% of full scale where the offset matters.
+
+## Sequence and timing
+
+A conversion takes exactly 24 CLK cycles. You start it by holding START high at a rising CLK edge while the converter
+is idle. START passes two synchronizing flops, so the converter starts tracking two cycles later. If you hold START
+high, samples follow back to back at CLK/24.
+
+| Cycles | What happens |
+|---|---|
+| 0 to 2 | The input is tracked on the bottom plates |
+| 2 | SAMPLE_TOP falls, which is the sampling instant |
+| 3 to 12 | First conversion, one bit a cycle, decided on the falling CLK edge |
+| 12.5 to 14 | The chopper crosses the comparator's inputs and the DAC returns to the first trial code |
+| 14 to 23 | Second conversion, with each decision inverted |
+| 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
+
+D stays valid from DONE until the next DONE. The effective sampling instant lies before the SAMPLE_TOP edge by the
+aperture delay, which the agreement bench measures at 1.83 ns at tt (schematic, CI run of 8724b6b).
+
+## Mode change
+
+You change MODE together with the CLK rate. MODE passes two flops, and the preamplifier bias follows it on every
+cycle. A change during a conversion can spoil that word and the next one, but every word stays defined and DONE keeps
+its 24-cycle rhythm, because the sequence is a fixed count. After a change from slow to fast, the third fast word is
+within 1 LSB of the settled word.
+
+## Start-up and the VCM wait
+
+Hold RST_N low for at least 200 ns after VDDA, VREF and IBIAS are up, and for at least one CLK cycle. While RST_N is
+low the bias bank precharges VCM from a switched divider, so VCM is within 1% of its final value when RST_N rises.
+The divider alone would need about 100 us. The logic resets to fast bias, so a word converted before MODE has passed
+its flops is at worst a slow word on the fast bias.
+
+## Electrical characteristics
+
+Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 70 C,
+best-case passives). Where a figure is given at one corner, the other columns are empty.
+
+| Parameter | Min | Typ (tt) | Max | Limit | Source and run |
+|---|---|---|---|---|---|
+| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 8724b6b, all corners |
+| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 8724b6b, all corners |
+| Error on a 1.125 MHz sine, four samples | | 1.13 LSB | | 1.5 LSB | schematic, CI run of 8724b6b |
+| Front-end offset, 3 sigma of 30 mismatch samples | -0.56 LSB | 0.04 LSB (mean) | 0.65 LSB | +-2 LSB | schematic, CI run of 8724b6b |
+| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.6 dB | | 62.4 dB | at least 55 dB | model, CI run of 8724b6b |
+| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 62.2 dB | | 63.2 dB | at least 59 dB (stretch) | model, CI run of 8724b6b |
+| SFDR, fast mode, 8 mismatch samples | 73.7 dB | | 77.4 dB | | model, CI run of 8724b6b |
+| DNL, mismatch samples 1 and 2 | -0.30 LSB | | 0.27 LSB | | model, records of 8724b6b |
+| INL, mismatch samples 1 and 2 | -0.48 LSB | | 0.45 LSB | | model, records of 8724b6b |
+| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of 8724b6b |
+| Analog power, slow mode, 100 kS/s | 5.85 uW | 6.62 uW | 7.74 uW | 15 uW (8 stretch) at tt | schematic, CI run of 8724b6b |
+| Analog power, fast mode, 2.4 MS/s | 100.5 uW | 116.3 uW | 132.2 uW | 400 uW at tt | schematic, CI run of 8724b6b |
+| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of 8724b6b |
+| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of 8724b6b, all corners |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV | 0.69 ns (ss_cold, 70 C) | 0.32 ns | 1.02 ns (ss_cold, 0 C) | 3 ns at ss_cold, extracted | schematic, CI run of 8724b6b (tt: commit fe6580c); the extracted layout misses it |
+| Comparator noise per decision, at the comparator's pins | | 0.24 mV fast, 0.16 mV slow | | | estimate from .noise, model bench, CI run of 8724b6b |
+| Comparator noise per decision, referred to the input pins | | 0.40 mV fast, 0.27 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, commit fe6580c |
+| Aperture delay | | 1.83 ns | | | schematic, CI run of 8724b6b |
+| Input path time constant with 1 kohm, and sampled capacitance | | 0.65 ns, 0.57 pF | | | schematic, model bench, CI run of 8724b6b |
+| Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.6 to 147.4 ohm | 185.0 ohm | 300 ohm, +-10% | schematic, input_path bench, commit 59683cc |
+| VREF deviation at a LATCH edge | | 0.13 mV | 0.41 mV | | schematic, CI run of 8724b6b |
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an
+estimate from .noise of the comparator held at its balance point. The model adds that noise to every decision, with
+kT/C on each top plate, and its SNDR rows rest on that estimate.
+
+The comparator is drawn, but its extracted layout misses the 3 ns decision time at ss_cold, so every figure of the
+converter above comes from the comparator's schematic with its estimated wire loads. The converter's rows are not yet
+shown on the drawn comparator.
+
+## Logic
+
+| Figure | Result | Source and run |
+|---|---|---|
+| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of 8724b6b |
+| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of 8724b6b |
+| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of 8724b6b |
+| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of 8724b6b |
+| Routing and antenna violations | 0 | OpenROAD flow, CI run of 8724b6b |
+| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of 8724b6b |
+
+## Plots
+
+The model's plots come from `make records` and `make plots` on commit 8724b6b. The spectra are of mismatch sample 1,
+with 4096 samples and the comparator noise and kT/C on.
+
+![Fast-mode spectrum](plots/spectrum_fast.png)
+
+![Slow-mode spectrum](plots/spectrum_slow.png)
+
+![DNL and INL](plots/linearity.png)
+
+![Decision time against input](plots/decision_time.png)
+
+![Comparator layout](plots/comparator_layout.png)
