@@ -23,12 +23,11 @@ set top_row {
     {matched XMswitch_direct_p_p XMswitch_cross_p_p XMswitch_cross_n_p XMswitch_direct_n_p}
     {mark chopper_end}
     {space preamp} {mark preamp_start}
-    {pair XMinput_p XMinput_n}
+    {pair XMinput_p XMinput_n} {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
     {mark preamp_end}
     {space strongarm} {mark strongarm_start}
-    {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
-    {mark strongarm_end}
     {device XMlatch_tail} {device XMclock_bar_p}
+    {mark strongarm_end}
     {space latch} {mark latch_start}
     {mirror XMset_bar_p XMhold_p_up XMhold_p_keep_up XMhold_n_keep_up XMhold_n_up XMreset_bar_p}
     {mark latch_end}
@@ -44,12 +43,11 @@ set bottom_row {
         XMswitch_cross_n_n_inner XMswitch_cross_n_n_outer XMswitch_direct_n_n_inner XMswitch_direct_n_n_outer}
     {mark chopper_end}
     {space preamp} {mark preamp_start}
-    {pair XMload_p XMload_n} {pair XMcross_load_p XMcross_load_n}
+    {pair XMload_n XMload_p} {pair XMcross_load_n XMcross_load_p}
     {mark preamp_end}
     {space strongarm} {mark strongarm_start}
-    {pair XMlatch_down_p XMlatch_down_n}
+    {device XMclock_bar_n} {pair XMlatch_down_n XMlatch_down_p}
     {mark strongarm_end}
-    {device XMclock_bar_n}
     {space latch} {mark latch_start}
     {mirror XMreset_internal_p XMreset_decision_p XMset_bar_n XMhold_p_pull XMhold_p_keep
         XMhold_n_keep XMhold_n_pull XMreset_bar_n XMreset_decision_n XMreset_internal_n}
@@ -99,7 +97,12 @@ set well_gap 2.6
 set matched_gap 2.0
 
 # Units of a pair face each other with like terminals, so they can sit close.
+# Where units of the two devices face each other, the stubs of the two halves
+# of a differential net run side by side across the channel. In the top row
+# they run its full height, and at 0.6 um they coupled about 3 fF per pair of
+# stubs between the preamp outputs, so those units stand further apart.
 set facing_gap 0.6
+set split_gap [dict create top 2.4 bottom 1.2]
 set dummy_gap 1.0
 
 proc um {value} {
@@ -162,10 +165,11 @@ foreach line [split $text "\n"] {
 puts "comparator layout: [dict size $devices] devices, ports $ports"
 
 # Split a matched device into units
-# The units are as large as an even count allows, which keeps the row short.
-# With four or more units per device the row runs ABBA BAAB and puts one
-# device's unit at each end. Otherwise the same device ends the row at both
-# sides, and the dummies stand further off so that they load it less.
+# The units are as large as an even count allows, because every unit takes
+# its own stubs across the channel. With four or more units per device the
+# row runs ABBA BAAB and puts one device's unit at each end. Otherwise the
+# same device ends the row at both sides, and the dummies stand further off
+# so that they load it less.
 proc unit_fingers {fingers} {
     for {set unit 8} {$unit >= 1} {incr unit -1} {
         if {$fingers % $unit == 0 && ($fingers / $unit) % 2 == 0} {return $unit}
@@ -189,8 +193,8 @@ proc dummy_of {unit} {
     return [list $model $w $l 1 $b $b $b $b]
 }
 
-proc expand_row {row} {
-    global devices matched_gap dummy_gap facing_gap
+proc expand_row {row side} {
+    global devices matched_gap dummy_gap facing_gap split_gap
     set units {}
     set placed {}
     foreach entry $row {
@@ -219,11 +223,16 @@ proc expand_row {row} {
                 set b [unit_of $second $unit_fingers]
                 set end_gap [expr {$count % 4 == 0 ? "" : $dummy_gap}]
                 lappend units [list {*}[dummy_of $a] $end_gap 0]
+                set order {}
                 for {set k 0} {$k < 2 * $count} {incr k} {
                     set first_in_block [expr {($k / 4) % 2 == 0 ? $a : $b}]
                     set second_in_block [expr {($k / 4) % 2 == 0 ? $b : $a}]
-                    set unit [expr {$k % 4 == 0 || $k % 4 == 3 ? $first_in_block : $second_in_block}]
-                    set gap [expr {$k == 2 * $count - 1 ? $end_gap : $facing_gap}]
+                    lappend order [expr {$k % 4 == 0 || $k % 4 == 3 ? $first_in_block : $second_in_block}]
+                }
+                for {set k 0} {$k < 2 * $count} {incr k} {
+                    set unit [lindex $order $k]
+                    set gap [expr {$unit eq [lindex $order $k+1] ? $facing_gap : [dict get $split_gap $side]}]
+                    if {$k == 2 * $count - 1} {set gap $end_gap}
                     lappend units [list {*}$unit $gap [expr {$k % 2}]]
                 }
                 lappend units [list {*}[dummy_of $a] "" 1]
@@ -383,13 +392,13 @@ proc place_row {row units edge_y direction} {
             } elseif {$s eq $b} {
                 lappend ties [list $column_x $center_y]
             } else {
-                add_terminal $s $column_x $center_y column
+                add_terminal $s $column_x $center_y source
             }
         }
         if {$d eq $b} {
             foreach column_x $drain_columns {lappend ties [list $column_x $center_y]}
         } else {
-            add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y column
+            add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y drain
         }
         if {[llength $drain_columns] > 1 && $d ne $b} {
             foreach column_x $drain_columns {
@@ -447,8 +456,8 @@ proc draw_taps {segments far_edge direction ties} {
 # Build the cell
 load comparator -force
 box 0 0 0 0
-lassign [expand_row $top_row] top_units top_names
-lassign [expand_row $bottom_row] bottom_units bottom_names
+lassign [expand_row $top_row top] top_units top_names
+lassign [expand_row $bottom_row bottom] bottom_units bottom_names
 set drawn [concat $top_names $bottom_names $capacitors]
 foreach name [dict keys $devices] {
     if {$name ni $drawn} {error "device $name has no place in the rows"}
@@ -475,11 +484,12 @@ proc partner {net} {
     return $net
 }
 
-# Place the capacitors over the preamp
+# Place the capacitors under the preamp loads
 # The two halves are mirror images, each capacitor with its TopVia1 on the
-# outer side. Each plate drops on Metal4 across the top row, which uses no
-# Metal4, and shifts outward first until it stands 0.6 um clear of every
-# Metal4 stub of the bottom row.
+# outer side. Each plate rises on Metal4 through the bottom row to the preamp
+# lanes at the foot of the channel, and shifts outward first until it stands
+# 0.6 um clear of every Metal4 stub of the bottom row. Dropped from above, the
+# plates had crossed the top row and the whole channel.
 proc clear_at {x} {
     global bottom_terminals terminals
     foreach terminal [concat $bottom_terminals $terminals] {
@@ -503,9 +513,9 @@ proc drop_point {net x y stub_x} {
     add_terminal $net $stub_x $y plate
 }
 
-proc place_capacitors {top_tap} {
+proc place_capacitors {bottom_tap} {
     global capacitors devices marks drawing
-    set center [expr {([dict get $marks top:preamp_start] + [dict get $marks top:preamp_end]) / 2.0}]
+    set center [expr {([dict get $marks bottom:preamp_start] + [dict get $marks bottom:preamp_end]) / 2.0}]
     set count [expr {[llength $capacitors] / 2}]
     set left [lreverse [lrange $capacitors 0 [expr {$count - 1}]]]
     set right [lrange $capacitors $count end]
@@ -515,8 +525,8 @@ proc place_capacitors {top_tap} {
         set half [expr {max([dict get $entry w], [dict get $entry l]) / 2.0}]
         set cap_offset [expr {$edge + $half + 0.6}]
         set via_offset [expr {$cap_offset + $half + 1.6}]
-        set cap_y [expr {$top_tap + 2.1 + $half}]
-        set plate_low [expr {$cap_y - [dict get $entry l] / 2.0 - 0.6}]
+        set cap_y [expr {$bottom_tap - 2.1 - $half}]
+        set plate_high [expr {$cap_y + [dict get $entry l] / 2.0 + 0.6}]
         foreach side {-1 1} name [list $left_name $right_name] {
             set entry [dict get $devices $name]
             set cap_x [expr {$center + $side * $cap_offset}]
@@ -528,9 +538,9 @@ proc place_capacitors {top_tap} {
                 identify capacitor_$name
             }
 
-            draw metal5 [expr {$cap_x - 0.3}] [expr {$plate_low - 1.0}] [expr {$cap_x + 0.3}] $plate_low
+            draw metal5 [expr {$cap_x - 0.3}] $plate_high [expr {$cap_x + 0.3}] [expr {$plate_high + 1.0}]
             set plate_stub [free_offset $center $cap_offset $side]
-            drop_point [dict get $entry bottom] $cap_x [expr {$plate_low - 0.7}] [expr {$center + $side * $plate_stub}]
+            drop_point [dict get $entry bottom] $cap_x [expr {$plate_high + 0.7}] [expr {$center + $side * $plate_stub}]
 
             draw metal6 [expr {$cap_x - $half}] [expr {$cap_y - $half}] [expr {$cap_x + $half}] [expr {$cap_y + $half}]
             draw metal6 $cap_x [expr {$cap_y - 0.85}] [expr {$via_x + $side * 0.9}] [expr {$cap_y + 0.85}]
@@ -540,6 +550,105 @@ proc place_capacitors {top_tap} {
             drop_point [dict get $entry top] $via_x $cap_y [expr {$center + $side * $via_stub}]
         }
         set edge [expr {$via_offset + 2.6}]
+    }
+}
+
+# Pack spans onto shared lanes
+proc pack {groups} {
+    global spans
+    set lanes {}
+    set ends {}
+    foreach group [lsort -real -index 1 $groups] {
+        lassign $group name low high
+        set placed 0
+        for {set i 0} {$i < [llength $lanes]} {incr i} {
+            if {[lindex $ends $i] + 1.0 < $low} {
+                lset lanes $i [concat [lindex $lanes $i] [list $name]]
+                lset ends $i $high
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend lanes [list $name]
+            lappend ends $high
+        }
+    }
+    return $lanes
+}
+
+# Join the preamp's top row above the channel
+# The preamp outputs and gates are joined on Metal3 levels over their own
+# row, from the input pair's drains and gates and the StrongARM input pair's
+# gates, and each net leaves for the channel on one stub only. Every stub
+# across the channel had carried 2 to 3 fF. The halves of each pair take
+# mirrored levels, with the preamp outputs outermost, and nets whose reaches
+# are apart share a level.
+set joined_nets {pre_p pre_n gate_p gate_n}
+proc join_preamp {edge_y} {
+    global top_terminals marks joins joined_nets
+    set low [dict get $marks top:preamp_start]
+    set high [dict get $marks top:preamp_end]
+    set groups [dict create]
+    set kept {}
+    foreach terminal $top_terminals {
+        lassign $terminal net x y kind
+        if {$kind ni {drain side} || $x < $low || $x > $high || $net ni $joined_nets} {
+            lappend kept $terminal
+            continue
+        }
+        if {![dict exists $groups $net]} {lappend kept $terminal}
+        dict lappend groups $net $terminal
+    }
+    set top_terminals $kept
+
+    # Pack each half onto levels
+    set halves {first {} second {}}
+    dict for {net members} $groups {
+        if {[llength $members] < 2} continue
+        set xs [lmap terminal $members {lindex $terminal 1}]
+        set group [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set half [expr {[lsearch -exact [lmap pair $::pairs {lindex $pair 0}] $net] >= 0 ? "first" : "second"}]
+        dict lappend halves $half $group
+    }
+    set outer {}
+    foreach half {first second} {
+        set groups_here [dict get $halves $half]
+        set outermost [lsearch -index 0 -inline $groups_here [expr {$half eq "first" ? "pre_p" : "pre_n"}]]
+        set rest [lsearch -index 0 -all -inline -not $groups_here [lindex $outermost 0]]
+        set lanes [pack $rest]
+        if {$outermost ne ""} {set lanes [list [list [lindex $outermost 0]] {*}$lanes]}
+        dict set outer $half $lanes
+    }
+    set levels [concat [dict get $outer first] [lreverse [dict get $outer second]]]
+    set level_of [dict create]
+    set index 0
+    foreach lane $levels {
+        foreach net $lane {dict set level_of $net [expr {$edge_y + 0.5 + $index * 1.2}]}
+        incr index
+    }
+
+    # Run the risers of both halves to the pair's outer level
+    # Both halves then cross the same levels.
+    set joins {}
+    dict for {net level_y} $level_of {
+        set partner_y [expr {[dict exists $level_of [partner $net]] ? [dict get $level_of [partner $net]] : $level_y}]
+        lappend joins [list $net $level_y [expr {min($level_y, $partner_y)}] [expr {max($level_y, $partner_y)}] [dict get $groups $net]]
+    }
+}
+
+proc draw_joins {} {
+    global joins via_end
+    foreach join $joins {
+        lassign $join net level_y reach_low reach_high members
+        set xs [lmap terminal $members {lindex $terminal 1}]
+        draw metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$level_y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level_y + 0.1}]
+        foreach terminal $members {
+            lassign $terminal name x y
+            draw metal2 [expr {$x - 0.1}] [expr {min($y, $reach_low) - $via_end}] [expr {$x + 0.1}] [expr {max($y, $reach_high) + $via_end}]
+            square via2 $x $level_y 0.1 0.1
+        }
     }
 }
 
@@ -559,12 +668,14 @@ proc place_all {top_edge bottom_edge} {
     set terminals {}
     lassign [place_row bottom $bottom_units $bottom_edge -1] bottom_segments bottom_far bottom_end bottom_ties
     set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA [lindex $bottom_segments 0 3]]]
-    draw_taps $bottom_segments $bottom_far -1 $bottom_ties
+    set bottom_tap [draw_taps $bottom_segments $bottom_far -1 $bottom_ties]
     set bottom_terminals $terminals
 
     set terminals {}
-    place_capacitors $top_tap
+    place_capacitors $bottom_tap
     set cap_terminals $terminals
+
+    join_preamp $top_edge
 }
 
 # Line the matched blocks up in both rows
@@ -617,16 +728,32 @@ foreach pair $pairs {
     dict set spans $second $span
 }
 
-# Run every track that enters a matched block across all of it
+# Run tracks across the matched blocks they meet
 # The blocks are drawn as their own mirror images, and a track that stopped
-# inside one would cross the stubs of one half only.
+# inside one would cross the stubs of one half only. Every stub of the top row
+# runs down across the channel, so a track that meets a top block runs across
+# it. A bottom stub rises only to its own lane, so a track runs across a
+# bottom block only where its own net or partner has a stub there. Extending
+# every track over the whole width of both rows had carried the preamp's gate
+# tracks across the loads.
+proc has_terminal {terminals net low high} {
+    foreach terminal $terminals {
+        lassign $terminal name x
+        if {($name eq $net || $name eq [partner $net]) && $x >= $low && $x <= $high} {return 1}
+    }
+    return 0
+}
 set reach $spans
 dict for {net span} $reach {
+    if {$net eq "VSSA"} continue
     lassign $span low high
     foreach region $regions {
-        set region_low [expr {min([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
-        set region_high [expr {max([dict get $marks top:${region}_end], [dict get $marks bottom:${region}_end])}]
-        if {$high >= $region_low && $low <= $region_high} {
+        foreach row {top bottom} {
+            set region_low [dict get $marks $row:${region}_start]
+            set region_high [dict get $marks $row:${region}_end]
+            if {$region_high <= $region_low} continue
+            if {$high < $region_low || $low > $region_high} continue
+            if {$row eq "bottom" && ![has_terminal $bottom_terminals $net $region_low $region_high]} continue
             lassign [dict get $spans $net] low_now high_now
             dict set spans $net [list [expr {min($low_now, $region_low)}] [expr {max($high_now, $region_high)}]]
         }
@@ -639,28 +766,6 @@ dict for {net span} $reach {
 # and the supply, so that the many ground and supply stubs stay short. The
 # lane of the first net in paired_tracks, which the bottom row loads most,
 # lies lowest.
-proc pack {groups} {
-    global spans
-    set lanes {}
-    set ends {}
-    foreach group [lsort -real -index 1 $groups] {
-        lassign $group name low high
-        set placed 0
-        for {set i 0} {$i < [llength $lanes]} {incr i} {
-            if {[lindex $ends $i] + 1.0 < $low} {
-                lset lanes $i [concat [lindex $lanes $i] [list $name]]
-                lset ends $i $high
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            lappend lanes [list $name]
-            lappend ends $high
-        }
-    }
-    return $lanes
-}
 set paired {}
 set pair_groups {}
 foreach net $paired_tracks {
@@ -728,6 +833,8 @@ puts "comparator layout: placing the devices"
 set drawing 1
 place_all $top_edge $bottom_edge
 
+draw_joins
+
 # Lay the Metal3 tracks
 dict for {net span} $spans {
     lassign $span low high
@@ -773,11 +880,12 @@ foreach terminal $bottom_terminals {
     square via3 $x $ty 0.1 0.1
 }
 
-# Drop the capacitor plates on Metal4
+# Raise the capacitor plates on Metal4
 foreach terminal $cap_terminals {
     lassign $terminal net x y
-    set ty [tcl::mathfunc::max {*}[dict get $track_y $net]]
-    draw metal4 [expr {$x - 0.1}] [expr {$ty - $via_end}] [expr {$x + 0.1}] $y
+    set ty [tcl::mathfunc::min {*}[dict get $track_y $net]]
+    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $net]]
+    draw metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$reach + $via_end}]
     square via3 $x $ty 0.1 0.1
 }
 
