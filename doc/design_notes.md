@@ -223,7 +223,7 @@ from the widened contact diffusion. The script passes `gate_to_polycont 0.27` fo
 **Two capacitor plate drops landed on one x and shorted VSSA to a preamp output.** A drop now stays clear of the
 drops already placed.
 
-**The extracted comparator misses its decision time.** Three layout attempts are recorded, each with DRC clean and
+**The extracted comparator misses its decision time.** Four layout attempts are recorded, each with DRC clean and
 LVS matched, judged by `signoff run signoff/comparator.toml`:
 
 | Attempt | Wiring on the preamp outputs, gates, decision nets (fF) | Result at ss_cold |
@@ -231,6 +231,14 @@ LVS matched, judged by `signoff run signoff/comparator.toml`:
 | one strip with a shared Metal3 channel | 121, 82, 42 | wrong decisions at VCM + 100 mV, others 5.9 to 7.5 ns |
 | sensitive tracks spaced, loads in 8-finger units, chopper drives shielded | 71, 38, 46 | only two decisions right, 3.7 and 4.2 ns |
 | chopper drivers four times stronger, without L = 0.5 um delay stages | 71, 38, 46 | direct switches on 2.2 ns after CHOP instead of 5.4 ns, still wrong decisions |
+| StrongARM pairs over the preamp loads, preamp nets joined on Metal3 over the top row (kept) | 53, 35, 40 | +100 mV cases right in 3.5 to 4.5 ns at 0 C, -100 mV cases wrong; 11,619 um2 against 12,832 |
+
+Copies of the ss_cold deck at 0 C with the fourth attempt's extracted wiring scaled show what the row needs. With no
+wiring the comparator decides in 0.76 ns, with all of it halved in 3.16 ns, and with only the wiring off the preamp
+outputs, gates, decision nets and StrongARM internal nodes in 1.29 ns. Equal wiring on both halves still fails, so
+the imbalance is not the cause. About 14.6 fF of each preamp output couples to the tail inside the input pair's own
+fingers, and each stub across the shared channel adds 2 to 3 fF, so a separate short channel for the preamp and the
+StrongARM is the next layout step.
 
 The remaining cause is the preamp's settling against 65 to 71 fF of wiring on its outputs, about 4 ns at ss_cold,
 against the 3 fF that the schematic's estimate carries, and the preamp gates' 2 ns settling behind the chopper.
