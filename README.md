@@ -23,69 +23,54 @@ from the pin to each sampled bottom plate is bootstrapped.
 
 ## Results
 
-Every row below is judged on the schematic with estimated wire loads and comes from the run of `.ci/run` on a
-clean clone of commit cb9ab91 (`signoff run signoff/cluvik.toml`), which ended SIGNOFF OPEN on both configurations
-in 24 minutes on eight cores. No figure is yet from an extracted layout or from the model.
+The rows below come from the run of `.ci/run` on a clean clone of commit fa0b03b, which ended SIGNOFF PASS on
+`signoff/cluvik.toml` and SIGNOFF OPEN on `signoff/comparator.toml`. Every transistor row is judged on the schematic
+with estimated wire loads, because the drawn comparator misses its own row (see below). The SNDR rows come from the
+real-number model, whose parameters the model bench measures with short block decks at the same corner and mismatch
+sample.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | Fast mode DC error, four inputs across 90% of full scale, a third of an LSB off code centres | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
 | Slow mode DC error, the same inputs | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
 | Fast-mode sine at 1.125 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 1.13 LSB | tt | schematic |
-| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | -0.58 to +0.66 LSB | tt | schematic |
-| Comparator decision time at 1 mV, fast bias | at most 3 ns | 1.02 ns (0 C), 0.69 ns (70 C) | ss_cold | schematic; the limit is for the extracted layout, which misses it |
+| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | -0.56 to +0.65 LSB | tt | schematic |
+| Comparator decision time at 1 mV, fast bias | at most 3 ns | 1.02 ns (0 C), 0.69 ns (70 C) | ss_cold | schematic; the extracted layout misses it |
 | Slow-mode analog power, VDDA and VREF, 100 kS/s | at most 15 uW (stretch 8) | 6.62 uW | tt | schematic |
 | Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 116.3 uW | tt | schematic |
 | Third fast word after a slow-to-fast change against the settled word | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot | schematic |
 | Settled fast word against the ideal word (the project's own row) | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
-| Fast-mode SNDR near 1.2 MHz | at least 55 dB | not built | | model |
-| Slow-mode SNDR (stretch) | at least 59 dB | not built | | model |
-| Model against transistors, four sine samples | at most 1 LSB | not built | | model |
-| Logic bench, reset test, setup and hold slack, routing | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | flow |
+| Fast-mode SNDR at 1.199 MHz, -0.5 dBFS, worst of 8 mismatch samples | at least 55 dB | 61.6 dB | tt | model |
+| Slow-mode SNDR at 49.98 kHz, worst of 8 mismatch samples (stretch) | at least 59 dB | 62.2 dB | tt | model |
+| Model with its noise off against the transistors, four sine samples | at most 1 LSB | 1.0 LSB | tt | model and schematic |
+| Failed checks of the logic bench (2077 words, random MODE, START and RST_N) | 0 | 0 | none | Icarus |
+| Unknown outputs after reset (15930 checks) | 0 | 0 | none | Icarus |
+| Worst setup slack, slow corner, 5% derate, routed | at least 0 | 2.98 ns | flow's slow corner | OpenROAD |
+| Worst hold slack, fast corner, 5% derate, routed | at least 0 | 0.117 ns | flow's fast corner | OpenROAD |
+| Routing and antenna violations | 0 | 0 | none | OpenROAD |
+
+The model agrees with the transistors at exactly the limit. Its four words lie within 0.22 LSB of the ideal, and
+the transistors' two words on the upper half of the sine lie 0.78 and 1.13 LSB above it, which the design notes discuss
+under Model.
 
 The chopper is what holds the offset row. The offset is taken from the DAC's trial code and the top-plate residue
-before each conversion's last decision, so it is continuous. Over the 30 samples each conversion's code alone is
-off by up to 3.2 LSB (sigma 1.5 and 1.3 LSB), while the residue offset averaged over both phases has a sigma of
-0.21 LSB. The word's own offset, in half-LSB steps, lies between -0.3 and +0.7 LSB.
+before each conversion's last decision, so it is continuous. Over the 30 samples each conversion's code alone is off
+by up to 3.2 LSB, while the residue offset averaged over both phases has a sigma of 0.20 LSB.
 
-Power counts VDDA and VREF over whole samples after the warm-ups. The IBIAS pin hands 0.75 uW (fast) and 0.89 uW
+Power counts VDDA and VREF over whole samples after the warm-up. The IBIAS pin hands 0.75 uW (fast) and 0.89 uW
 (slow) to the bench's sink at tt, which is printed apart because VDDA already carries that current. Across the
-corners the fast mode draws 100.5 uW at ss_cold to 132.2 uW at ff_hot, and the slow mode 5.85 to 7.74 uW. The
-largest VREF deviation at a LATCH edge is 0.41 mV, at ss_cold in fast mode.
+corners the fast mode draws 100.6 uW at ss_cold to 132.2 uW at ff_hot, and the slow mode 5.85 to 7.74 uW.
 
-The input path lags the pin, so the sine row takes the ideal at the SAMPLE_TOP edge less the aperture delay, which
-the agreement bench measures at a rising and a falling zero crossing: 1.83 ns at tt, with a mid-scale error of
-0.07 LSB. A second analog core in the same bench, sampling alone at the nominal edges with the converter's loads,
-gives 1.89 ns, and the bench fails when the two differ by more than 0.2 ns.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDDA, VSSA | supply | Analog supply, 1.08 to 1.32 V, and ground |
-| VDDD, VSSD | supply | Digital supply for the logic and its buffers, and ground |
-| VINP, VINN | input | Differential input, each 0 to VREF around VREF/2 |
-| VREF | input | 1.0 V reference |
-| IBIAS | input | 1 uA sunk from the pin by the system |
-| CLK | input | 24 times the sample rate: 57.6 MHz in fast mode, 2.4 MHz in slow mode |
-| RST_N | input | Power-on reset, active low. Hold it low for at least 200 ns after VDDA and VREF are up, which precharges VCM, and for at least one CLK cycle |
-| START | input | Taken on a rising CLK edge when idle. Held high, it converts back to back |
-| MODE | input | High for fast mode, low for slow mode, changed together with CLK |
-| D[10:0] | output | Sum of the two codes, 0 to 2046 in half-LSB steps, valid from DONE until the next DONE |
-| DONE | output | High for one CLK cycle when a new word is on D |
-
-RST_N is the one pin beyond the specification's list, because the logic needs a defined start and the bias bank
-precharges VCM while it is low.
-The ideal word is 1023 + 1024 (VINP - VINN)/VREF, and an error in LSB is (D - ideal)/2. One LSB is
-2 VREF/1024 = 1.953 mV. Near either end of the range one of the two codes clips, so the chop no longer cancels
-there, and the DC rows stop at 90% of full scale for that reason.
+`doc/datasheet.md` is the user guide: pins, operating conditions, the sequence, the mode change, start-up and the
+electrical characteristics over the corners, with the model's spectra, DNL and INL.
 
 ## Set-up
 
-You need the machine's EDA tools on PATH (ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, make,
-Python 3 with pip) and the IHP SG13G2 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off
-command, which judges every row. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
-everything that failed is on the list in `signoff/pending`.
+You need the machine's EDA tools on PATH (ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, make, Python 3 with pip) and the IHP SG13G2 PDK under
+`$PDK_ROOT`. You also need `signoff`, the project's sign-off command, which judges every row. Its last line decides:
+only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the list in
+`signoff/pending`.
 
 Run one fast-mode conversion of four DC inputs at typical:
 
@@ -140,10 +125,12 @@ Switch leakage, `switches` bench at ff_hot with 0.5 V across: the top-plate rese
 ff_hot, where it would show, is met. Both stay open on the pending list.
 
 The comparator is drawn in Magic by `layout/comparator.tcl` (`make layout`). `signoff/comparator.toml` judges it on
-its own: DRC shows no error and LVS matches, but the extracted comparator misses decision_time at ss_cold. Its
-wiring carries 30 to 70 fF on the preamp, gate, decision and chopper control nets against the schematic's 3 to 5 fF,
-and the chopper's minimum-size drivers then turn the direct switches on about 5.4 ns after CHOP falls. The
-converter's benches therefore still simulate the comparator's schematic, which the pending list records.
+its own: DRC shows no error and LVS matches, but the extracted comparator misses decision_time at ss_cold. After
+four layout attempts its wiring still carries 53 fF on each preamp output, 35 fF on each preamp gate and 40 fF on
+each decision net against the schematic's 3 to 5 fF, and the schematic decides in 3.16 ns at ss_cold with only half
+that wiring. The converter's benches therefore still simulate the comparator's schematic, which the pending list
+records.
+
 ![Comparator layout](doc/plots/comparator_layout.png)
 
 ## Corner crossings
@@ -182,10 +169,16 @@ The sine at ss_cold, `make sine-ss-cold` on the circuits of 74f4f31, fails the b
 converter's aperture delay is 3.00 ns and the input path alone gives 3.25 ns, 0.26 ns apart against 0.2 ns. Taken
 with the converter's own delay, the four words lie within 0.79 LSB of the ideal.
 
+
+`make records` runs the model at tt on two mismatch samples with its spectra and a code-density record of 65536
+samples, and the comparator's decision time against input at tt and at ss_cold at 0 and 70 C. `make plots` draws the
+datasheet's plots from them. On commit 8724b6b the model gave an SNDR of 61.8 to 62.4 dB (fast) and 62.9 to 63.2 dB
+(slow), DNL from -0.30 to +0.27 LSB and INL from -0.48 to +0.45 LSB over the two samples.
+
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, fed through 1 kohm a side on the inputs, 50 ohm on VREF and a
-1 uA sink on IBIAS, with every digital input through a kit buffer. Every converter bench runs the whole IP
+Each bench is a plain ngspice deck, fed through 1 kohm a side on the inputs, 50 ohm on VREF and a 1 uA sink on
+IBIAS, with every digital input through a kit buffer. Every converter bench runs the whole IP
 (`design/cluvik.spice`, with the logic in Icarus through d_cosim). The supplies ramp up from zero under reset, so the
 operating point is the trivial all-zero one and every flop and latch starts from the state that the ramp and the
 reset leave. RST_N rises 200 ns after the reference, and no converter bench sets an initial condition. A `post`
@@ -193,23 +186,28 @@ script in `measure/` turns the waveforms into figures.
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
-| convert_fast | two warm-ups, then DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 438 to 461 s |
-| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 416 to 466 s |
-| agreement | two warm-ups, two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone | sine_error (model_agreement later) | 1007 s |
-| offset | one warm-up and one sample 0.3 LSB above zero, with mismatch | offset | 122 to 185 s a sample, 30 samples |
-| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 352 to 384 s |
-| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 25 to 31 s |
+| convert_fast | one warm-up, then DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 350 to 374 s |
+| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 342 to 369 s |
+| agreement | one warm-up, two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone; then the model's block decks and the model on the same four samples | sine_error, model_agreement | 991 s |
+| offset | one sample 0.3 LSB above zero straight after reset, with mismatch | offset | 72 to 105 s a sample, 30 samples |
+| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 402 to 437 s |
+| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 28 to 33 s |
+| model | the model's block decks (comparator thresholds and delay, input path, .noise, C-DAC capacitors), then 4096 samples in each mode | sndr_fast, sndr_slow_stretch | 81 to 90 s a sample, 8 samples |
+| logic | the logic bench and the reset test in Icarus | logic_bench, logic_reset | 4 s |
+| flow | sar_control through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack, hold_slack, route_violations | 107 s |
 | comparator_noise | .noise of the comparator at its balance point in both modes, and the attenuation on the C-DAC | none | about 30 s |
 | bias | bias bank from power-up, then FAST both ways | none | about 20 s |
 | cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | about 300 s |
 | input_path | bootstrapped switches and C-DAC halves: aperture delay, R_on, device stress, wells | none | about 330 s |
 | switches | off leakage of the chopper and top-plate reset switches at 0.5 V | none | about 10 s |
+| decision_sweep | the comparator's decision time against input, run by `make records` | none | about 20 s |
+| model_records | the model with spectra and a 65536-sample code-density record, run by `make records` | none | about 200 s |
 | fast_to_slow, mid_conversion, while_tracking | further mode changes, run by `make mode-cases` | none | 300 to 700 s |
 
-The CPU times are the wall times of the single-thread runs in the CI run of cb9ab91, eight at a time on eight
-cores, and add up to 148 minutes, of which the offset bench's 30 samples take 68. The comparator's own
-configuration adds about 2 minutes. Runs alone on the machine took about 280 s for a convert bench and 95 s for an
-offset sample, so a machine with fewer, less loaded cores spends fewer CPU minutes.
+The CPU times are the wall times of the single-thread runs in the CI run of fa0b03b, eight at a time on eight cores.
+The spec runs add up to 130 minutes and the planted faults' runs to 12, of which msb_unit_length reruns the model
+bench's eight samples. `/usr/bin/time` gave 148 CPU minutes (user and system) for the whole of `.ci/run`, against
+the budget of 150.
 
 `signoff run` leaves out the benches that no row uses. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
@@ -221,8 +219,19 @@ offset sample, so a machine with fewer, less loaded cores spends fewer CPU minut
 | design/ | Leaf cells as xschem schematics, the analog core `cluvik_core.spice` and the IP level `cluvik.spice` with the logic's d_cosim view |
 | layout/ | `comparator.tcl`, which draws the comparator in Magic, and the script of its picture |
 | rtl/ | `sar_control.sv`, the SAR control and the only logic |
-| benches/ | Plain ngspice decks, one for each bench, the mode-change cases and the corner crossings' configuration |
-| measure/ | Python that turns a bench's waveforms into figures |
+| model/ | `cluvik_model.sv`, the real-number model of the whole converter around the real `sar_control` |
+| flow/ | The OpenROAD flow script for `sar_control`, its configuration and constraints |
+| benches/blocks/ | Block benches and the corner crossings' configuration |
+| benches/converter/ | Whole-converter benches and the mode-change cases |
+| benches/model/ | The model's short block decks and its sine testbench |
+| benches/logic/ | The logic bench and the reset test around the model |
+| measure/ | Python that turns runs into figures: residues, offset, SNDR, DNL and INL, the model's parameters |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code, the logic's Icarus testbench and the planted faults |
-| doc/ | The design review table, the design notes and the plots |
+| tests/ | pytest tests of the measurement code, the logic's unit testbench, test inputs and the planted faults |
+| doc/ | The datasheet, the design review table, the design notes, the plots and their script |
+
+## Open items
+
+`signoff/pending` lists what is not met, with its figure: the extracted comparator's decision time and the
+converter's runs on it, the leakage of the reset and chopper switches at ff_hot, device voltages over 1.32 V on
+switching edges at ff_hot, VCM's precharge at one crossing, and the switch bench's start at one crossing.

@@ -61,7 +61,7 @@ high, samples follow back to back at CLK/24.
 | 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
 
 D stays valid from DONE until the next DONE. The effective sampling instant lies before the SAMPLE_TOP edge by the
-aperture delay, which the agreement bench measures at 1.83 ns at tt (schematic, CI run of 01ab093).
+aperture delay, which the agreement bench measures at 1.83 ns at tt (schematic, CI run of fa0b03b).
 
 ## Mode change
 
@@ -84,27 +84,27 @@ best-case passives). Where a figure is given at one corner, the other columns ar
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 01ab093, all corners |
-| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 01ab093, all corners |
-| Error on a 1.125 MHz sine, four samples | | 1.13 LSB | | 1.5 LSB | schematic, CI run of 01ab093 |
-| Front-end offset, 3 sigma of 30 mismatch samples | -0.56 LSB | 0.04 LSB (mean) | 0.65 LSB | +-2 LSB | schematic, CI run of 01ab093 |
-| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.6 dB | | 62.4 dB | at least 55 dB | model, CI run of 01ab093 |
-| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 62.2 dB | | 63.2 dB | at least 59 dB (stretch) | model, CI run of 01ab093 |
-| SFDR, fast mode, 8 mismatch samples | 73.7 dB | | 77.4 dB | | model, CI run of 01ab093 |
+| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of fa0b03b, all corners |
+| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of fa0b03b, all corners |
+| Error on a 1.125 MHz sine, four samples | | 1.13 LSB | | 1.5 LSB | schematic, CI run of fa0b03b |
+| Front-end offset, 3 sigma of 30 mismatch samples | -0.56 LSB | 0.04 LSB (mean) | 0.65 LSB | +-2 LSB | schematic, CI run of fa0b03b |
+| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.6 dB | | 62.4 dB | at least 55 dB | model, CI run of fa0b03b |
+| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 62.2 dB | | 63.2 dB | at least 59 dB (stretch) | model, CI run of fa0b03b |
+| SFDR, fast mode, 8 mismatch samples | 73.7 dB | | 77.4 dB | | model, CI run of fa0b03b |
 | DNL, mismatch samples 1 and 2 | -0.30 LSB | | 0.27 LSB | | model, records of 8724b6b |
 | INL, mismatch samples 1 and 2 | -0.48 LSB | | 0.45 LSB | | model, records of 8724b6b |
-| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of 01ab093 |
-| Analog power, slow mode, 100 kS/s | 5.85 uW | 6.62 uW | 7.74 uW | 15 uW (8 stretch) at tt | schematic, CI run of 01ab093 |
-| Analog power, fast mode, 2.4 MS/s | 100.6 uW | 116.3 uW | 132.2 uW | 400 uW at tt | schematic, CI run of 01ab093 |
-| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of 01ab093 |
-| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of 01ab093, all corners |
-| Comparator decision time at 1 mV, fast bias, VCM +-100 mV | 0.69 ns (ss_cold, 70 C) | 0.32 ns | 1.02 ns (ss_cold, 0 C) | 3 ns at ss_cold, extracted | schematic, CI run of 01ab093 (tt: commit fe6580c); the extracted layout misses it |
-| Comparator noise per decision, at the comparator's pins | | 0.24 mV fast, 0.16 mV slow | | | estimate from .noise, model bench, CI run of 01ab093 |
+| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of fa0b03b |
+| Analog power, slow mode, 100 kS/s | 5.85 uW | 6.62 uW | 7.74 uW | 15 uW (8 stretch) at tt | schematic, CI run of fa0b03b |
+| Analog power, fast mode, 2.4 MS/s | 100.6 uW | 116.3 uW | 132.2 uW | 400 uW at tt | schematic, CI run of fa0b03b |
+| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of fa0b03b |
+| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of fa0b03b, all corners |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV | 0.69 ns (ss_cold, 70 C) | 0.32 ns | 1.02 ns (ss_cold, 0 C) | 3 ns at ss_cold, extracted | schematic, CI run of fa0b03b (tt: commit fe6580c); the extracted layout misses it |
+| Comparator noise per decision, at the comparator's pins | | 0.24 mV fast, 0.16 mV slow | | | estimate from .noise, model bench, CI run of fa0b03b |
 | Comparator noise per decision, referred to the input pins | | 0.40 mV fast, 0.27 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, commit fe6580c |
-| Aperture delay | | 1.83 ns | | | schematic, CI run of 01ab093 |
-| Input path time constant with 1 kohm, and sampled capacitance | | 0.65 ns, 0.57 pF | | | schematic, model bench, CI run of 01ab093 |
+| Aperture delay | | 1.83 ns | | | schematic, CI run of fa0b03b |
+| Input path time constant with 1 kohm, and sampled capacitance | | 0.65 ns, 0.57 pF | | | schematic, model bench, CI run of fa0b03b |
 | Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.6 to 147.4 ohm | 185.0 ohm | 300 ohm, +-10% | schematic, input_path bench, commit 59683cc |
-| VREF deviation at a LATCH edge | | 0.13 mV | 0.41 mV | | schematic, CI run of 01ab093 |
+| VREF deviation at a LATCH edge | | 0.13 mV | 0.41 mV | | schematic, CI run of fa0b03b |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an
 estimate from .noise of the comparator held at its balance point. The model adds that noise to every decision, with
@@ -118,12 +118,12 @@ shown on the drawn comparator.
 
 | Figure | Result | Source and run |
 |---|---|---|
-| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of 01ab093 |
-| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of 01ab093 |
-| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of 01ab093 |
-| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of 01ab093 |
-| Routing and antenna violations | 0 | OpenROAD flow, CI run of 01ab093 |
-| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of 01ab093 |
+| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of fa0b03b |
+| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of fa0b03b |
+| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of fa0b03b |
+| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of fa0b03b |
+| Routing and antenna violations | 0 | OpenROAD flow, CI run of fa0b03b |
+| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of fa0b03b |
 
 ## Plots
 
