@@ -207,7 +207,7 @@ script in `measure/` turns the waveforms into figures.
 The CPU times are the wall times of the single-thread runs in the CI run of fa0b03b, eight at a time on eight cores.
 The spec runs add up to 130 minutes and the planted faults' runs to 12, of which msb_unit_length reruns the model
 bench's eight samples. `/usr/bin/time` gave 148 CPU minutes (user and system) for the whole of `.ci/run`, against
-the budget of 150.
+the budget of 150, and 154 on the next run of the same benches (de0f489), so the budget stays on the pending list.
 
 `signoff run` leaves out the benches that no row uses. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
