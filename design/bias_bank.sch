@@ -87,10 +87,10 @@ N 1400 870 1400 970 {lab=VCM}
 C {lab_pin.sym} 1400 1030 0 0 {name=l20 lab=VSSA}
 T {Precharge during reset} 1900 -100 0 0 0.35 0.35 {}
 T {runs only while RST_N is low, about 80 uA, and brings VCM within 1% in 200 ns at ss_cold} 1950 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 60 0 0 {name=Mprecharge_top format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=9u ng=2 m=1 as=3.06p ad=1.71p ps=19.36u pd=9.76u model=sg13_lv_pmos spiceprefix=X}
-T {sized against the bottom stack, the VREF droop and the release kick, VCM within 0.9% at every corner} 1950 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 60 0 0 {name=Mprecharge_top format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=36u ng=8 m=1 as=8.19p ad=6.84p ps=48.64u pd=39.04u model=sg13_lv_pmos spiceprefix=X}
+T {four times the first sizing, so that R_on stays a small part of each leg at every corner} 1950 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 30 0 1 {name=l21 lab=VREF}
-C {lab_pin.sym} 1880 60 0 0 {name=l22 lab=RST_N}
+C {lab_pin.sym} 1880 60 0 0 {name=l22 lab=reset_delayed_b}
 C {lab_pin.sym} 1920 60 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 1920 90 0 1 {name=l24 lab=precharge_top}
 C {sg13g2_pr/rppd.sym} 1920 210 0 0 {name=Rprecharge_0 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
@@ -114,9 +114,9 @@ N 1920 720 1920 780 {lab=precharge_2}
 C {lab_pin.sym} 1920 840 0 1 {name=l30 lab=precharge_1}
 C {sg13g2_pr/rppd.sym} 1920 930 0 0 {name=Rprecharge_6 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 1920 840 1920 900 {lab=precharge_1}
-C {lab_pin.sym} 1920 960 0 1 {name=l31 lab=VCM}
+C {lab_pin.sym} 1920 960 0 1 {name=l31 lab=precharge_tap}
 C {sg13g2_pr/rppd.sym} 1920 1050 0 0 {name=Rprecharge_7 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-N 1920 960 1920 1020 {lab=VCM}
+N 1920 960 1920 1020 {lab=precharge_tap}
 C {lab_pin.sym} 1920 1080 0 1 {name=l32 lab=precharge_low_2}
 C {sg13g2_pr/rppd.sym} 1920 1170 0 0 {name=Rprecharge_8 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 1920 1080 1920 1140 {lab=precharge_low_2}
@@ -124,17 +124,17 @@ C {lab_pin.sym} 1920 1200 0 1 {name=l33 lab=precharge_low_1}
 C {sg13g2_pr/rppd.sym} 1920 1290 0 0 {name=Rprecharge_9 w=1u l=4.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 1920 1200 1920 1260 {lab=precharge_low_1}
 C {lab_pin.sym} 1920 1320 0 1 {name=l34 lab=precharge_bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1410 0 0 {name=Mprecharge_bottom_upper format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1410 0 0 {name=Mprecharge_bottom_upper format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=32u ng=16 m=1 as=6.68p ad=6.08p ps=42.68u pd=38.08u model=sg13_lv_nmos spiceprefix=X}
 T {stacked, so the off leakage at ff_hot moves VCM by under 0.1%} 1950 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1530 0 0 {name=Mprecharge_bottom_lower format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1530 0 0 {name=Mprecharge_bottom_lower format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=32u ng=16 m=1 as=6.68p ad=6.08p ps=42.68u pd=38.08u model=sg13_lv_nmos spiceprefix=X}
 N 1920 1320 1920 1380 {lab=precharge_bottom}
 N 1920 1440 1920 1500 {lab=precharge_stack}
 C {lab_pin.sym} 1920 1440 0 1 {name=l35 lab=precharge_stack}
 C {lab_pin.sym} 1920 1560 0 1 {name=l36 lab=VSSA}
 C {lab_pin.sym} 1920 1410 0 1 {name=l37 lab=VSSA}
-C {lab_pin.sym} 1880 1410 0 0 {name=l38 lab=reset}
+C {lab_pin.sym} 1880 1410 0 0 {name=l38 lab=reset_delayed}
 C {lab_pin.sym} 1920 1530 0 1 {name=l39 lab=VSSA}
-C {lab_pin.sym} 1880 1530 0 0 {name=l40 lab=reset}
+C {lab_pin.sym} 1880 1530 0 0 {name=l40 lab=reset_delayed}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 60 0 0 {name=Mreset_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
 T {minimum size inverter} 2350 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 180 0 0 {name=Mreset_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
@@ -148,3 +148,34 @@ C {lab_pin.sym} 2320 30 0 1 {name=l43 lab=VDDA}
 C {lab_pin.sym} 2320 60 0 1 {name=l44 lab=VDDA}
 C {lab_pin.sym} 2320 210 0 1 {name=l45 lab=VSSA}
 C {lab_pin.sym} 2320 180 0 1 {name=l46 lab=VSSA}
+T {L = 0.5u, so the tap is open before the divider releases} 2350 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=Mreset_delayed_b_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 420 0 0 {name=Mreset_delayed_b_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+N 2320 330 2320 360 {lab=reset_delayed_b}
+N 2320 360 2320 390 {lab=reset_delayed_b}
+N 2280 300 2280 360 {lab=reset}
+N 2280 360 2280 420 {lab=reset}
+C {lab_pin.sym} 2280 360 0 0 {name=l48 lab=reset}
+C {lab_pin.sym} 2320 360 0 1 {name=l49 lab=reset_delayed_b}
+C {lab_pin.sym} 2320 270 0 1 {name=l50 lab=VDDA}
+C {lab_pin.sym} 2320 300 0 1 {name=l51 lab=VDDA}
+C {lab_pin.sym} 2320 450 0 1 {name=l52 lab=VSSA}
+C {lab_pin.sym} 2320 420 0 1 {name=l53 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 540 0 0 {name=Mreset_delayed_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 660 0 0 {name=Mreset_delayed_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+N 2320 570 2320 600 {lab=reset_delayed}
+N 2320 600 2320 630 {lab=reset_delayed}
+N 2280 540 2280 600 {lab=reset_delayed_b}
+N 2280 600 2280 660 {lab=reset_delayed_b}
+C {lab_pin.sym} 2280 600 0 0 {name=l54 lab=reset_delayed_b}
+C {lab_pin.sym} 2320 600 0 1 {name=l55 lab=reset_delayed}
+C {lab_pin.sym} 2320 510 0 1 {name=l56 lab=VDDA}
+C {lab_pin.sym} 2320 540 0 1 {name=l57 lab=VDDA}
+C {lab_pin.sym} 2320 690 0 1 {name=l58 lab=VSSA}
+C {lab_pin.sym} 2320 660 0 1 {name=l59 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=Mprecharge_tap format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_nmos spiceprefix=X}
+T {opens first, so the divider switches release their charge away from VCM} 2150 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 930 0 1 {name=l60 lab=precharge_tap}
+C {lab_pin.sym} 2080 960 0 0 {name=l61 lab=reset}
+C {lab_pin.sym} 2120 960 0 1 {name=l62 lab=VSSA}
+C {lab_pin.sym} 2120 990 0 1 {name=l63 lab=VCM}

@@ -85,6 +85,12 @@ xreset_down vdda reset_case swing=-0.25
 * starts at XREF, where the reset leaves it.
 .ic v(xreset_up.x)=0 v(xreset_down.x)=0
 
+* Shunt every node with 0.1 fF
+* At ss with 1.08 V, 0 C and best-case passives the transient stopped at 12 ps with a timestep too
+* small at VREF. Note that the reset pair's leakage at ff_hot then moved by up to 10%, and either
+* figure held over a 2 us run, so some floating node in that case settles where the start leaves it.
+.option cshunt=1e-16
+
 .save v(vdda) v(xdirect_up.vref) v(xdirect_up.vcm) v(xdirect_up.outp) v(xdirect_up.outn) v(xdirect_up.chop) v(xcrossed_up.chop) v(xreset_up.sample_top)
 .save i(v.xdirect_up.vinp) i(v.xdirect_down.vinp) i(v.xcrossed_up.vinp) i(v.xcrossed_down.vinp)
 .save i(v.xreset_up.vtop) i(v.xreset_down.vtop)
@@ -94,9 +100,17 @@ set num_threads=1
 * Tighten reltol for these pA currents. At 1e-4 the reset current comes out 18 pA off at tt,
 * and 1e-5 and 1e-6 agree within 0.05 pA.
 option reltol=1e-6
+
 echo "switches: transient of six cases"
 tran 1n 200n
 let failures = 0
+
+* Whole transient
+let reached = time[length(time)-1]
+if reached lt 199.9e-9
+  echo "error: the transient stopped at $&reached s"
+  let failures = failures + 1
+end
 
 * Control levels, and a settled VCM, which a failed operating point would leave ramping
 let vcm_start = 0
@@ -134,7 +148,7 @@ foreach case direct_up direct_down crossed_up crossed_down
   meas tran current avg i(v.x{$case}.vinp) from=100n to=200n
   meas tran early avg i(v.x{$case}.vinp) from=100n to=150n
   meas tran late avg i(v.x{$case}.vinp) from=150n to=200n
-  let measured = (current ne 1) & (early ne 1) & (late ne 1)
+  let measured = (current ne 1) & (early ne 1) & (late ne 1) & (reached ge 199.9e-9)
 
   * A drift of 0.5 pA, 2.5% of the 20 pA aim, still counts as settled, because a sub-picoamp leak
   * at sf drifts by a larger share than 2% over the window.
@@ -167,7 +181,7 @@ foreach case up down
   meas tran current avg i(v.xreset_{$case}.vtop) from=100n to=200n
   meas tran early avg i(v.xreset_{$case}.vtop) from=100n to=150n
   meas tran late avg i(v.xreset_{$case}.vtop) from=150n to=200n
-  let measured = (current ne 1) & (early ne 1) & (late ne 1)
+  let measured = (current ne 1) & (early ne 1) & (late ne 1) & (reached ge 199.9e-9)
   let steady = abs(late-early) lt (0.02*abs(current) + 0.5e-12)
   if measured = 0
     echo "error: no TOP current for reset $case"

@@ -129,6 +129,13 @@ cause in the first cut was not isolated.
 the failing slow conversion, but it made the comparator bench's operating point fail at ss_cold and 0 C in the CI
 run. The options keep `itl4=50` alone, with which both pass.
 
+**The switch bench stopped at its start at one crossing.** At ss, 1.08 V, 0 C with best-case passives the transient
+ended at 12 ps with "timestep too small" at VREF, after an operating point that needed gmin stepping for the
+precharge divider, which floats while RST_N is high. The bench now puts 0.1 fF from every node to ground
+(`cshunt`), which runs all eight corners, and it fails when the transient stops short. The reset pair's leakage at
+ff_hot moved from 179 to 196 pA with the shunt on the earlier precharge, and both figures held over a 2 us run, so a
+floating node in that case keeps the state that the start leaves. With the tapped precharge it reads 180.9 pA.
+
 ## Bootstrapped front end
 
 **The stack's isolated well rose above VDDA and stopped the transient.** Once every isolated p-well was drawn with
@@ -182,6 +189,22 @@ the bias bank's diodes, and VBP settles in 135 to 160 ns over the corners and cr
 moves with the corner, the divider's 85 uA drops 4 mV across the 50 ohm reference source, and the switches' charge at
 release pulls VCM down. A 9u PMOS at the top and a stacked 2 x 8u NMOS at the bottom bring VCM within 0.9% at
 release at tt, ss_cold and ff_hot. At ff with 1.08 V and 70 C it is 1.57% off at release and within 1% 476 ns later.
+
+**The precharge's own switches set VCM at the ff, 1.08 V, 70 C crossing.** With the divider's ends switched, VCM at
+release is 0.3 VREF plus 0.7 I R_n less 0.3 I (R_p + 50 ohm), and the bottom stack's R_n rises as VDDA falls while the
+top PMOS sees VREF on its gate in every case. A probe at that crossing read 203 ohm for the stack and 244 ohm for the
+PMOS, which gives the 4.6 mV (1.57%) seen. The attempts, each by `make crossings`'s bias bench at all eight corners:
+
+| Precharge | VCM at release | Result |
+|---|---|---|
+| 9u PMOS, 2 x 8u NMOS, VCM on the divider's tap | -0.19% to +1.57% | misses at ff, 1.08 V, 70 C |
+| switches four times wider | -0.28% at tt before release | the release kick moves VCM 1.5% down at tt, and VCM is still out of band 4.2 us after release at seven corners |
+| four times wider, VCM behind a 4u NMOS tap switch that opens one inverter before the divider releases | -0.86% to +0.10% | met, but ss_cold leaves 0.14% of margin |
+| the same with an 8u tap (kept) | -0.62% to +0.29% | met at every corner, within 1% by 273 ns at ss_cold against the release at 300 ns |
+
+The tap now isolates VCM before the divider switches move, so their charge stays in the floating divider. The
+tap's own kick moves VCM by -0.2% at tt. VCM at release is now a little low at the slow corners, because the
+precharge settles with a time constant of about 34 ns behind the decoupling capacitors.
 
 **The noise bench read wrong at first.** KLU gives wrong .noise results, so the bench uses the sparse solver. The
 rppd check first read 4.3 times 4kT/R because of the resistor's flicker noise at 1 kHz, and now reads the density
