@@ -193,12 +193,11 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
    * - R3-9
      - Every bench set VCM and VBP with initial conditions, hiding a VCM start-up of 100 to 140 us.
      - moderate
-     - The bias bank precharges VCM from a switched divider while RST_N is low, and the converter benches hold RST_N
-       low for 200 ns after the reference is up, with no initial condition. The supplies ramp from zero under reset,
+     - The bias bank precharges VCM from a switched divider behind a tap switch while RST_N is low, and the
+       converter benches hold RST_N low for 200 ns after the reference is up, with no initial condition. The supplies ramp from zero under reset,
        so the operating point is the trivial one and ngspice's log shows no stepping.
-     - bias bench from power-up: VCM within 0.9% at release and within 1% by 241 ns at tt, ss_cold and ff_hot, VBP
-       within 1% by 239 ns (dev); at ff, 1.08 V and 70 C VCM is 1.57% off at release, listed as
-       ``crossing_vcm_precharge``.
+     - bias bench from power-up at tt, ss_cold, ff_hot and the five crossings (``make crossings``'s bias bench on
+       cc58f45): VCM -0.62% to +0.29% from final at release and within 1% by 273 ns, VBP within 1% by 239 ns.
    * - R3-10
      - The offset's per-sample values came in 0.125 LSB steps from the codes, and the input-path bench used an ideal
        resistor and a fixed source for the reset path and VCM.
