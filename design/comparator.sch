@@ -15,9 +15,9 @@ C {ipin.sym} -400 -180 0 0 {name=p7 lab=VBP}
 C {opin.sym} 1300 3230 0 1 {name=p8 lab=OUTP}
 C {opin.sym} 1800 3230 0 1 {name=p9 lab=OUTN}
 T {Chopper phases} 0 -120 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mchop_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {minimum size, two gate loads} 50 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mchop_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mchop_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_pmos spiceprefix=X}
+T {two fingers, drives a select stage} 50 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mchop_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
 N 20 30 20 60 {lab=chop_b}
 N 20 60 20 90 {lab=chop_b}
 N -20 0 -20 60 {lab=CHOP}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 C {lab_pin.sym} 20 150 0 1 {name=l5 lab=VSSA}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mdirect_select_up_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mdirect_select_up_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
 T {series pair at double width} 50 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=Mdirect_select_up_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=Mdirect_select_down_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-T {minimum size} 50 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 540 0 0 {name=Mdirect_select_down_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=Mdirect_select_up_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=Mdirect_select_down_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
+T {1.2u, even with the stacked pull-up} 50 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 540 0 0 {name=Mdirect_select_down_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
 N 20 330 20 390 {lab=direct_stack}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=direct_stack}
 N 20 450 20 480 {lab=direct_select}
@@ -52,9 +52,9 @@ C {lab_pin.sym} 20 570 0 1 {name=l16 lab=VSSA}
 C {lab_pin.sym} 20 540 0 1 {name=l17 lab=VSSA}
 C {lab_pin.sym} 180 570 0 1 {name=l18 lab=VSSA}
 C {lab_pin.sym} 180 540 0 1 {name=l19 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=Mdirect_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=Mdirect_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos width for equal edges} 550 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=Mdirect_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=Mdirect_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
 N 520 330 520 360 {lab=direct_b}
 N 520 360 520 390 {lab=direct_b}
 N 480 300 480 360 {lab=direct_select}
@@ -65,9 +65,9 @@ C {lab_pin.sym} 520 270 0 1 {name=l22 lab=VDDA}
 C {lab_pin.sym} 520 300 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 520 450 0 1 {name=l24 lab=VSSA}
 C {lab_pin.sym} 520 420 0 1 {name=l25 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=Mdirect_drive_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {drives four switch gates} 950 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=Mdirect_drive_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=Mdirect_drive_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
+T {four fingers, drives four switch gates across the chopper row} 950 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=Mdirect_drive_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=4 m=1 as=0.636p ad=0.456p ps=5.72u pd=3.92u model=sg13_lv_nmos spiceprefix=X}
 N 920 330 920 360 {lab=direct}
 N 920 360 920 390 {lab=direct}
 N 880 300 880 360 {lab=direct_b}
@@ -78,9 +78,9 @@ C {lab_pin.sym} 920 270 0 1 {name=l28 lab=VDDA}
 C {lab_pin.sym} 920 300 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 920 450 0 1 {name=l30 lab=VSSA}
 C {lab_pin.sym} 920 420 0 1 {name=l31 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=Mdirect_delay_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {L=0.5u delays the feedback, 230 ps dead time at ff_hot} 1350 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 420 0 0 {name=Mdirect_delay_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=Mdirect_delay_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+T {L=0.13u, 160 ps dead time at ff_hot from sensing the drive} 1350 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 420 0 0 {name=Mdirect_delay_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
 N 1320 330 1320 360 {lab=direct_delayed}
 N 1320 360 1320 390 {lab=direct_delayed}
 N 1280 300 1280 360 {lab=direct}
@@ -91,9 +91,9 @@ C {lab_pin.sym} 1320 270 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 1320 300 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 1320 450 0 1 {name=l36 lab=VSSA}
 C {lab_pin.sym} 1320 420 0 1 {name=l37 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=Mdirect_late_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {L=0.5u delays the feedback} 1750 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=Mdirect_late_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=Mdirect_late_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+T {L=0.13u} 1750 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=Mdirect_late_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
 N 1720 330 1720 360 {lab=direct_late}
 N 1720 360 1720 390 {lab=direct_late}
 N 1680 300 1680 360 {lab=direct_delayed}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 1720 270 0 1 {name=l40 lab=VDDA}
 C {lab_pin.sym} 1720 300 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1720 450 0 1 {name=l42 lab=VSSA}
 C {lab_pin.sym} 1720 420 0 1 {name=l43 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mcross_select_up_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mcross_select_up_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
 T {series pair at double width} 50 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=Mcross_select_up_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Mcross_select_down_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
-T {minimum size} 50 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1040 0 0 {name=Mcross_select_down_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=Mcross_select_up_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Mcross_select_down_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
+T {1.2u, even with the stacked pull-up} 50 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1040 0 0 {name=Mcross_select_down_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
 N 20 830 20 890 {lab=cross_stack}
 C {lab_pin.sym} 20 830 0 1 {name=l44 lab=cross_stack}
 N 20 950 20 980 {lab=cross_select}
@@ -128,9 +128,9 @@ C {lab_pin.sym} 20 1070 0 1 {name=l53 lab=VSSA}
 C {lab_pin.sym} 20 1040 0 1 {name=l54 lab=VSSA}
 C {lab_pin.sym} 180 1070 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 180 1040 0 1 {name=l56 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=Mcross_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=Mcross_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos width for equal edges} 550 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=Mcross_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=Mcross_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u model=sg13_lv_nmos spiceprefix=X}
 N 520 830 520 860 {lab=cross_b}
 N 520 860 520 890 {lab=cross_b}
 N 480 800 480 860 {lab=cross_select}
@@ -141,9 +141,9 @@ C {lab_pin.sym} 520 770 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 520 800 0 1 {name=l60 lab=VDDA}
 C {lab_pin.sym} 520 950 0 1 {name=l61 lab=VSSA}
 C {lab_pin.sym} 520 920 0 1 {name=l62 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mcross_drive_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {drives four switch gates} 950 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 920 0 0 {name=Mcross_drive_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mcross_drive_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4.8u ng=4 m=1 as=1.272p ad=0.912p ps=9.32u pd=6.32u model=sg13_lv_pmos spiceprefix=X}
+T {four fingers, drives four switch gates across the chopper row} 950 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 920 0 0 {name=Mcross_drive_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=4 m=1 as=0.636p ad=0.456p ps=5.72u pd=3.92u model=sg13_lv_nmos spiceprefix=X}
 N 920 830 920 860 {lab=cross}
 N 920 860 920 890 {lab=cross}
 N 880 800 880 860 {lab=cross_b}
@@ -154,9 +154,9 @@ C {lab_pin.sym} 920 770 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 920 800 0 1 {name=l66 lab=VDDA}
 C {lab_pin.sym} 920 950 0 1 {name=l67 lab=VSSA}
 C {lab_pin.sym} 920 920 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=Mcross_delay_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {L=0.5u delays the feedback, 230 ps dead time at ff_hot} 1350 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 920 0 0 {name=Mcross_delay_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=Mcross_delay_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+T {L=0.13u, 160 ps dead time at ff_hot from sensing the drive} 1350 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 920 0 0 {name=Mcross_delay_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
 N 1320 830 1320 860 {lab=cross_delayed}
 N 1320 860 1320 890 {lab=cross_delayed}
 N 1280 800 1280 860 {lab=cross}
@@ -167,9 +167,9 @@ C {lab_pin.sym} 1320 770 0 1 {name=l71 lab=VDDA}
 C {lab_pin.sym} 1320 800 0 1 {name=l72 lab=VDDA}
 C {lab_pin.sym} 1320 950 0 1 {name=l73 lab=VSSA}
 C {lab_pin.sym} 1320 920 0 1 {name=l74 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=Mcross_late_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
-T {L=0.5u delays the feedback} 1750 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 920 0 0 {name=Mcross_late_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.5u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=Mcross_late_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
+T {L=0.13u} 1750 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 920 0 0 {name=Mcross_late_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
 N 1720 830 1720 860 {lab=cross_late}
 N 1720 860 1720 890 {lab=cross_late}
 N 1680 800 1680 860 {lab=cross_delayed}
@@ -339,17 +339,17 @@ C {lab_pin.sym} 1600 1430 0 0 {name=l130 lab=pre_n}
 C {sg13g2_pr/cap_cmim.sym} 1900 1400 0 0 {name=Cneutral_n model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1370 0 0 {name=l131 lab=gate_n}
 C {lab_pin.sym} 1900 1430 0 0 {name=l132 lab=pre_p}
-C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=Cload_p model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {25 fF sets the preamp noise bandwidth, 1.6 ns fast and 19 ns slow} 1630 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=Cload_p model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+T {10 fF, with the drawn wiring sets the preamp noise bandwidth} 1630 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1870 0 0 {name=l133 lab=pre_p}
 C {lab_pin.sym} 1600 1930 0 0 {name=l134 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=Cload_n model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=Cload_n model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1870 0 0 {name=l135 lab=pre_n}
 C {lab_pin.sym} 1900 1930 0 0 {name=l136 lab=VSSA}
 T {StrongARM latch} 1000 2080 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=Mclock_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
-T {drives the tail and four resets} 650 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2320 0 0 {name=Mclock_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=Mclock_bar_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_pmos spiceprefix=X}
+T {four fingers, drives the tail and four resets} 650 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2320 0 0 {name=Mclock_bar_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=4 m=1 as=1.06p ad=0.76p ps=8.12u pd=5.52u model=sg13_lv_nmos spiceprefix=X}
 N 620 2230 620 2260 {lab=latch_b}
 N 620 2260 620 2290 {lab=latch_b}
 N 580 2200 580 2260 {lab=LATCH}
@@ -360,14 +360,14 @@ C {lab_pin.sym} 620 2170 0 1 {name=l139 lab=VDDA}
 C {lab_pin.sym} 620 2200 0 1 {name=l140 lab=VDDA}
 C {lab_pin.sym} 620 2350 0 1 {name=l141 lab=VSSA}
 C {lab_pin.sym} 620 2320 0 1 {name=l142 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=Mlatch_tail format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=16u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u model=sg13_lv_pmos spiceprefix=X}
-T {8 fingers of 2u, 1 ns at ss_cold} 1260 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=Mlatch_tail format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=32u ng=16 m=1 as=6.68p ad=6.08p ps=42.68u pd=38.08u model=sg13_lv_pmos spiceprefix=X}
+T {16 fingers of 2u} 1260 2150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 2200 0 0 {name=l143 lab=latch_b}
 C {lab_pin.sym} 1220 2170 0 1 {name=l144 lab=VDDA}
 C {lab_pin.sym} 1220 2200 0 1 {name=l145 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2340 0 0 {name=Mlatch_input_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2340 0 1 {name=Mlatch_input_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=8u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u model=sg13_lv_pmos spiceprefix=X}
-T {4 fingers of 2u, half the tail} 1460 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2340 0 0 {name=Mlatch_input_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=16u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2340 0 1 {name=Mlatch_input_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=16u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u model=sg13_lv_pmos spiceprefix=X}
+T {8 fingers of 2u, half the tail} 1460 2300 0 0 0.2 0.2 {}
 N 1220 2230 1220 2270 {lab=latch_tail}
 N 1220 2270 1120 2270 {lab=latch_tail}
 N 1120 2270 1120 2310 {lab=latch_tail}
@@ -380,18 +380,18 @@ N 1060 1760 1060 2340 {lab=pre_p}
 N 1060 2340 1080 2340 {lab=pre_p}
 N 1380 1760 1380 2340 {lab=pre_n}
 N 1380 2340 1360 2340 {lab=pre_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2460 0 0 {name=Mlatch_up_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2460 0 1 {name=Mlatch_up_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u model=sg13_lv_pmos spiceprefix=X}
-T {pmos pair 2 fingers of 1u, twice the nmos width} 1460 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2460 0 0 {name=Mlatch_up_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=4 m=1 as=1.06p ad=0.76p ps=8.12u pd=5.52u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2460 0 1 {name=Mlatch_up_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=4u ng=4 m=1 as=1.06p ad=0.76p ps=8.12u pd=5.52u model=sg13_lv_pmos spiceprefix=X}
+T {pmos pair 4 fingers of 1u, twice the nmos width} 1460 2420 0 0 0.2 0.2 {}
 N 1120 2370 1120 2400 {lab=latch_int_p}
 N 1120 2400 1120 2430 {lab=latch_int_p}
 N 1320 2370 1320 2400 {lab=latch_int_n}
 N 1320 2400 1320 2430 {lab=latch_int_n}
 C {lab_pin.sym} 1120 2400 0 0 {name=l149 lab=latch_int_p}
 C {lab_pin.sym} 1320 2400 0 1 {name=l150 lab=latch_int_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2580 0 0 {name=Mlatch_down_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=2 m=1 as=0.34p ad=0.19p ps=3.36u pd=1.76u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2580 0 1 {name=Mlatch_down_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=2 m=1 as=0.34p ad=0.19p ps=3.36u pd=1.76u model=sg13_lv_nmos spiceprefix=X}
-T {nmos pair 2 fingers of 0.5u, regenerates once the outputs pass Vtn} 1460 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2580 0 0 {name=Mlatch_down_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=4 m=1 as=0.53p ad=0.38p ps=5.12u pd=3.52u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2580 0 1 {name=Mlatch_down_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2u ng=4 m=1 as=0.53p ad=0.38p ps=5.12u pd=3.52u model=sg13_lv_nmos spiceprefix=X}
+T {nmos pair 4 fingers of 0.5u, regenerates once the outputs pass Vtn} 1460 2540 0 0 0.2 0.2 {}
 N 1120 2490 1120 2520 {lab=decision_p}
 N 1120 2520 1120 2550 {lab=decision_p}
 N 1320 2490 1320 2520 {lab=decision_n}

@@ -5,27 +5,34 @@ set output_dir [expr {[info exists env(OUTPUT)] ? $env(OUTPUT) : "build/layout"}
 file mkdir $output_dir
 
 # Row order, left to right
-# An entry is {device NAME}, {pair A B} for an ABBA row of unit fingers with
-# dummies at both ends and every second finger mirrored, so that neighbours
-# face each other with like terminals, {matched A B ...} for devices in one
-# row with dummies at both ends and the second half mirrored, {mirror A B ...}
-# for devices whose second half is the mirror image of the first, {space
-# NAME} for the gap that lines a block up with its other half in the other
-# row, or {mark NAME} for a place that later steps refer to.
+# An entry is {device NAME}, {part NAME COUNT} for one of COUNT equal parts of
+# a device, {pair A B} for an ABBA row of unit fingers with dummies at both
+# ends and every second finger mirrored, so that neighbours face each other
+# with like terminals, {matched A B ...} for devices in one row with dummies
+# at both ends and the second half mirrored, {mirror A B ...} for devices
+# whose second half is the mirror image of the first, {space NAME} for the
+# gap that lines a block up with its other half in the other row, {mark NAME}
+# for a place that later steps refer to, or {section NAME} for the start of a
+# group of blocks with a channel of its own.
+# The chopper drivers stand beside their switches and the preamp tail in two
+# halves beside the input pair, over the loads. With the tail between them the
+# switch drives ran 125 um and the chopper took 5 ns to cross.
 set top_row {
+    {section switching}
     {device XMchop_bar_p}
-    {device XMdirect_select_up_a} {device XMdirect_select_up_b} {device XMdirect_bar_p}
-    {device XMdirect_drive_p} {device XMdirect_delay_p} {device XMdirect_late_p}
-    {device XMcross_select_up_a} {device XMcross_select_up_b} {device XMcross_bar_p}
-    {device XMcross_drive_p} {device XMcross_delay_p} {device XMcross_late_p}
-    {device XMtail}
+    {device XMdirect_select_up_a} {device XMdirect_select_up_b} {device XMdirect_delay_p} {device XMdirect_late_p}
+    {device XMcross_select_up_a} {device XMcross_select_up_b} {device XMcross_delay_p} {device XMcross_late_p}
+    {device XMdirect_bar_p} {device XMdirect_drive_p} {device XMcross_bar_p} {device XMcross_drive_p}
     {space chopper} {mark chopper_start}
     {matched XMswitch_direct_p_p XMswitch_cross_p_p XMswitch_cross_n_p XMswitch_direct_n_p}
     {mark chopper_end}
+    {section amplifier}
     {space preamp} {mark preamp_start}
-    {pair XMinput_p XMinput_n} {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
+    {part XMtail 2} {pair XMinput_p XMinput_n} {part XMtail 2}
     {mark preamp_end}
+    {section latching}
     {space strongarm} {mark strongarm_start}
+    {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
     {device XMlatch_tail} {device XMclock_bar_p}
     {mark strongarm_end}
     {space latch} {mark latch_start}
@@ -33,26 +40,34 @@ set top_row {
     {mark latch_end}
 }
 set bottom_row {
+    {section switching}
     {device XMchop_bar_n}
-    {device XMdirect_select_down_a} {device XMdirect_select_down_b} {device XMdirect_bar_n}
-    {device XMdirect_drive_n} {device XMdirect_delay_n} {device XMdirect_late_n}
-    {device XMcross_select_down_a} {device XMcross_select_down_b} {device XMcross_bar_n}
-    {device XMcross_drive_n} {device XMcross_delay_n} {device XMcross_late_n}
+    {device XMdirect_select_down_a} {device XMdirect_select_down_b} {device XMdirect_delay_n} {device XMdirect_late_n}
+    {device XMcross_select_down_a} {device XMcross_select_down_b} {device XMcross_delay_n} {device XMcross_late_n}
+    {device XMdirect_bar_n} {device XMdirect_drive_n} {device XMcross_bar_n} {device XMcross_drive_n}
     {space chopper} {mark chopper_start}
     {matched XMswitch_direct_p_n_outer XMswitch_direct_p_n_inner XMswitch_cross_p_n_outer XMswitch_cross_p_n_inner
         XMswitch_cross_n_n_inner XMswitch_cross_n_n_outer XMswitch_direct_n_n_inner XMswitch_direct_n_n_outer}
     {mark chopper_end}
+    {section amplifier}
     {space preamp} {mark preamp_start}
     {pair XMload_n XMload_p} {pair XMcross_load_n XMcross_load_p}
     {mark preamp_end}
+    {section latching}
     {space strongarm} {mark strongarm_start}
+    {mirror XMreset_internal_p XMreset_decision_p XMreset_decision_n XMreset_internal_n}
     {device XMclock_bar_n} {pair XMlatch_down_n XMlatch_down_p}
     {mark strongarm_end}
     {space latch} {mark latch_start}
-    {mirror XMreset_internal_p XMreset_decision_p XMset_bar_n XMhold_p_pull XMhold_p_keep
-        XMhold_n_keep XMhold_n_pull XMreset_bar_n XMreset_decision_n XMreset_internal_n}
+    {mirror XMset_bar_n XMhold_p_pull XMhold_p_keep XMhold_n_keep XMhold_n_pull XMreset_bar_n}
     {mark latch_end}
 }
+
+# Sections
+# Each section has its own channel, so that a stub crosses only the tracks of
+# its own section. In one channel along the whole cell the StrongARM's stubs
+# crossed 67 tracks and its decision nets carried 40 fF.
+set sections {switching amplifier latching}
 
 # Capacitors over the preamp, left to right, each half the mirror image of the other
 set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
@@ -72,9 +87,10 @@ set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latc
 # and cross drives get ground tracks as well, because side by side they swing
 # in opposite directions at each chop and slowed the switches by nanoseconds.
 set sensitive_tracks {pre_p gate_p decision_p latch_int_p direct direct_b}
-set sensitive_steps 3
+set sensitive_steps 2
 
 set regions {chopper preamp strongarm latch}
+set region_section {chopper switching preamp amplifier strongarm latching latch latching}
 set pairs {
     {INP INN} {gate_p gate_n} {pre_p pre_n} {decision_p decision_n}
     {latch_int_p latch_int_n} {set_b reset_b} {OUTP OUTN} {hold_p hold_n}
@@ -89,6 +105,7 @@ set via_end 0.145
 set side_offset 0.5
 set device_gap 0.8
 set well_gap 2.6
+set section_gap 4.0
 
 # Space the chopper switches apart
 # Every terminal reaches its track on a stub across the channel, and a stub
@@ -200,18 +217,28 @@ proc expand_row {row side} {
     foreach entry $row {
         set kind [lindex $entry 0]
         set names [lrange $entry 1 end]
-        if {$kind in {mark space}} {
+        if {$kind in {mark space section}} {
             lappend units $entry
             continue
+        }
+        if {$kind eq "part"} {
+            lassign $names name parts
+            set names [list $name]
         }
         foreach name $names {
             if {![dict exists $devices $name]} {error "device $name is not in the schematic"}
             if {$name ni $placed} {lappend placed $name}
         }
+        if {$kind in {pair matched mirror}} {lappend units [list mark block:[lindex $names 0]:start]}
         switch $kind {
             device {
                 set name [lindex $names 0]
                 lappend units [unit_of $name [dict get $devices $name ng]]
+            }
+            part {
+                set fingers [dict get $devices $name ng]
+                if {$fingers % $parts != 0} {error "$name can't be split into $parts parts"}
+                lappend units [unit_of $name [expr {$fingers / $parts}]]
             }
             pair {
                 lassign $names first second
@@ -260,6 +287,7 @@ proc expand_row {row side} {
             }
             default {error "unknown row entry $kind"}
         }
+        if {$kind in {pair matched mirror}} {lappend units [list mark block:[lindex $names 0]:end]}
     }
     return [list $units $placed]
 }
@@ -305,28 +333,43 @@ proc device_cell {model w l nf direction} {
         gate_to_polycont [gate_reach $w] {*}$contacts]
 }
 
-# Terminal list: {net x y kind}
+# Terminal list: {net x y kind section}
 set terminals {}
 set marks [dict create]
 
 proc add_terminal {net x y layer} {
-    global terminals
-    lappend terminals [list $net $x $y $layer]
+    global terminals section
+    lappend terminals [list $net $x $y $layer $section]
 }
 
 # Place one row of units
 # The channel side of every diffusion lines up at edge_y. The top row turns
 # its terminals down on Metal2, the bottom row up on Metal4.
-proc place_row {row units edge_y direction} {
-    global side_offset device_gap well_gap marks spacers drawing
+proc place_row {row units edges direction} {
+    global side_offset device_gap well_gap section_gap marks spacers drawing section
     set x 0.0
     set segments {}
     set ties {}
     set bulk_now ""
-    set far_edge $edge_y
+    set far_edge [tcl::mathfunc::max {*}[lmap edge [dict values $edges] {expr {$direction * $edge}}]]
+    set far_edge [expr {$direction * $far_edge}]
     set index 0
     foreach unit $units {
         switch [lindex $unit 0] {
+            section {
+                if {$bulk_now ne ""} {
+                    lset segments end 1 [expr {$x - $device_gap + 0.3}]
+                    set x [expr {$x + $section_gap}]
+                }
+                set bulk_now ""
+                set section [lindex $unit 1]
+                if {[dict exists $spacers $row:$section]} {
+                    set x [expr {$x + [dict get $spacers $row:$section]}]
+                }
+                dict set marks $row:${section}_start $x
+                set edge_y [dict get $edges $section]
+                continue
+            }
             mark {
                 dict set marks $row:[lindex $unit 1] $x
                 continue
@@ -345,7 +388,7 @@ proc place_row {row units edge_y direction} {
                 lset segments end 1 [expr {$x - $device_gap + 0.3}]
                 set x [expr {$x + $well_gap}]
             }
-            lappend segments [list $x 0 $b $x]
+            lappend segments [list $x 0 $b [list [list $x $section]] $edge_y]
             set x [expr {$x + $device_gap}]
             set bulk_now $b
         }
@@ -420,6 +463,7 @@ proc place_row {row units edge_y direction} {
         set x $next_x
     }
     lset segments end 1 [expr {$x - $device_gap + 0.3}]
+    dict set marks $row:${section}_end $x
     return [list $segments $far_edge $x $ties]
 }
 
@@ -436,7 +480,7 @@ proc draw_taps {segments far_edge direction ties} {
         draw metal2 [expr {$x - 0.1}] [expr {$y - $direction * 0.6}] [expr {$x + 0.1}] [expr {$y + $direction * 0.12}]
     }
     foreach segment $segments {
-        lassign $segment start end bulk stub_x
+        lassign $segment start end bulk stubs
         if {$direction > 0} {
             draw nsd [expr {$start - 0.3}] $tap_low $end $tap_high
             draw nsc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
@@ -445,10 +489,13 @@ proc draw_taps {segments far_edge direction ties} {
             draw psc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
         }
         draw metal1 [expr {$start - 0.28}] [expr {$tap_mid - 0.08}] [expr {$end - 0.02}] [expr {$tap_mid + 0.08}]
-        square metal1 $stub_x $tap_mid 0.105 0.145
-        square via1 $stub_x $tap_mid 0.1 0.1
-        square metal2 $stub_x $tap_mid 0.1 0.145
-        add_terminal $bulk $stub_x $tap_mid side
+        foreach stub $stubs {
+            lassign $stub stub_x ::section
+            square metal1 $stub_x $tap_mid 0.105 0.145
+            square via1 $stub_x $tap_mid 0.1 0.1
+            square metal2 $stub_x $tap_mid 0.1 0.145
+            add_terminal $bulk $stub_x $tap_mid side
+        }
     }
     return $tap_high
 }
@@ -465,7 +512,7 @@ foreach name [dict keys $devices] {
 set nets {}
 foreach unit [concat $top_units $bottom_units] {
     foreach net [lrange $unit 4 7] {
-        if {$net ni $nets && [lindex $unit 0] ni {mark space}} {lappend nets $net}
+        if {$net ni $nets && [lindex $unit 0] ni {mark space section}} {lappend nets $net}
     }
 }
 foreach name $capacitors {
@@ -653,79 +700,132 @@ proc draw_joins {} {
 }
 
 # Place rows, wells, taps and capacitors
-proc place_all {top_edge bottom_edge} {
+# The bottom row lies at the same height in every section, and the top row
+# sits above its own section's channel. Both rows keep one line of taps.
+proc place_all {top_edges bottom_edge} {
     global terminals top_units bottom_units top_terminals bottom_terminals cap_terminals
-    global top_tap top_end bottom_end
+    global top_tap sections section
     set terminals {}
-    lassign [place_row top $top_units $top_edge 1] top_segments top_far top_end top_ties
+    lassign [place_row top $top_units $top_edges 1] top_segments top_far top_end top_ties
     set top_tap [draw_taps $top_segments $top_far 1 $top_ties]
     foreach segment $top_segments {
-        lassign $segment start end
-        draw nwell [expr {$start - 0.6}] [expr {$top_edge - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
+        lassign $segment start end bulk stubs edge_y
+        draw nwell [expr {$start - 0.6}] [expr {$edge_y - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
     }
     set top_terminals $terminals
 
     set terminals {}
-    lassign [place_row bottom $bottom_units $bottom_edge -1] bottom_segments bottom_far bottom_end bottom_ties
-    set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA [lindex $bottom_segments 0 3]]]
+    set bottom_edges [dict create]
+    foreach name $sections {dict set bottom_edges $name $bottom_edge}
+    lassign [place_row bottom $bottom_units $bottom_edges -1] bottom_segments bottom_far bottom_end bottom_ties
+    set bottom_stubs [concat {*}[lmap segment $bottom_segments {lindex $segment 3}]]
+    set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA $bottom_stubs]]
     set bottom_tap [draw_taps $bottom_segments $bottom_far -1 $bottom_ties]
     set bottom_terminals $terminals
 
     set terminals {}
+    set section amplifier
     place_capacitors $bottom_tap
     set cap_terminals $terminals
 
-    join_preamp $top_edge
+    join_preamp [dict get $top_edges amplifier]
 }
 
-# Line the matched blocks up in both rows
-# Each block starts at the same place in both rows and the narrower half is
-# centred over the wider, so that the blocks' mirror axes coincide.
+# Line the sections and matched blocks up in both rows
+# A section starts at the same place in both rows. Each block starts at the
+# same place in both rows and the narrower half is centred over the wider, so
+# that the blocks' mirror axes coincide.
 puts "comparator layout: planning the rows"
 set drawing 0
 set spacers [dict create]
-foreach region $regions {
-    place_all 10.0 -1.0
+set planned_edges [dict create]
+foreach name $sections {dict set planned_edges $name 10.0}
+set alignments {}
+foreach name $sections {
+    lappend alignments [list $name $name]
+    foreach region $regions {
+        if {[dict get $region_section $region] eq $name} {lappend alignments [list $region ""]}
+    }
+}
+foreach alignment $alignments {
+    lassign $alignment region section_name
+    place_all $planned_edges -1.0
+    set start [expr {max([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
+    if {$section_name ne ""} {
+        foreach row {top bottom} {
+            dict set spacers $row:$region [expr {$start - [dict get $marks $row:${region}_start]}]
+        }
+        continue
+    }
     set widths {}
     foreach row {top bottom} {
         lappend widths [expr {[dict get $marks $row:${region}_end] - [dict get $marks $row:${region}_start]}]
     }
-    set start [expr {max([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
     set widest [tcl::mathfunc::max {*}$widths]
     foreach row {top bottom} width $widths {
         dict set spacers $row:$region [expr {$start - [dict get $marks $row:${region}_start] + ($widest - $width) / 2.0}]
     }
 }
-place_all 10.0 -1.0
+place_all $planned_edges -1.0
 
-# Find the reach of each net
+# Find the reach of each net in each section
+# A net that reaches more than one section, other than the supplies, passes
+# between them on one track at the same height in every channel.
+proc key {section net} {
+    return "$section $net"
+}
+set all_terminals [concat $top_terminals $bottom_terminals $cap_terminals]
 set spans [dict create]
-foreach terminal [concat $top_terminals $bottom_terminals $cap_terminals] {
-    lassign $terminal net x
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set spans $net [list $x $x]
+set section_reach [dict create]
+set net_sections [dict create]
+foreach terminal $all_terminals {
+    lassign $terminal net x y kind section
+    foreach item [list [list spans [key $section $net]] [list section_reach $section]] {
+        lassign $item table name
+        if {[dict exists [set $table] $name]} {
+            lassign [dict get [set $table] $name] low high
+            dict set $table $name [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set $table $name [list $x $x]
+        }
+    }
+    if {![dict exists $net_sections $net] || $section ni [dict get $net_sections $net]} {
+        dict lappend net_sections $net $section
     }
 }
-set low_all 1e9
-set high_all -1e9
-dict for {net span} $spans {
-    lassign $span low high
-    set low_all [expr {min($low_all, $low)}]
-    set high_all [expr {max($high_all, $high)}]
+set passing {}
+dict for {net reached} $net_sections {
+    if {[llength $reached] > 1 && $net ni {VSSA VDDA}} {lappend passing $net}
+}
+
+# Join a passing net's reaches into one span and share it with each section
+foreach net $passing {
+    set low 1e9
+    set high -1e9
+    foreach name [dict get $net_sections $net] {
+        lassign [dict get $spans [key $name $net]] section_low section_high
+        set low [expr {min($low, $section_low)}]
+        set high [expr {max($high, $section_high)}]
+    }
+    foreach name $sections {
+        lassign [dict get $section_reach $name] section_low section_high
+        if {$high >= $section_low && $low <= $section_high} {
+            dict set spans [key $name $net] [list $low $high]
+            if {$name ni [dict get $net_sections $net]} {dict lappend net_sections $net $name}
+        }
+    }
 }
 
 # Give both halves of a pair the same span
-foreach pair $pairs {
-    lassign $pair first second
-    if {![dict exists $spans $first] || ![dict exists $spans $second]} continue
-    lassign [dict get $spans $first] low_first high_first
-    lassign [dict get $spans $second] low_second high_second
-    set span [list [expr {min($low_first, $low_second)}] [expr {max($high_first, $high_second)}]]
-    dict set spans $first $span
-    dict set spans $second $span
+dict for {name span} $spans {
+    lassign $name section net
+    set other [key $section [partner $net]]
+    if {$other eq $name || ![dict exists $spans $other]} continue
+    lassign $span low_first high_first
+    lassign [dict get $spans $other] low_second high_second
+    set joined [list [expr {min($low_first, $low_second)}] [expr {max($high_first, $high_second)}]]
+    dict set spans $name $joined
+    dict set spans $other $joined
 }
 
 # Run tracks across the matched blocks they meet
@@ -744,101 +844,157 @@ proc has_terminal {terminals net low high} {
     return 0
 }
 set reach $spans
-dict for {net span} $reach {
-    if {$net eq "VSSA"} continue
+dict for {name span} $reach {
+    lassign $name section net
+    if {$net in {VSSA VDDA}} continue
     lassign $span low high
-    foreach region $regions {
-        foreach row {top bottom} {
-            set region_low [dict get $marks $row:${region}_start]
-            set region_high [dict get $marks $row:${region}_end]
-            if {$region_high <= $region_low} continue
-            if {$high < $region_low || $low > $region_high} continue
+    foreach row {top bottom} {
+        foreach block_key [dict keys $marks $row:block:*:start] {
+            set region_low [dict get $marks $block_key]
+            set region_high [dict get $marks [string range $block_key 0 end-5]end]
+            if {$high <= $region_low || $low >= $region_high} continue
             if {$row eq "bottom" && ![has_terminal $bottom_terminals $net $region_low $region_high]} continue
-            lassign [dict get $spans $net] low_now high_now
-            dict set spans $net [list [expr {min($low_now, $region_low)}] [expr {max($high_now, $region_high)}]]
+            foreach other [dict keys $spans "* $net"] {
+                lassign [dict get $spans $other] low_now high_now
+                dict set spans $other [list [expr {min($low_now, $region_low)}] [expr {max($high_now, $region_high)}]]
+            }
         }
     }
 }
 
 # Pack the tracks
-# Nets whose spans are apart share a track. From the bottom up the channel
+# Nets whose spans are apart share a track. From the bottom up each channel
 # holds ground, the pairs with a ground track after each half, the other nets
 # and the supply, so that the many ground and supply stubs stay short. The
-# lane of the first net in paired_tracks, which the bottom row loads most,
-# lies lowest.
-set paired {}
-set pair_groups {}
-foreach net $paired_tracks {
-    if {$net in $nets} {
-        lappend paired $net [partner $net]
-        lappend pair_groups [list $net {*}[dict get $spans $net]]
+# passing pairs come first, at the same height in every section they reach,
+# and the lane of the first net in paired_tracks, which the bottom row loads
+# most, lies lowest. A lane takes the lowest free tracks of its sections.
+set occupied [dict create]
+foreach name $sections {dict set occupied $name {0 1}}
+proc take_tracks {names size} {
+    global occupied
+    for {set start 1} {$start < 1000} {incr start} {
+        set free 1
+        foreach name $names {
+            foreach index [dict get $occupied $name] {
+                if {$index >= $start && $index < $start + $size} {set free 0}
+            }
+        }
+        if {$free} {
+            foreach name $names {
+                for {set index $start} {$index < $start + $size} {incr index} {dict lappend occupied $name $index}
+            }
+            return $start
+        }
     }
+    error "no free tracks for a lane of $size"
 }
-set single_groups {}
-foreach net $nets {
-    if {$net ni $paired && $net ni {VSSA VDDA}} {
-        lappend single_groups [list $net {*}[dict get $spans $net]]
-    }
-}
-set track_y [dict create]
-set track_count 1
-proc next_track {{steps 1}} {
-    global track_count channel_low track_pitch
-    incr track_count [expr {$steps - 1}]
-    set y [expr {$channel_low + $track_count * $track_pitch}]
-    incr track_count
-    return $y
+proc track_at {index} {
+    global channel_low track_pitch
+    return [expr {$channel_low + $index * $track_pitch}]
 }
 set channel_low 0.0
-set shields [list [next_track]]
-set pair_lanes [pack $pair_groups]
-set first_lane 0
-for {set i 0} {$i < [llength $pair_lanes]} {incr i} {
-    if {[lindex $paired_tracks 0] in [lindex $pair_lanes $i]} {set first_lane $i}
-}
-foreach lane [list [lindex $pair_lanes $first_lane] {*}[lreplace $pair_lanes $first_lane $first_lane]] {
-    set steps 1
-    foreach net $lane {
-        if {$net in $sensitive_tracks} {set steps $sensitive_steps}
+set track_y [dict create]
+foreach name $sections {dict set track_y [key $name VSSA] [list [track_at 1]]}
+
+proc lay_pairs {lane_sections groups} {
+    global paired_tracks sensitive_tracks sensitive_steps track_y
+    set lanes [pack $groups]
+    set first_lane 0
+    for {set i 0} {$i < [llength $lanes]} {incr i} {
+        if {[lindex $paired_tracks 0] in [lindex $lanes $i]} {set first_lane $i}
     }
-    set y_first [next_track $steps]
-    lappend shields [next_track $steps]
-    set y_second [next_track $steps]
-    lappend shields [next_track $steps]
-    foreach net $lane {
-        dict lappend track_y $net $y_first
-        dict lappend track_y [partner $net] $y_second
+    foreach lane [list [lindex $lanes $first_lane] {*}[lreplace $lanes $first_lane $first_lane]] {
+        set steps 1
+        foreach net $lane {
+            if {$net in $sensitive_tracks} {set steps $sensitive_steps}
+        }
+        set start [take_tracks $lane_sections [expr {4 * $steps}]]
+        set offsets [list [expr {$steps - 1}] [expr {2 * $steps - 1}] [expr {3 * $steps - 1}] [expr {4 * $steps - 1}]]
+        lassign [lmap offset $offsets {track_at [expr {$start + $offset}]}] y_first shield_first y_second shield_second
+        foreach name $lane_sections {
+            dict lappend track_y [key $name VSSA] $shield_first $shield_second
+            foreach net $lane {
+                dict lappend track_y [key $name $net] $y_first
+                dict lappend track_y [key $name [partner $net]] $y_second
+            }
+        }
     }
 }
-foreach lane [pack $single_groups] {
-    set y [next_track]
-    foreach net $lane {dict lappend track_y $net $y}
+
+proc pair_groups {section nets} {
+    global paired_tracks spans
+    set groups {}
+    foreach net $paired_tracks {
+        if {$net in $nets && [dict exists $spans [key $section $net]]} {
+            lappend groups [list $net {*}[dict get $spans [key $section $net]]]
+        }
+    }
+    return $groups
 }
-dict set track_y VSSA $shields
-dict set track_y VDDA [next_track]
-dict set spans VSSA [list [expr {$low_all - 1.2}] [expr {$high_all + 1.2}]]
-set channel_high [expr {$channel_low + $track_count * $track_pitch}]
-set top_edge [expr {$channel_high + 0.8}]
+
+foreach net $paired_tracks {
+    if {$net in $passing} {
+        lay_pairs [dict get $net_sections $net] [pair_groups [lindex [dict get $net_sections $net] 0] [list $net]]
+    }
+}
+set paired {}
+foreach net $paired_tracks {lappend paired $net [partner $net]}
+set track_total 0
+set top_edges [dict create]
+foreach name $sections {
+    set local {}
+    dict for {span_key span} $spans {
+        lassign $span_key section net
+        if {$section eq $name && $net ni $passing && $net ni {VSSA VDDA}} {lappend local $net}
+    }
+    lay_pairs [list $name] [pair_groups $name $local]
+    set singles {}
+    foreach net $local {
+        if {$net ni $paired} {lappend singles [list $net {*}[dict get $spans [key $name $net]]]}
+    }
+    foreach lane [pack $singles] {
+        set y [track_at [take_tracks [list $name] 1]]
+        foreach net $lane {dict lappend track_y [key $name $net] $y}
+    }
+    set top_index [tcl::mathfunc::max {*}[dict get $occupied $name]]
+    dict set occupied $name [concat [dict get $occupied $name] [expr {$top_index + 1}]]
+    dict set track_y [key $name VDDA] [list [track_at [expr {$top_index + 1}]]]
+    lassign [dict get $section_reach $name] low high
+    dict set spans [key $name VSSA] [list [expr {$low - 1.2}] [expr {$high + 1.2}]]
+    dict set spans [key $name VDDA] [list $low $high]
+    dict set top_edges $name [expr {[track_at [expr {$top_index + 2}]] + 0.8}]
+    set track_total [expr {$track_total + $top_index + 1}]
+    puts [format "comparator layout: %s channel of %d tracks" $name [expr {$top_index + 1}]]
+}
 set bottom_edge [expr {$channel_low - 0.8}]
-puts "comparator layout: [llength $nets] nets on [expr {$track_count - 1}] tracks"
 foreach net $sensitive_tracks {
     foreach member [list $net [partner $net]] {
-        lassign [dict get $spans $member] low high
-        puts [format "comparator layout: %s track %.1f um" $member [expr {$high - $low}]]
+        set length 0.0
+        foreach span_key [dict keys $spans "* $member"] {
+            lassign [dict get $spans $span_key] low high
+            set length [expr {max($length, $high - $low)}]
+        }
+        puts [format "comparator layout: %s track %.1f um" $member $length]
     }
 }
 
 # Draw everything
 puts "comparator layout: placing the devices"
 set drawing 1
-place_all $top_edge $bottom_edge
+place_all $top_edges $bottom_edge
 
 draw_joins
 
 # Lay the Metal3 tracks
-dict for {net span} $spans {
+# A passing net's track is drawn once over its whole span.
+set drawn_tracks {}
+dict for {span_key span} $spans {
     lassign $span low high
-    foreach y [dict get $track_y $net] {
+    foreach y [dict get $track_y $span_key] {
+        set track [list [format %.3f $low] [format %.3f $high] [format %.3f $y]]
+        if {$track in $drawn_tracks} continue
+        lappend drawn_tracks $track
         draw metal3 [expr {$low - 0.2}] [expr {$y - 0.1}] [expr {max($high + 0.2, $low + 0.6)}] [expr {$y + 0.1}]
     }
 }
@@ -848,20 +1004,20 @@ dict for {net span} $spans {
 # halves pass the same neighbours over the same length. With the n stubs
 # ending one track short, direct_b and cross_b coupled 0.1 fF more to gate_p,
 # enough to kick the held gates by a millivolt at each chop.
-proc pair_tracks {net} {
+proc pair_tracks {section net} {
     global track_y
-    set tracks [dict get $track_y $net]
-    set other [partner $net]
-    if {$other ne $net && [dict exists $track_y $other]} {
+    set tracks [dict get $track_y [key $section $net]]
+    set other [key $section [partner $net]]
+    if {$other ne [key $section $net] && [dict exists $track_y $other]} {
         lappend tracks {*}[dict get $track_y $other]
     }
     return $tracks
 }
 
 foreach terminal $top_terminals {
-    lassign $terminal net x y
-    set ty [tcl::mathfunc::max {*}[dict get $track_y $net]]
-    set reach [tcl::mathfunc::min $ty {*}[pair_tracks $net]]
+    lassign $terminal net x y kind section
+    set ty [tcl::mathfunc::max {*}[dict get $track_y [key $section $net]]]
+    set reach [tcl::mathfunc::min $ty {*}[pair_tracks $section $net]]
     draw metal2 [expr {$x - 0.1}] [expr {$reach - $via_end}] [expr {$x + 0.1}] $y
     square via2 $x $ty 0.1 0.1
 }
@@ -869,40 +1025,58 @@ foreach terminal $top_terminals {
 # Raise the bottom row on Metal4
 # The pads under each via stack are lengthened to the area rule of Metal2 and Metal3.
 foreach terminal $bottom_terminals {
-    lassign $terminal net x y
-    set ty [tcl::mathfunc::min {*}[dict get $track_y $net]]
+    lassign $terminal net x y kind section
+    set ty [tcl::mathfunc::min {*}[dict get $track_y [key $section $net]]]
     draw metal2 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
     draw metal3 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
     square via2 $x $y 0.1 0.1
     square via3 $x $y 0.1 0.1
-    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $net]]
+    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $section $net]]
     draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$reach + $via_end}]
     square via3 $x $ty 0.1 0.1
 }
 
 # Raise the capacitor plates on Metal4
 foreach terminal $cap_terminals {
-    lassign $terminal net x y
-    set ty [tcl::mathfunc::min {*}[dict get $track_y $net]]
-    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $net]]
+    lassign $terminal net x y kind section
+    set ty [tcl::mathfunc::min {*}[dict get $track_y [key $section $net]]]
+    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $section $net]]
     draw metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$reach + $via_end}]
     square via3 $x $ty 0.1 0.1
 }
 
-# Strap the ground tracks together at both ends
-foreach x [list [expr {$low_all - 1.0}] [expr {$high_all + 1.0}]] {
-    set ys [dict get $track_y VSSA]
-    draw metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] \
-        [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
-    foreach y $ys {square via2 $x $y 0.1 0.1}
+# Strap each section's ground tracks together at both ends
+foreach name $sections {
+    lassign [dict get $section_reach $name] low high
+    set ys [dict get $track_y [key $name VSSA]]
+    foreach x [list [expr {$low - 1.0}] [expr {$high + 1.0}]] {
+        draw metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] \
+            [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
+        foreach y $ys {square via2 $x $y 0.1 0.1}
+    }
+}
+
+# Join the supply tracks of neighbouring sections
+# Each supply track runs on into the gap, where a Metal2 jog between the two
+# straps joins it to the next section's track.
+foreach left [lrange $sections 0 end-1] right [lrange $sections 1 end] {
+    set jog_x [expr {([lindex [dict get $section_reach $left] 1] + [lindex [dict get $section_reach $right] 0]) / 2.0}]
+    set left_y [lindex [dict get $track_y [key $left VDDA]] 0]
+    set right_y [lindex [dict get $track_y [key $right VDDA]] 0]
+    draw metal3 [expr {[lindex [dict get $section_reach $left] 1] + 0.2}] [expr {$left_y - 0.1}] [expr {$jog_x + $via_end}] [expr {$left_y + 0.1}]
+    draw metal3 [expr {$jog_x - $via_end}] [expr {$right_y - 0.1}] [expr {[lindex [dict get $section_reach $right] 0] - 0.2}] [expr {$right_y + 0.1}]
+    draw metal2 [expr {$jog_x - 0.1}] [expr {min($left_y, $right_y) - $via_end}] [expr {$jog_x + 0.1}] [expr {max($left_y, $right_y) + $via_end}]
+    square via2 $jog_x $left_y 0.1 0.1
+    square via2 $jog_x $right_y 0.1 0.1
 }
 
 # Label the ports on their tracks
 set port_index 1
 foreach net $ports {
-    if {![dict exists $spans $net]} {error "port $net reaches no device"}
-    lassign [dict get $spans $net] low high
-    set y [lindex [dict get $track_y $net] 0]
+    set span_key [lindex [dict keys $spans "* $net"] 0]
+    if {$span_key eq ""} {error "port $net reaches no device"}
+    lassign [dict get $spans $span_key] low high
+    set y [lindex [dict get $track_y $span_key] 0]
     draw metal3 $low [expr {$y - 0.1}] [expr {$low + 0.2}] [expr {$y + 0.1}]
     label $net c metal3
     port make $port_index
