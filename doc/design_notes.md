@@ -168,11 +168,24 @@ the driver figure, probably a bottom plate kicked while both its driver and its 
 **The preamp's noise was set by its settling time.** Integrated output noise over the gain scales as 1/(gm tau), so
 a wider pair or a larger load alone trades noise against settling one for one. The tail went to 80 uA fast and
 3.6 uA slow, the pair to 8 fingers of 6u/0.2u, the cross-coupled load to 14 of 16 fingers, and each output got
-25 fF, which gives 0.397 mV fast and 0.265 mV slow at the input pins.
+25 fF, which gave 0.397 mV fast and 0.265 mV slow at the input pins. The noise follows the total capacitance on
+each output, so once the comparator was drawn its 60 fF of output wiring counted toward the same total. The drawn
+capacitor is now 10 fF, and with the wire estimates of the drawn layout the `comparator_noise` bench gives
+0.341 mV fast and 0.229 mV slow at tt.
 
 **The neutralization capacitors set the attenuation.** The capacitors from each gate to the opposite output present
-a negative Miller capacitance at the inputs. At 22 fF the comparator's input is 61 fF in fast mode and the
-attenuation from pin to top plate 0.601, which lowers the input-referred noise by 5% at no cost in current.
+a negative Miller capacitance at the inputs. At 22 fF the schematic's input was 61 fF in fast mode and the
+attenuation from pin to top plate 0.601, which lowered the input-referred noise by 5% at no cost in current. With
+34 fF of drawn wiring on each gate the input is 90 fF and the attenuation 0.585.
+
+**The chopper drive and the StrongARM were sized for 3 fF of wiring.** Drawn, each control net of the chopper
+carries 10 to 23 fF and each StrongARM node 22 to 44 fF. The chopper's minimum inverters with their L = 0.5 um
+delay stages then turned the direct switches on 5 ns after CHOP instead of 1 ns, and the StrongARM, whose input pair
+sees only about 0.58 V of gate drive from the preamp's 0.5 V outputs, took 2.8 ns to decide from 12 mV.
+The chopper drive is now four fingers of 1.2u and 0.6u, the select and inverter stages two fingers, and the delay
+stages 1.2u and 0.6u at L = 0.13 um. The break still comes from sensing the drive itself, with 160 ps of dead time
+at ff_hot on the schematic and 290 to 310 ps on the drawn layout. The StrongARM's input pair is 8 fingers of 2u, its tail
+16 fingers, and its regeneration pairs 4 fingers each.
 
 **VBP settled slowly with a large tail.** With 80 fingers of 2u/0.5u, VBP took 218 ns after a change to fast mode,
 because the single diode at 1 uA discharges the tail's gate capacitance. The unit is now 1u/0.5u in the tail and in
@@ -223,28 +236,48 @@ from the widened contact diffusion. The script passes `gate_to_polycont 0.27` fo
 **Two capacitor plate drops landed on one x and shorted VSSA to a preamp output.** A drop now stays clear of the
 drops already placed.
 
-**The extracted comparator misses its decision time.** Four layout attempts are recorded, each with DRC clean and
-LVS matched, judged by `signoff run signoff/comparator.toml`:
+**The -100 mV cases of the fourth layout decided wrong because the bench's VCM was wrong.** At ss_cold and 0 C
+the deck's operating point failed gmin and source stepping at the bias bank's divider, and ngspice's transient
+fallback left VCM at 0.12 V instead of 0.30 V, because the 12 pF on VCM cannot charge through the divider in that
+time. The -100 mV cases then held their inputs at 13 mV, where the input pair has about 40 mV from source to drain
+and the preamp's gain is below one. A copy of the same deck with two cases converged by gmin stepping, put VCM at
+0.30 V and decided the -100 mV case right in 3.0 to 4.3 ns. Whether the fallback happens depends on the netlist, so
+check each comparator run's log for "Transient op started" and for VCM at the initial solution.
+
+**The fourth layout's other misses came from the chopper drive and the StrongARM.** Copies of the ss_cold deck at
+0 C with VCM right and the wiring of chosen nets removed show it. Without the wiring of the chopper's control nets
+every decision came right in 2.8 to 3.7 ns. Without the StrongARM's wiring (decision and internal nodes, tail,
+`latch_b`) the decisions that came right took 0.8 to 1.1 ns, and without both every decision took 0.8 to 1.0 ns,
+with the preamp outputs still carrying their 53 fF. The direct switches came on 5 ns after CHOP, so at the next
+LATCH edge the +100 mV gates had only just crossed and the preamp still showed the previous phase. The decision nets
+alone cost about 1.7 ns, because the StrongARM charges its internal nodes from a weakly driven input pair.
+
+**The extracted comparator met its decision time at the sixth attempt.** Every attempt below is DRC clean and LVS
+matched, judged by `signoff run signoff/comparator.toml`. The fifth and sixth change the circuit as described under
+Comparator and bias bank, and the sixth is the circuit and layout of commit 6500dd4:
 
 | Attempt | Wiring on the preamp outputs, gates, decision nets (fF) | Result at ss_cold |
 |---|---|---|
 | one strip with a shared Metal3 channel | 121, 82, 42 | wrong decisions at VCM + 100 mV, others 5.9 to 7.5 ns |
 | sensitive tracks spaced, loads in 8-finger units, chopper drives shielded | 71, 38, 46 | only two decisions right, 3.7 and 4.2 ns |
 | chopper drivers four times stronger, without L = 0.5 um delay stages | 71, 38, 46 | direct switches on 2.2 ns after CHOP instead of 5.4 ns, still wrong decisions |
-| StrongARM pairs over the preamp loads, preamp nets joined on Metal3 over the top row (kept) | 53, 35, 40 | +100 mV cases right in 3.5 to 4.5 ns at 0 C, -100 mV cases wrong; 11,619 um2 against 12,832 |
+| StrongARM pairs over the preamp loads, preamp nets joined on Metal3 over the top row | 53, 35, 40 | +100 mV cases right in 3.5 to 4.5 ns at 0 C, -100 mV cases wrong at the fallback's VCM; 11,619 um2 |
+| three sections with their own channels, chopper drivers beside their switches, tail halves beside the input pair, a stronger chopper drive and StrongARM and 10 fF output capacitors | 60, 34, 30 | every case right, 2.30 ns at 0 C and 1.56 ns at 70 C; 8,039 um2 |
+| the fifth with the chopper drive and its delay stages twice as strong again (kept) | 60, 34, 30 | every case right, 2.19 ns at 0 C and 1.50 ns at 70 C; 8,300 um2 |
 
-Copies of the ss_cold deck at 0 C with the fourth attempt's extracted wiring scaled show what the row needs. With no
-wiring the comparator decides in 0.76 ns, with all of it halved in 3.16 ns, and with only the wiring off the preamp
-outputs, gates, decision nets and StrongARM internal nodes in 1.29 ns. Equal wiring on both halves still fails, so
-the imbalance is not the cause. About 14.6 fF of each preamp output couples to the tail inside the input pair's own
-fingers, and each stub across the shared channel adds 2 to 3 fF, so a separate short channel for the preamp and the
-StrongARM is the next layout step.
+The sections are the chopper with its drivers, the preamp, and the StrongARM with the output latch. Each has its own
+channel of 47, 24 and 37 tracks, so that a stub crosses only its own section's tracks, and the nets that pass
+between sections keep one track at the same height in each channel. The supply tracks of neighbouring sections are
+joined by Metal2 jogs in the gaps. The schematic's wire estimates now carry each net's extracted total, and with them
+the schematic decides in 0.52 ns at tt and in 2.00 ns at ss_cold and 0 C with VCM right. The bench's own run at
+ss_cold and 0 C fell back to the transient operating point and gave 2.72 ns at a VCM of 0.12 V.
 
-The remaining cause is the preamp's settling against 65 to 71 fF of wiring on its outputs, about 4 ns at ss_cold,
-against the 3 fF that the schematic's estimate carries, and the preamp gates' 2 ns settling behind the chopper.
-A compact floorplan with the tail folded under the pair and the StrongARM beside the preamp outputs, or a preamp
-sized for these loads, is the next step. The third attempt's driver resize was not taken into the design, because
-it did not meet the row and was not run through the converter's benches.
+The margin is in the chopper's settling, not in the StrongARM's delay. Copies of the sixth attempt's deck at 0 C
+with every wiring capacitance 20% larger decide right in 2.75 ns, where the fifth attempt decided a +100 mV case
+wrong, and with 50% more the sixth decides one wrong as well. At +100 mV the gates are driven through the stacked
+switches, sized for leakage, and cross zero 5 to 6 ns after CHOP, so the preamp output has crossed only
+just before the next LATCH edge. The StrongARM's nets still carry 22 to 44 fF, mostly on stubs across a channel
+of 37 tracks, and packing tracks by their reach rather than by section would shorten that channel.
 
 ## Model
 
