@@ -264,8 +264,10 @@ the deck's operating point failed gmin and source stepping at the bias bank's di
 fallback left VCM at 0.12 V instead of 0.30 V, because the 12 pF on VCM cannot charge through the divider in that
 time. The -100 mV cases then held their inputs at 13 mV, where the input pair has about 40 mV from source to drain
 and the preamp's gain is below one. A copy of the same deck with two cases converged by gmin stepping, put VCM at
-0.30 V and decided the -100 mV case right in 3.0 to 4.3 ns. Whether the fallback happens depends on the netlist, so
-check each comparator run's log for "Transient op started" and for VCM at the initial solution.
+0.30 V and decided the -100 mV case right in 3.0 to 4.3 ns. The bench now sets VCM's start by `.nodeset`, with
+which the ss_cold runs converge by dynamic gmin stepping alone, and it gives no figure when VCM strays more than 2%
+from 0.3 VREF in any case. With the tapped precharge and that start, the schematic decides in 1.99 ns at ss_cold and
+0 C (`signoff sim signoff/cluvik.toml comparator --corner ss_cold` on the merge of the sixth layout).
 
 **The fourth layout's other misses came from the chopper drive and the StrongARM.** Copies of the ss_cold deck at
 0 C with VCM right and the wiring of chosen nets removed show it. Without the wiring of the chopper's control nets
