@@ -304,6 +304,12 @@ switches, sized for leakage, and cross zero 5 to 6 ns after CHOP, so the preamp 
 just before the next LATCH edge. The StrongARM's nets still carry 22 to 44 fF, mostly on stubs across a channel
 of 37 tracks, and packing tracks by their reach rather than by section would shorten that channel.
 
+**The converter on the extracted comparator loses half an LSB.** One `convert_fast` run at tt with the comparator's
+layout key in the converter's configuration gave -0.83, -1.17, -0.33 and +0.83 LSB at the four inputs (1.17 LSB
+against 0.67 LSB with the lumped wiring) and 130.0 uW, and took 476 s against about 360 s. The extracted netlist's
+coupling capacitances, which the lumped estimate puts to ground, are the first suspect. The converter's benches
+therefore still simulate the schematic with the lumped wiring.
+
 ## Model
 
 **The offset bench's warm-up changed nothing but its run time.** With no warm-up, mismatch samples 1 to 4 gave
