@@ -46,6 +46,8 @@ let span = 0.012
 let steps = 7
 let thresholds = vector(2)
 
+* The search reads only each run's outcome, so its runs take steps of up to 0.2 ns. The delay runs
+* keep steps of 50 ps, because the regeneration time constant moves by 1.6% with the longer steps.
 let chop_level = 0
 let phase = 0
 while phase lt 2
@@ -55,12 +57,12 @@ while phase lt 2
   * Outcomes at both ends of the search
   alter vfirst dc = 0
   alter vtest dc = $&low_end
-  tran 50p 25n
+  tran 50p 25n 0 0.2n
   set last = $curplot
   setplot const
   let low_outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]
   alter vtest dc = $&high_end
-  tran 50p 25n
+  tran 50p 25n 0 0.2n
   set last = $curplot
   setplot const
   let high_outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]
@@ -75,7 +77,7 @@ while phase lt 2
     let middle = (low_end + high_end)/2
     alter vfirst dc = $&low_end
     alter vtest dc = $&middle
-    tran 50p 25n
+    tran 50p 25n 0 0.2n
     set last = $curplot
     setplot const
     let outcome = {$last}.v(outp)[length({$last}.time)-1] gt {$last}.v(outn)[length({$last}.time)-1]

@@ -66,12 +66,13 @@ xcomparator vdda 0 top vcm chop latch vbp outp outn comparator
 set num_threads=1
 * reltol 1e-4 resolves R_on to about 1% here, enough for the model.
 option reltol=1e-4
+* The run stops in the last window's tracking, 4.8 ns after its last R_on probe.
 echo "input_path: transient over 7 tracking windows"
-tran 0.1n 870n
+tran 0.1n 770n
 let failures = 0
 let half = v(vdda)[length(time) - 1] / 2
 let last_time = time[length(time) - 1]
-if last_time < 869e-9
+if last_time < 769e-9
   echo "error: the transient stopped at $&last_time s"
   let failures = failures + 1
 end
