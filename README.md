@@ -192,7 +192,7 @@ script in `measure/` turns the waveforms into figures.
 | offset | one sample 0.3 LSB above zero straight after reset, with mismatch | offset | 72 to 105 s a sample, 30 samples |
 | mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 402 to 437 s |
 | comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 28 to 33 s |
-| model | the model's block decks (comparator thresholds and delay, input path, .noise, C-DAC capacitors), then 4096 samples in each mode | sndr_fast, sndr_slow_stretch | 81 to 90 s a sample, 8 samples |
+| model | the model's block decks (comparator thresholds and delay, input path, .noise, C-DAC capacitors), then 4096 samples in each mode | sndr_fast, sndr_slow_stretch | 65 to 74 s a sample, 8 samples |
 | logic | the logic bench and the reset test in Icarus | logic_bench, logic_reset | 4 s |
 | flow | sar_control through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack, hold_slack, route_violations | 107 s |
 | comparator_noise | .noise of the comparator at its balance point in both modes, and the attenuation on the C-DAC | none | about 30 s |
@@ -205,6 +205,10 @@ script in `measure/` turns the waveforms into figures.
 | fast_to_slow, mid_conversion, while_tracking | further mode changes, run by `make mode-cases` | none | 300 to 700 s |
 
 The CPU times are the wall times of the single-thread runs in the CI run of fa0b03b, eight at a time on eight cores.
+The model row is the wall time of each sample in a `signoff sim` run at tt on the decks of 61c4016, two at a time.
+Its block decks save about 9.5 s a run against those of fa0b03b when both are run side by side. Times from
+different runs compare poorly, because the same four offset samples took 94 to 114 s each in one run on this
+machine and 65 to 72 s in another.
 The spec runs add up to 130 minutes and the planted faults' runs to 12, of which msb_unit_length reruns the model
 bench's eight samples. `/usr/bin/time` gave 148 CPU minutes (user and system) for the whole of `.ci/run`, against
 the budget of 150, and 154 on the next run of the same benches (de0f489), so the budget stays on the pending list.

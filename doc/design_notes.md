@@ -209,6 +209,26 @@ slow case. The measurement counts only MODE edges after the supply has come up.
 **The switch bench's settling check voided its sf run.** A leak of under 1 pA drifted by 0.12 pA between the two
 halves of its window, over the 0.1 pA floor. The floor is now 0.5 pA, 2.5% of the 20 pA aim.
 
+**A longer step limit in the offset bench moved one sample by 0.4 LSB.** With the print step of 0.2 ns as its
+limit, about a third of the bench's 7,658 time points fall in the 330 ns of reset and tracking before the sampling
+edge. A limit of 1 ns cut mismatch sample 1 from 28,802 to 24,131 Newton iterations, but sample 21 stopped 14 ns into
+the supply ramp with "timestep too small" at the P switch's BUS well diode. With 0.5 ns all 30 samples ran, in 1,936
+CPU seconds against 2,189 at 0.2 ns. Against the 0.2 ns run, 27 samples stayed within 0.002 LSB and samples 7 and
+10 within 0.013 LSB, but sample 18 went from +0.189 to -0.212 LSB. Its first decision, on an input 0.3 LSB above
+zero, went the other way, so the DAC took another trial path (first-phase code 510 against 512, attenuation 0.57783
+against 0.57979) and the residue offset of the first phase moved by 0.58 LSB. The row's 3 sigma range went from
+-0.564 to +0.647 LSB to -0.586 to +0.644 LSB. The bench keeps 0.2 ns, because a sample's figure then depends on its
+step history.
+
+**Longer step limits save little in the DC benches.** In convert_fast a limit of 1 ns against 0.2 ns saved under 1%
+(955 against 961 CPU seconds over tt, ss_cold and ff_hot), kept every word and moved power by up to 0.18 uW. In
+convert_slow a limit of 40 ns against 10 ns saved 4% at tt, and d_cosim then stopped the run with "time reversal"
+errors. Both benches keep their limits, because their time points gather at the clock edges.
+
+**CPU seconds depend on the machine's load.** Mismatch samples 1 to 4 of the offset bench took 94 to 114 s each in
+one run and 65 to 72 s in another of the same deck. CPU figures are therefore compared only between runs made side
+by side or by ngspice's iteration counts. The runs above used `signoff sim` or ngspice alone, two runs at a time.
+
 ## Comparator layout
 
 **The first extracted comparator decided the same way in both chop phases.** Every net had one Metal3 track in
@@ -279,6 +299,14 @@ bench's samples at +0.56 and +0.83 of the amplitude lie 1.13 and 0.78 LSB above 
 words lie within 0.22 LSB of it, so model_agreement reads exactly its limit of 1 LSB. The path's time constant is flat over the range, so a
 voltage-dependent sampled capacitance is not the cause. The input-dependent steps of GATE and BUS after the top plates
 open, which the core couples to TOP through its 0.5 fF estimates, are the first suspect and are not in the model.
+
+**The model's block decks ran longer than their figures need.** The comparator deck's threshold search reads only
+the outcome of each run, so its 18 runs now take steps of up to 0.2 ns against 50 ps. Its two delay runs keep 50 ps,
+because with 0.2 ns steps the regeneration time constant of mismatch sample 1 moved from 29.69 to 29.22 ps. The
+input-path deck now stops at 770 ns, just after its last R_on probe, against 870 ns. All eight mismatch samples at tt
+gave the same parameter files as before, and so the same model figures (`signoff sim` on the decks of d00554e and
+61c4016). Run side by side on sample 1, the comparator deck took 12.2 CPU seconds against 18.3 and the input-path
+deck 25.2 against 28.6, which saves about 9.5 s in each run of the model bench and of the agreement bench.
 
 ## Flow
 
