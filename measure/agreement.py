@@ -1,5 +1,4 @@
 """Sine samples against the ideal at the effective sampling instant."""
-import argparse
 import os
 import sys
 
@@ -8,7 +7,7 @@ import numpy as np
 from measure.conversion import converter_results, error_lsb, ideal_word, reference_voltage, worst
 from measure.model import block_parameters, convert_sine, figures, write_parameters
 from measure.residue import MID_CODE, held_input, held_value, lsb_volts, step_gain, top_difference
-from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
+from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample
 
 # Samples after the warm-ups at a rising and a falling zero crossing
 CROSSINGS = 2
@@ -131,18 +130,12 @@ def model_words(folder, parameters, path, sine, edges, delay, count):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file", default="agreement.txt")
-    parser.add_argument("--warmup", type=int, default=1)
-    parser.add_argument("--vref")
+    parser = bench_arguments(__doc__, "agreement.txt", warmup=1)
     parser.add_argument("--transistors-only", action="store_true", help="leave out the model's half")
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
-    path = os.path.join(args.folder, args.file)
-    print(f"reading {path}", file=sys.stderr)
-    data = read_wrdata(path)
+    data = read_bench(args)
     time = data["time"]
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
     source = column(data, "v(vinp_source)") - column(data, "v(vinn_source)")
@@ -198,8 +191,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,11 +1,7 @@
 """C-DAC threshold figures."""
-import argparse
-import os
-import sys
-
 import numpy as np
 
-from measure.waveform import MeasurementError, column, read_wrdata, sample
+from measure.waveform import MeasurementError, bench_arguments, column, read_bench, run, sample
 
 BITS = 10
 BOUNDARIES = 31
@@ -54,16 +50,12 @@ def threshold_figures(residues):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file", default="cdac.txt")
+    parser = bench_arguments(__doc__, "cdac.txt", reference=False)
     parser.add_argument("--start", type=float, default=40e-9)
     parser.add_argument("--period", type=float, default=60e-9)
     args = parser.parse_args(argv)
 
-    path = os.path.join(args.folder, args.file)
-    print(f"reading {path}", file=sys.stderr)
-    data = read_wrdata(path)
+    data = read_bench(args)
     time = data["time"]
     count = len(slot_codes()) + 3
     differential = column(data, "v(topp)") - column(data, "v(topn)")
@@ -86,8 +78,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

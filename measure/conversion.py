@@ -1,12 +1,11 @@
 """Words, errors and power of a whole-converter transient."""
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
 
-from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
+from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample
 
 BITS = 11
 FULL_WORD = 2046
@@ -153,18 +152,11 @@ def reference_voltage(value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file", default="conversion.txt")
-    parser.add_argument("--warmup", type=int, default=1)
-    parser.add_argument("--expect", type=int, default=4, help="words the bench gives after the warm-up")
-    parser.add_argument("--vref")
+    parser = bench_arguments(__doc__, "conversion.txt", warmup=1, expect=4)
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
-    path = os.path.join(args.folder, args.file)
-    print(f"reading {path}", file=sys.stderr)
-    data = read_wrdata(path)
+    data = read_bench(args)
     results, words, period = converter_results(data, reference, args.warmup, expect=args.expect)
     print(f"{len(words)} words, clock period {period * 1e9:.3f} ns", file=sys.stderr)
     errors = []
@@ -187,8 +179,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

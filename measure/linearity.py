@@ -6,7 +6,7 @@ import numpy as np
 
 from measure.conversion import FULL_WORD
 from measure.spectrum import check_record, read_words
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, run
 
 KINDS = ("sine", "ramp")
 MIN_WORDS = 64
@@ -96,8 +96,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

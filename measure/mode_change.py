@@ -1,12 +1,10 @@
 """Third sample after a mode change against the settled and the ideal word."""
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from measure.conversion import decode_words, error_lsb, ideal_word, reference_voltage
-from measure.waveform import MeasurementError, column, crossings, read_wrdata, sample
+from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample
 
 SAMPLES = 6
 CYCLES = 24
@@ -45,16 +43,11 @@ def check_rhythm(time, clock, threshold, dones):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file", default="mode_change.txt")
-    parser.add_argument("--vref")
+    parser = bench_arguments(__doc__, "mode_change.txt")
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
-    path = os.path.join(args.folder, args.file)
-    print(f"reading {path}", file=sys.stderr)
-    data = read_wrdata(path)
+    data = read_bench(args)
     time = data["time"]
     threshold = 0.5 * float(np.median(column(data, "v(vdda)")))
     switch, under_way, after = words_after_change(data, threshold)
@@ -77,8 +70,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

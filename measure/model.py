@@ -13,7 +13,7 @@ import numpy as np
 from measure.icarus import SimulationError, run_sine
 from measure.linearity import linearity, write_csv as write_linearity
 from measure.spectrum import coherent_frequency, fft_figures, fit_figures, lsb_values, power_spectrum, write_csv
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -348,8 +348,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

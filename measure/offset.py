@@ -1,13 +1,9 @@
 """Front-end offset over both chop phases."""
-import argparse
-import os
-import sys
-
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, reference_voltage
 from measure.residue import conversions, lsb_volts
-from measure.waveform import MeasurementError, column, read_wrdata
+from measure.waveform import MeasurementError, bench_arguments, column, read_bench, run
 
 
 def phase_results(data, reference, warmup, expect):
@@ -27,18 +23,11 @@ def phase_results(data, reference, warmup, expect):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file", default="offset.txt")
-    parser.add_argument("--warmup", type=int, default=0)
-    parser.add_argument("--expect", type=int, default=1, help="words the bench gives after the warm-up")
-    parser.add_argument("--vref")
+    parser = bench_arguments(__doc__, "offset.txt", warmup=0, expect=1)
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
-    path = os.path.join(args.folder, args.file)
-    print(f"reading {path}", file=sys.stderr)
-    results = phase_results(read_wrdata(path), reference, args.warmup, args.expect)
+    results = phase_results(read_bench(args), reference, args.warmup, args.expect)
     for index, result in enumerate(results):
         print(f"word{index} = {result['word']}")
         print(f"ideal{index} = {result['ideal']:.3f}")
@@ -63,8 +52,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

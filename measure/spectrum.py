@@ -7,7 +7,7 @@ import numpy as np
 from scipy.signal import windows
 
 from measure.conversion import FULL_WORD
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, run
 
 MID_WORD = 1023
 MIN_WORDS = 64
@@ -270,8 +270,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

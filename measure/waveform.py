@@ -1,4 +1,8 @@
 """Waveform files written by ngspice."""
+import argparse
+import os
+import sys
+
 import numpy as np
 
 
@@ -58,3 +62,33 @@ def crossings(time, values, level, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def bench_arguments(description, file, warmup=None, expect=None, reference=True):
+    """Arguments of a measurement that reads one bench's waveform file."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--file", default=file)
+    if warmup is not None:
+        parser.add_argument("--warmup", type=int, default=warmup)
+    if expect is not None:
+        parser.add_argument("--expect", type=int, default=expect, help="words the bench gives after the warm-up")
+    if reference:
+        parser.add_argument("--vref")
+    return parser
+
+
+def read_bench(args):
+    """Read the waveform file named by a measurement's arguments."""
+    path = os.path.join(args.folder, args.file)
+    print(f"reading {path}", file=sys.stderr)
+    return read_wrdata(path)
+
+
+def run(main, errors=(MeasurementError,)):
+    """Exit with main's status, or with 1 and the message after an expected error."""
+    try:
+        sys.exit(main())
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
