@@ -157,14 +157,14 @@ C {lab_pin.sym} 1980 500 0 0 {name=l53 lab=slow}
 C {lab_pin.sym} 2020 530 0 1 {name=l54 lab=VSSA}
 C {lab_pin.sym} 2020 500 0 1 {name=l55 lab=VSSA}
 T {Boost control} 0 750 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 20 820 0 1 {name=l56 lab=bottom}
 C {lab_pin.sym} -20 850 0 0 {name=l57 lab=low}
 C {lab_pin.sym} 20 880 0 1 {name=l58 lab=VSSA}
 C {lab_pin.sym} 20 850 0 1 {name=l59 lab=VSSA}
-T {6u holds bottom near VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
+T {12u holds bottom within 35 mV of VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=Mcharge l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -189,14 +189,14 @@ C {lab_pin.sym} 1480 850 0 0 {name=l69 lab=track}
 C {lab_pin.sym} 1520 880 0 1 {name=l70 lab=release}
 C {lab_pin.sym} 1520 850 0 1 {name=l71 lab=VDDA}
 T {strong, so Mconnect opens early in the hold and the boost capacitor keeps its charge} 1570 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=Mkick l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=Mkick l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 520 1120 0 1 {name=l72 lab=release}
 C {lab_pin.sym} 480 1150 0 0 {name=l73 lab=track}
 C {lab_pin.sym} 520 1180 0 1 {name=l74 lab=bottom}
 C {lab_pin.sym} 520 1150 0 1 {name=l75 lab=VSSA}
-T {starts the boost, small to keep track quiet} 570 1140 0 0 0.2 0.2 {}
+T {starts the boost, small to keep track quiet, L=0.3u slows the GATE charging current through Mground} 570 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1050 0 0 {name=Mkeep l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
