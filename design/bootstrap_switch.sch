@@ -87,6 +87,10 @@ C {lab_pin.sym} 1900 -150 0 1 {name=l18 lab=VDDA}
 C {lab_pin.sym} 1900 -90 0 1 {name=l19 lab=VSSA}
 T {Mlower} 1940 -160 0 0 0.2 0.2 {}
 T {Clock inverters} 0 300 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} -200 450 0 0 {name=Csample model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 420 0 1 {name=l88 lab=SAMPLE}
+C {lab_pin.sym} -200 480 0 1 {name=l89 lab=VSSA}
+T {40 fF damps the clock buffer overshoot on SAMPLE} -420 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mhold_pullup l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -157,14 +161,14 @@ C {lab_pin.sym} 1980 500 0 0 {name=l53 lab=slow}
 C {lab_pin.sym} 2020 530 0 1 {name=l54 lab=VSSA}
 C {lab_pin.sym} 2020 500 0 1 {name=l55 lab=VSSA}
 T {Boost control} 0 750 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} 20 820 0 1 {name=l56 lab=bottom}
 C {lab_pin.sym} -20 850 0 0 {name=l57 lab=low}
 C {lab_pin.sym} 20 880 0 1 {name=l58 lab=VSSA}
 C {lab_pin.sym} 20 850 0 1 {name=l59 lab=VSSA}
-T {12u holds bottom within 35 mV of VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
+T {18u holds bottom within 30 mV of VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=Mcharge l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -181,14 +185,14 @@ C {lab_pin.sym} 980 850 0 0 {name=l65 lab=release}
 C {lab_pin.sym} 1020 880 0 1 {name=l66 lab=GATE}
 C {lab_pin.sym} 1020 850 0 1 {name=l67 lab=top}
 T {brings GATE to 90% within about 1 ns} 1070 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=Mrelease l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=Mrelease l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1520 820 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 1480 850 0 0 {name=l69 lab=track}
 C {lab_pin.sym} 1520 880 0 1 {name=l70 lab=release}
 C {lab_pin.sym} 1520 850 0 1 {name=l71 lab=VDDA}
-T {strong, so Mconnect opens early in the hold and the boost capacitor keeps its charge} 1570 840 0 0 0.2 0.2 {}
+T {strong, so Mconnect opens early in the hold and the boost capacitor keeps its charge, 1u so that it kicks release less as track rises} 1570 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=Mkick l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
