@@ -161,14 +161,14 @@ C {lab_pin.sym} 1980 500 0 0 {name=l53 lab=slow}
 C {lab_pin.sym} 2020 530 0 1 {name=l54 lab=VSSA}
 C {lab_pin.sym} 2020 500 0 1 {name=l55 lab=VSSA}
 T {Boost control} 0 750 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mground l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} 20 820 0 1 {name=l56 lab=bottom}
 C {lab_pin.sym} -20 850 0 0 {name=l57 lab=low}
 C {lab_pin.sym} 20 880 0 1 {name=l58 lab=VSSA}
 C {lab_pin.sym} 20 850 0 1 {name=l59 lab=VSSA}
-T {18u holds bottom within 30 mV of VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
+T {24u holds bottom within 20 mV of VSSA while the kick charges GATE} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=Mcharge l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -185,14 +185,14 @@ C {lab_pin.sym} 980 850 0 0 {name=l65 lab=release}
 C {lab_pin.sym} 1020 880 0 1 {name=l66 lab=GATE}
 C {lab_pin.sym} 1020 850 0 1 {name=l67 lab=top}
 T {brings GATE to 90% within about 1 ns} 1070 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=Mrelease l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=Mrelease l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 C {lab_pin.sym} 1520 820 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 1480 850 0 0 {name=l69 lab=track}
 C {lab_pin.sym} 1520 880 0 1 {name=l70 lab=release}
 C {lab_pin.sym} 1520 850 0 1 {name=l71 lab=VDDA}
-T {strong, so Mconnect opens early in the hold and the boost capacitor keeps its charge, 1u so that it kicks release less as track rises} 1570 840 0 0 0.2 0.2 {}
+T {strong, so Mconnect opens early in the hold and the boost capacitor keeps its charge, 0.7u so that it kicks release less as track rises} 1570 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=Mkick l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
