@@ -158,10 +158,50 @@ GATE falls from BUS + VDDA, both by an amount that follows the input. With 0.5 f
 weight in the cdac bench is 0.75 LSB short, and the DC rows show up to 1 LSB at 0.9 of full scale. Routing GATE and
 BUS away from TOP sets this margin against the 1.5 LSB rows.
 
-**Edge overshoot puts more than 1.32 V across some devices at ff_hot.** The input-path bench prints 1.470 V with the
-input in range, on the pulldowns of the C-DAC's bit 5 to 8 drivers, and 1.41 V on the boost capacitor's ground
-switch, while the main, bus and follow switches stay at or below 1.35 V. Everything stays under 1.5 V. The cause of
-the driver figure, probably a bottom plate kicked while both its driver and its bus switch are off, was not checked.
+**Edge overshoot put up to 1.47 V across devices at ff_hot.** The input-path bench printed 1.470 V with the input
+in range, on the pulldowns of the C-DAC's bit 5 to 8 drivers, and 1.41 V on the boost capacitor's ground switch. A
+copy of its deck at ff_hot with every node saved showed that no bottom plate moves while both its driver and its bus
+switch are off, so the break-before-make gap was not the cause. Three edges were.
+
+- A rising code line from the kit buffer (about 30 ps) kicked the NOR outputs of bits 5 to 8 up to 0.15 V above
+  VDDA, because those gates drive only small pulldowns. The NAND outputs were kicked alike in both directions.
+- When bit 9 fell during the hold, TOP fell 0.29 V in about 0.2 ns and pulled the plates held at 0 V down through
+  their own units, bit 8 to -0.11 V, which put 1.43 V across their pullups.
+- When tracking started, the kick charged GATE with about 1 mA from the boost capacitor, and the 6u ground switch let
+  its bottom plate dip to -0.074 V.
+
+The same scan of every device found the C-DAC's L = 2u delay pair, which the bench's table leaves out, swinging its
+middle node 0.58 V beyond both rails on each SAMPLE edge, so its devices saw 1.90 V. The pair is now a chain of short
+inverters whose one slow stage is an NMOS limiter of L = 2u gated from VREF, with a MIM unit on each slow node. Its
+delay moves more with the corner than the pair's did, so the drivers come on 2.8 ns after SAMPLE falls at ff_hot and
+4.9 ns at ss_cold, against 2.5 and 3.2 ns before. The fast DC row at ss_cold stays at 0.67 LSB.
+
+Each attempt below was run with `signoff sim signoff/cluvik.toml input_path --corner ff_hot` on the commit named.
+
+| Commit | Change | Largest voltage at ff_hot, VIN 1.05 V and VIN at VDDA |
+|---|---|---|
+| d00554e | none | 1.470 and 1.470 V (bit 5 pulldown) |
+| 3bc816c | 40 fF on each code line, bit 5 to 8 pulldowns at four times their weight, the extra unit's switch at 2.4u, the new delay chain, 20 fF on sample_top_b, Mground 12u, Mkick L = 0.3u | 1.361 and 1.361 V (Mkick) |
+| e6e30a6 | 60 fF on each code line, pulldowns at six times, the extra unit's NMOS at 3.6u, 40 fF on SAMPLE in the switch, Mground 18u, Mrelease 1u | 1.354 and 1.354 V (Mkick) |
+| 56b16ca (kept) | Mground 24u, Mrelease 0.7u | 1.350 and 1.350 V (Mkick) |
+
+The kept circuit gives 1.235 V at tt and 1.127 V at ss_cold. Path R_on, the aperture delay and the boost droop
+move by under 1% at ff_hot, and the wells stay below VDDA as before. The limit of 1.32 V is not met at ff_hot, where VDDA itself is 1.32 V. The kit
+buffer driving SAMPLE overshoots the rail by 25 mV even with the 40 fF now on it (33 mV before), and the remaining
+figures are edges of 20 to 30 mV beyond the rails on release, GATE and the bottom plates. A larger ground
+switch or more code-line load gains a few millivolts at most.
+
+Outside the bench's table, the internal nodes of the NAND and NOR gates still reach 1.49 V when drive switches with
+the code at the opposite level, because the floating node between the stacked devices takes the channel charge, as it
+did before. The LSB plate of bit 0 reaches 1.43 V when the bench drops every LSB code line together, the X reset
+2.07 V because the bench changes the LSB code lines while SAMPLE_TOP is high, which the logic never does, and the top
+reset 1.42 V because the bench holds 1.05 V under an all-zero code, which drives TOP to -0.28 V.
+
+**The input-path bench at ss_cold lost VCM before these changes.** Its operating point failed gmin and source
+stepping and ngspice fell back to a transient operating point, which drops the initial condition on VCM. VCM started
+at 0.03 V and TOP was reset to about 0.05 V throughout, and the aperture delay read 2.57 ns. On 3bc816c the operating
+point converges, VCM starts at 0.3 V and the aperture delay reads 1.84 ns. The bench still depends on that
+convergence, so a run whose log shows a transient operating point has no valid ss_cold figure.
 
 ## Comparator and bias bank
 
