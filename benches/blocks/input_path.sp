@@ -88,7 +88,7 @@ XCHOP CHOP CHOP_IN VDDD 0 sg13g2_buf_1
 XLATCH LATCH LATCH_IN VDDD 0 sg13g2_buf_1
 XCOMPARATOR VDDA 0 TOP VCM CHOP LATCH VBP OUTP OUTN comparator
 
-.save v(vdda) v(vref) v(source) v(vin) v(bus) v(gate) v(top) v(sample) v(sample_top)
+.save v(vdda) v(vref) v(vcm) v(source) v(vin) v(bus) v(gate) v(top) v(sample) v(sample_top)
 .save v(xdac.bottom5) v(xdac.bottom6) v(xdac.bottom7) v(xdac.bottom8) v(xdac.bottom9) v(xdac.bottom_extra) v(xdac.down5) v(xdac.down6) v(xdac.down7) v(xdac.down8) v(xdac.down9) v(xdac.drive) v(xdac.drive_b) v(xdac.up5) v(xdac.up6) v(xdac.up7) v(xdac.up8) v(xdac.up9) v(xswitch.bottom) v(xswitch.bus_reset) v(xswitch.hold) v(xswitch.limit) v(xswitch.low) v(xswitch.release) v(xswitch.slow) v(xswitch.stack) v(xswitch.top) v(xswitch.track) v(xdac.drive) v(xswitch.hold)
 .save @n.xswitch.xmswitch1.nsg13_lv_nmos[ids] @n.xswitch.xmswitch2.nsg13_lv_nmos[ids] @n.xdac.xmbus9.nsg13_lv_nmos[ids]
 
@@ -106,6 +106,18 @@ let half = v(vdda)[length(time) - 1] / 2
 let last_time = time[length(time) - 1]
 if last_time < 6.27e-6
   echo "error: the transient stopped at $&last_time s"
+  let failures = failures + 1
+end
+
+* VCM from the bias bank
+* A failed operating point falls back to a transient start that ignores the initial condition on VCM.
+let settled = time ge 20e-9
+let vcm_ratio = (v(vcm)/v(vref))*settled + 0.3*(1 - settled)
+let vcm_low = vecmin(vcm_ratio)
+let vcm_high = vecmax(vcm_ratio)
+echo "input_path: VCM at $&vcm_low to $&vcm_high of VREF"
+if (vcm_low lt 0.294) | (vcm_high gt 0.306)
+  echo "error: VCM left 2% of 0.3 VREF"
   let failures = failures + 1
 end
 
