@@ -42,7 +42,10 @@ setplot const
 let failures = 0
 let half = supply/2
 let span = 0.012
-let steps = 7
+* Resolve the threshold to 6 uV, well inside the smallest overdrive of 30 uV
+* Each trial follows a decision 5 mV below it, as the delay runs do, because the preamp remembers the
+* last decision by 0.1 to 0.3 mV at tt.
+let steps = 12
 let thresholds = vector(2)
 
 let chop_level = 0
@@ -72,7 +75,8 @@ while phase lt 1
   let count = 0
   while count lt steps
     let middle = (low_end + high_end)/2
-    alter vfirst dc = $&low_end
+    let first_value = middle - 5e-3
+    alter vfirst dc = $&first_value
     alter vtest dc = $&middle
     tran 50p 25n
     set last = $curplot
