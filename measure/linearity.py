@@ -36,13 +36,18 @@ def code_transitions(words, kind):
     return 0.5 * (levels[0::2] + levels[1::2])
 
 
-def linearity(words, kind="sine"):
+def linearity(words, kind="sine", ends=0):
     """DNL and INL in LSB of every 10-bit code measured, the end codes and any code outside the record left out.
 
-    INL is each code's lower transition against the line through the first and last transitions measured.
+    INL is each code's lower transition against the line through the first and last transitions measured. The
+    first and last `ends` codes of the range are left out too, where one chopped conversion already sits at its
+    end code while the other still moves, so the word steps by one where it should step by two.
     """
     words = check_record(words, MIN_WORDS)
     levels = code_transitions(words, kind)
+    if ends:
+        levels[:ends] = np.nan
+        levels[levels.size - ends:] = np.nan
     known = np.nonzero(np.isfinite(levels))[0]
     if known.size < MIN_CODES + 1:
         raise MeasurementError(f"the record spans {max(known.size - 1, 0)} codes, fewer than {MIN_CODES}")

@@ -38,6 +38,8 @@ GROUPS.update({("top", "bottom_extra"): "cap_extra", ("top", "x"): "cap_attenuat
 # Modes: clock period, sample rate and the input frequency sought
 MODES = {"fast": (1e9 / 57.6e6, 2.4e6, 1.2e6), "slow": (1e9 / 2.4e6, 100e3, 50e3)}
 RECORD = 4096
+# Codes left out at each end of the code density, wider than the chopped codes' largest offset of 4 LSB
+LINEARITY_ENDS = 8
 WARMUPS = 2
 # Input level, -0.5 dB of full scale
 LEVEL = 10 ** (-0.5 / 20)
@@ -340,7 +342,7 @@ def main(argv=None):
         frequency, _ = coherent_frequency(rate, 0.1e6, args.linearity)
         words, _ = convert_sine(folder, Path(folder) / "parameters.txt", "fast", frequency, 1.02 * vref,
                                 args.linearity, seed=int(seed) + 1)
-        result = linearity(words, "sine")
+        result = linearity(words, "sine", ends=LINEARITY_ENDS)
         write_linearity(Path(folder) / "linearity.csv", result)
         for name in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
             print(f"{name}_lsb = {result[name]:.4f}")

@@ -207,3 +207,10 @@ def test_main_bad_file_exits_nonzero(tmp_path, text, message):
     assert result.returncode == 1
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_ends_leave_out_saturated_codes():
+    result = linearity(words(sine()), "sine", ends=8)
+    assert result["codes"][0] == 9
+    assert result["codes"][-1] == 1014
+    assert abs(result["dnl_max"]) < 0.1
