@@ -91,6 +91,11 @@ xreset_down vdda reset_case swing=-0.25
 * figure held over a 2 us run, so some floating node in that case settles where the start leaves it.
 .option cshunt=1e-16
 
+* Start each VCM where its divider holds it, without which the ss crossing with best-case passives found no
+* operating point at a bus well diode
+.nodeset v(xdirect_up.vcm)={0.3*vref} v(xdirect_down.vcm)={0.3*vref} v(xcrossed_up.vcm)={0.3*vref}
+.nodeset v(xcrossed_down.vcm)={0.3*vref} v(xreset_up.vcm)={0.3*vref} v(xreset_down.vcm)={0.3*vref}
+
 .save v(vdda) v(xdirect_up.vref) v(xdirect_up.vcm) v(xdirect_up.outp) v(xdirect_up.outn) v(xdirect_up.chop) v(xcrossed_up.chop) v(xreset_up.sample_top)
 .save i(v.xdirect_up.vinp) i(v.xdirect_down.vinp) i(v.xcrossed_up.vinp) i(v.xcrossed_down.vinp)
 .save i(v.xreset_up.vtop) i(v.xreset_down.vtop)
