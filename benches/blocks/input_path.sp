@@ -109,9 +109,10 @@ if last_time < 6.27e-6
   let failures = failures + 1
 end
 
-* VCM from the bias bank
+* VCM from the bias bank over the first sample
 * A failed operating point falls back to a transient start that ignores the initial condition on VCM.
-let settled = time ge 20e-9
+* Later windows hold codes that leave TOP far from VCM, and each top-plate reset then moves VCM by design.
+let settled = (time ge 20e-9) & (time le 400e-9)
 let vcm_ratio = (v(vcm)/v(vref))*settled + 0.3*(1 - settled)
 let vcm_low = vecmin(vcm_ratio)
 let vcm_high = vecmax(vcm_ratio)
