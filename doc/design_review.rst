@@ -50,7 +50,7 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - fatal
      - FAST and its synchronizer reset to 1. Every transistor bench starts with two warm-up samples (the offset
        bench with one).
-     - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); the logic reset row is pending. agreement bench with two warm-ups: sine_error 1.13 LSB at tt (CI), met.
+     - Icarus reset check of the logic in its first cut (no output unknown after reset, FAST at 1); logic_reset row, no unknown output in 15930 checks (CI). agreement bench with two warm-ups: sine_error 1.13 LSB at tt (CI), met.
    * - DR-6
      - FAST taken only at the start of a sample leaves the third word after a change at slow cycle 23 on a settling
        VBP.
@@ -63,7 +63,7 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - serious
      - Each chopper and reset switch was to leak at most 20 pA at ff_hot with 0.5 V across. The first cut uses stacked
        minimum-length devices, because longer channels leak more in this kit.
-     - switches bench at ff_hot: not met, the reset pair leaks 173.5 pA and each chopper switch pin draws 156 pA (dev); open as switch_leakage on the pending list. slow_dc_error at ff_hot: 0.67 LSB (CI), met.
+     - switches bench at ff_hot: not met, the reset pair leaks 180.8 pA and each chopper switch pin draws 156.8 pA (dev); open as switch_leakage on the pending list. slow_dc_error at ff_hot: 0.67 LSB (CI), met.
    * - DR-8
      - A logic that samples the comparator on the edge that resets it reads every bit as 0 in silicon, while d_cosim
        still passes.
@@ -94,12 +94,14 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - Drive at ss, 1.08 V and 70 C is about 1.8 times weaker than at tt, and extraction adds 10 to 15%.
      - serious
      - The comparator is sized at ss, 1.08 V and 70 C at the worst common mode.
-     - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C: 0.32 ns at tt and 1.02 ns (0 C) and 0.69 ns (70 C) at ss_cold on the schematic (CI and dev). The extracted comparator misses the row, open as ``comparator:spec:decision_time``.
+     - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C: 0.52 ns at tt and 1.99 ns (0 C) and
+       1.24 ns (70 C) at ss_cold on the schematic (dev), and EXTRACTED on the extracted layout (CI run of 615e7cd), met.
    * - DR-13
      - A common-mode step between multiplexed channels disturbs VCM.
      - minor
      - VCM has 12 pF of decoupling, and the comparator is checked at VCM +- 100 mV.
-     - comparator bench: decision in 0.32 ns at tt and 1.02 ns (0 C) and 0.69 ns (70 C) at ss_cold on the schematic (CI and dev), under 3 ns. The extracted comparator misses the row, open as ``comparator:spec:decision_time``.
+     - comparator bench: decision in 0.52 ns at tt and 1.99 ns (0 C) and 1.24 ns (70 C) at ss_cold on the schematic
+       (dev), and EXTRACTED on the extracted layout (CI run of 615e7cd), under 3 ns.
    * - DR-14
      - Near either end of the range one of the two codes clips, so the chop does not cancel there.
      - minor
@@ -109,13 +111,14 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - adc_bridge passes an unknown between its thresholds.
      - minor
      - The logic reads any comparator output that is not a clean 1 as 0.
-     - Icarus check of the logic in its first cut with the comparator at x and z (word 1023, no unknown output); the
-       logic bench row is pending.
+     - Icarus check of the logic in its first cut with the comparator at x and z (word 1023, no unknown output); logic_bench
+       row, no failed check over 2077 words (CI).
    * - DR-16
      - START had no synchronizer, and RST_N is not in the specification's pin list.
      - minor
      - START passes two flops like MODE. RST_N stays, listed as the one added pin.
-     - Icarus check of the logic in its first cut with START asynchronous to CLK; the logic bench row is pending.
+     - Icarus check of the logic in its first cut with START asynchronous to CLK; logic_bench row, no failed check over 2077
+       words (CI).
    * - DR-17
      - The chopper crosses with the comparator offset across the top plates, and the preamp's gate charge carries a
        few percent of it.
@@ -130,9 +133,9 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - The comparator gets a configuration of kind analog of its own, with DRC, LVS and the decision_time row on the
        extracted netlist, keeping bias_bank as the schematic driver. Until it is drawn, the row stays on the pending
        list.
-     - ``signoff/comparator.toml``: DRC clean and LVS matched (CI), but the extracted comparator misses decision_time at
-       ss_cold after three layout attempts, open as ``comparator:spec:decision_time``, and the converter's benches still
-       simulate the schematic, open as ``comparator_layout_in_converter``.
+     - ``signoff/comparator.toml``: DRC clean, LVS matched and decision_time met on the extracted netlist at the
+       sixth layout attempt, EXTRACTED (CI run of 615e7cd). The converter's benches still simulate the
+       schematic with the extracted wiring lumped, open as ``comparator_layout_in_converter``.
    * - R3-1
      - The C-DAC's bus switches were transmission gates with fixed gates, whose R_on rose to 9.3 kohm near
        mid-supply at ss_cold, so a moving input lost about 11 dB of SNDR and the sine at ss_cold lost its fit.

@@ -84,52 +84,54 @@ Pass the tests (the measurement code's own tests, then `signoff run` on each con
 
 ## Block figures
 
-These come from single-bench runs of `signoff sim`, all on the schematic with estimated wire loads. Each table
-names the commit whose circuits it ran. The circuits have not changed since 74f4f31 except that the comparator's
-wire estimates moved into `design/comparator_wire_loads.spice`.
+These come from single-bench runs of `signoff sim` on the schematic, with each comparator net's extracted wiring
+lumped to ground. Each table names the commit whose circuits it ran.
 
-Input path, `input_path` bench, commit 59683cc:
+Input path, `input_path` bench, circuits of 56b16ca:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Path R_on at 0, 0.25, 0.5, 0.75 and 1.0 V (ohm) | 141.6 to 147.4 | 173.7 to 185.0 | 137.8 to 141.4 |
+| Path R_on at 0, 0.25, 0.5, 0.75 and 1.0 V (ohm) | 141.7 to 147.6 | 174.3 to 185.7 | 137.8 to 141.3 |
 | Spread about the mean (aim +-10%) | +-2.0% | +-3.2% | +-1.3% |
-| Source to MSB bottom plate delay at the SAMPLE_TOP edge (ns) | 2.40 | 2.61 | 3.00 |
-| Boosted gate's droop over tracking (mV) | 0.39 | 0.28 | 0.67 |
-| Largest voltage across any device, VIN 1.05 V and VIN at VDDA (V) | 1.371 | 1.271 | 1.470 |
+| Source to MSB bottom plate delay at the SAMPLE_TOP edge (ns) | 2.38 | 1.85 | 2.98 |
+| Largest voltage across any device, VIN 1.05 V and VIN at VDDA (V) | 1.235 | 1.127 | 1.350 |
 
-The largest voltages sit on the C-DAC's driver pulldowns. The main, bus and follow switches stay at or below
-1.35 V, and every isolated well stays within 25 mV of VDDA or below it.
+At ff_hot, where VDDA itself is 1.32 V, edges overshoot the rails by 20 to 30 mV, so the largest voltage stays
+above 1.32 V (the pending list has the attempts). Every isolated well stays below VDDA, and the boosted gate droops
+by 0.67 mV over tracking at ff_hot.
 
-C-DAC, `cdac` bench, commit 59683cc: the 511 to 512 transition is within 0.009 LSB of zero and every 32-code step
-between 0.984 and 1.011 LSB at tt, ss_cold and ff_hot. Bit 9 is 0.74 to 0.76 LSB short, with the lower bits in
+C-DAC, `cdac` bench: at tt (circuits of 56b16ca) the 511 to 512 transition is at -0.007 LSB and every 32-code step
+is 0.985 to 0.990 LSB. At ss_cold and the crossings (`make crossings` on 097fa40) the transition stays within
+0.009 LSB and the steps within 0.982 to 0.997 LSB. Bit 9 is 0.69 to 0.76 LSB short, with the lower bits in
 proportion, which is the gain error of the 0.5 fF estimates from GATE and from BUS to TOP.
 
-Comparator, commit fe6580c (schematic):
+Comparator, `comparator` bench, circuits of 88bfd58 (schematic):
 
 | Figure | tt | ss_cold, 0 C | ss_cold, 70 C | ff_hot |
 |---|---|---|---|---|
-| Decision time at 1 mV, fast bias, VCM +-100 mV (ns) | 0.32 | 1.02 | 0.69 | 0.20 |
+| Decision time at 1 mV, fast bias, VCM +-100 mV (ns) | 0.52 | 1.99 | 1.24 | 0.28 |
+
+The comparator remembers its last decision. After a decision 5 mV the other way, its threshold at tt moves by
+about 0.15 mV at its pins (`decision_sweep` on 56e1503), about 0.13 LSB.
 
 The `comparator_noise` bench estimates the noise per decision from .noise, because ngspice has no periodic noise
-analysis. Referred to the input pins through the attenuation that it measures on the C-DAC (0.601 fast, 0.607 slow),
-it gives 0.397 mV rms in fast mode and 0.265 mV rms in slow mode at tt, against 0.4 and 0.3 mV.
+analysis. Referred to the input pins through the attenuation that it measures on the C-DAC (0.583 fast, 0.588 slow),
+it gives 0.314 mV rms in fast mode and 0.233 mV rms in slow mode at tt (run on 097fa40), against 0.4 and 0.3 mV.
 
-Bias bank, `bias` bench from power-up with no initial condition, commit fe6580c: VCM is within 0.9% of its final
-value when RST_N rises 200 ns after the supplies, and within 1% by 176 to 241 ns after the start of the supply ramp
-at tt, ss_cold and ff_hot. VBP settles within 1% in 138 to 158 ns after a change to fast mode and 26 to 34 ns after a
-change to slow mode.
+Bias bank, `bias` bench from power-up with no initial condition: VCM is within 1% of its final value when RST_N
+rises 200 ns after the supplies, at -0.62% to +0.29% over tt, ss_cold, ff_hot and the crossings, and within 1% by
+187 to 273 ns after the start of the supply ramp (runs on cc58f45 and 097fa40). VBP settles within 1% in 138 to 159
+ns after a change to fast mode and 26 to 35 ns after a change to slow mode.
 
-Switch leakage, `switches` bench at ff_hot with 0.5 V across: the top-plate reset pair leaks 173.5 pA (commit
-59683cc) and each chopper switch pin draws 156 pA (commit fe6580c), against the plan's 20 pA. The slow DC row at
-ff_hot, where it would show, is met. Both stay open on the pending list.
+Switch leakage, `switches` bench at ff_hot with 0.5 V across (run on 1b7421f): the top-plate reset pair leaks
+180.8 pA and each chopper switch pin draws 156.8 pA, against the plan's 20 pA. The slow DC row at ff_hot, where it
+would show, is met. Both stay open on the pending list.
 
-The comparator is drawn in Magic by `layout/comparator.tcl` (`make layout`). `signoff/comparator.toml` judges it on
-its own: DRC shows no error and LVS matches, but the extracted comparator misses decision_time at ss_cold. After
-four layout attempts its wiring still carries 53 fF on each preamp output, 35 fF on each preamp gate and 40 fF on
-each decision net against the schematic's 3 to 5 fF, and the schematic decides in 3.16 ns at ss_cold with only half
-that wiring. The converter's benches therefore still simulate the comparator's schematic, which the pending list
-records.
+The comparator is drawn in Magic by `layout/comparator.tcl` (`make layout`) in three sections, the chopper with its
+drivers, the preamp, and the StrongARM with the output latch, each with its own wiring channel.
+`signoff/comparator.toml` judges it on its own extracted netlist: COMPARATORRESULT The converter's benches simulate
+the comparator's schematic with each net's extracted wiring lumped to ground. One `convert_fast` run at tt on the
+extracted netlist gave 1.17 LSB against 0.67 LSB and took about a third longer, which the pending list records.
 
 ![Comparator layout](doc/plots/comparator_layout.png)
 

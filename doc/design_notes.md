@@ -134,7 +134,9 @@ ended at 12 ps with "timestep too small" at VREF, after an operating point that 
 precharge divider, which floats while RST_N is high. The bench now puts 0.1 fF from every node to ground
 (`cshunt`), which runs all eight corners, and it fails when the transient stops short. The reset pair's leakage at
 ff_hot moved from 179 to 196 pA with the shunt on the earlier precharge, and both figures held over a 2 us run, so a
-floating node in that case keeps the state that the start leaves. With the tapped precharge it reads 180.9 pA.
+floating node in that case keeps the state that the start leaves. With the tapped precharge it reads 180.9 pA. After the sixth comparator and the front end's stress changes
+were merged, the same crossing found no operating point at a bus well diode, and a `.nodeset` of every VCM at
+0.3 VREF brought all eight corners back (`make crossings` and `signoff sim` on 1b7421f).
 
 ## Bootstrapped front end
 
@@ -304,6 +306,16 @@ errors. Both benches keep their limits, because their time points gather at the 
 **CPU seconds depend on the machine's load.** Mismatch samples 1 to 4 of the offset bench took 94 to 114 s each in
 one run and 65 to 72 s in another of the same deck. CPU figures are therefore compared only between runs made side
 by side or by ngspice's iteration counts. The runs above used `signoff sim` or ngspice alone, two runs at a time.
+
+**The decision sweep found no decision 30 uV past its threshold.** Its bisection took each trial after a decision
+just below it, and resolved the threshold to 0.19 mV, while each delay run follows a decision 5 mV the other way. The
+preamp remembers that decision by about 0.15 mV at tt, so the smallest overdrives fell on the wrong side. Each
+trial now follows a decision 5 mV below it, as the delay runs do, and the bisection takes 12 steps to 6 uV.
+
+**The code density put up to 4.2 LSB of INL on one mismatch sample.** Near either end of the range one chopped
+conversion sits at its end code while the other still moves, so the word steps by one where it should step by two,
+and the first and last four codes read two LSB wide. The end-point line through them tilted every INL figure. The
+model's code density now leaves out eight codes at each end, more than the chopped codes' largest offset.
 
 ## Comparator layout
 
