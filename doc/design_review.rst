@@ -95,13 +95,13 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - serious
      - The comparator is sized at ss, 1.08 V and 70 C at the worst common mode.
      - comparator bench at tt and the decision_time row at ss_cold, 0 and 70 C: 0.52 ns at tt and 1.99 ns (0 C) and
-       1.24 ns (70 C) at ss_cold on the schematic (dev), and EXTRACTED on the extracted layout (CI run of 615e7cd), met.
+       1.24 ns (70 C) at ss_cold on the schematic (dev), and 2.19 ns (0 C) and 1.50 ns (70 C) on the extracted layout (`signoff run signoff/comparator.toml` on 2fbbd39), met.
    * - DR-13
      - A common-mode step between multiplexed channels disturbs VCM.
      - minor
      - VCM has 12 pF of decoupling, and the comparator is checked at VCM +- 100 mV.
      - comparator bench: decision in 0.52 ns at tt and 1.99 ns (0 C) and 1.24 ns (70 C) at ss_cold on the schematic
-       (dev), and EXTRACTED on the extracted layout (CI run of 615e7cd), under 3 ns.
+       (dev), and 2.19 ns (0 C) and 1.50 ns (70 C) on the extracted layout (`signoff run signoff/comparator.toml` on 2fbbd39), under 3 ns.
    * - DR-14
      - Near either end of the range one of the two codes clips, so the chop does not cancel there.
      - minor
@@ -134,7 +134,7 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
        extracted netlist, keeping bias_bank as the schematic driver. Until it is drawn, the row stays on the pending
        list.
      - ``signoff/comparator.toml``: DRC clean, LVS matched and decision_time met on the extracted netlist at the
-       sixth layout attempt, EXTRACTED (CI run of 615e7cd). The converter's benches still simulate the
+       sixth layout attempt, 2.19 ns at 0 C and 1.50 ns at 70 C (`signoff run signoff/comparator.toml` on 2fbbd39). The converter's benches still simulate the
        schematic with the extracted wiring lumped, open as ``comparator_layout_in_converter``.
    * - R3-1
      - The C-DAC's bus switches were transmission gates with fixed gates, whose R_on rose to 9.3 kohm near

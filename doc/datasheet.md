@@ -61,7 +61,7 @@ high, samples follow back to back at CLK/24.
 | 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
 
 D stays valid from DONE until the next DONE. The effective sampling instant lies before the SAMPLE_TOP edge by the
-aperture delay, which the agreement bench measures at 1.83 ns at tt (schematic, CI run of fa0b03b).
+aperture delay, which the agreement bench measures at 1.90 ns at tt (schematic, CI run of b9a6a81).
 
 ## Mode change
 
@@ -84,50 +84,51 @@ best-case passives). Where a figure is given at one corner, the other columns ar
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of fa0b03b, all corners |
-| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of fa0b03b, all corners |
-| Error on a 1.125 MHz sine, four samples | | 1.13 LSB | | 1.5 LSB | schematic, CI run of fa0b03b |
-| Front-end offset, 3 sigma of 30 mismatch samples | -0.56 LSB | 0.04 LSB (mean) | 0.65 LSB | +-2 LSB | schematic, CI run of fa0b03b |
-| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.6 dB | | 62.4 dB | at least 55 dB | model, CI run of fa0b03b |
-| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 62.2 dB | | 63.2 dB | at least 59 dB (stretch) | model, CI run of fa0b03b |
-| SFDR, fast mode, 8 mismatch samples | 73.7 dB | | 77.4 dB | | model, CI run of fa0b03b |
-| DNL, mismatch samples 1 and 2 | -0.30 LSB | | 0.27 LSB | | model, records of 8724b6b |
-| INL, mismatch samples 1 and 2 | -0.48 LSB | | 0.45 LSB | | model, records of 8724b6b |
-| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of fa0b03b |
-| Analog power, slow mode, 100 kS/s | 5.85 uW | 6.62 uW | 7.74 uW | 15 uW (8 stretch) at tt | schematic, CI run of fa0b03b |
-| Analog power, fast mode, 2.4 MS/s | 100.6 uW | 116.3 uW | 132.2 uW | 400 uW at tt | schematic, CI run of fa0b03b |
-| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of fa0b03b |
-| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of fa0b03b, all corners |
-| Comparator decision time at 1 mV, fast bias, VCM +-100 mV | 0.69 ns (ss_cold, 70 C) | 0.32 ns | 1.02 ns (ss_cold, 0 C) | 3 ns at ss_cold, extracted | schematic, CI run of fa0b03b (tt: commit fe6580c); the extracted layout misses it |
-| Comparator noise per decision, at the comparator's pins | | 0.24 mV fast, 0.16 mV slow | | | estimate from .noise, model bench, CI run of fa0b03b |
-| Comparator noise per decision, referred to the input pins | | 0.40 mV fast, 0.27 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, commit fe6580c |
-| Aperture delay | | 1.83 ns | | | schematic, CI run of fa0b03b |
-| Input path time constant with 1 kohm, and sampled capacitance | | 0.65 ns, 0.57 pF | | | schematic, model bench, CI run of fa0b03b |
-| Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.6 to 147.4 ohm | 185.0 ohm | 300 ohm, +-10% | schematic, input_path bench, commit 59683cc |
-| VREF deviation at a LATCH edge | | 0.13 mV | 0.41 mV | | schematic, CI run of fa0b03b |
+| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
+| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
+| Error on a 1.125 MHz sine, four samples | | 1.64 LSB | | 1.5 LSB, missed | schematic, CI run of b9a6a81 |
+| Front-end offset, 3 sigma of 30 mismatch samples | -0.70 LSB | 0.06 LSB (mean) | 0.83 LSB | +-2 LSB | schematic, CI run of b9a6a81 |
+| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 60.6 dB | | 63.3 dB | at least 55 dB | model, CI run of b9a6a81 |
+| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 60.8 dB | | 64.0 dB | at least 59 dB (stretch) | model, CI run of b9a6a81 |
+| SFDR, fast mode, 8 mismatch samples | 69.4 dB | | 76.6 dB | | model, CI run of b9a6a81 |
+| DNL, mismatch samples 1 and 2 | -0.20 LSB | | 0.18 LSB | | model, records of b9a6a81 |
+| INL, mismatch samples 1 and 2 | -0.25 LSB | | 0.28 LSB | | model, records of b9a6a81 |
+| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of b9a6a81 |
+| Analog power, slow mode, 100 kS/s | 6.38 uW | 7.30 uW | 8.70 uW | 15 uW (8 stretch) at tt | schematic, CI run of b9a6a81 |
+| Analog power, fast mode, 2.4 MS/s | 112.4 uW | 131.2 uW | 151.0 uW | 400 uW at tt | schematic, CI run of b9a6a81 |
+| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of b9a6a81 |
+| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of b9a6a81, all corners |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, schematic | 1.24 ns (ss_cold, 70 C) | 0.52 ns | 1.99 ns (ss_cold, 0 C) | | schematic, CI run of b9a6a81 (tt: circuits of 88bfd58) |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, extracted | 1.50 ns (ss_cold, 70 C) | | 2.19 ns (ss_cold, 0 C) | 3 ns at ss_cold | extracted layout, `signoff run signoff/comparator.toml` on 2fbbd39 |
+| Comparator noise per decision, at the comparator's pins | | 0.18 mV fast, 0.14 mV slow | | | estimate from .noise, model bench, CI run of b9a6a81 |
+| Comparator noise per decision, referred to the input pins | | 0.31 mV fast, 0.23 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, commit 097fa40 |
+| Aperture delay | | 1.90 ns | | | schematic, CI run of b9a6a81 |
+| Sampled capacitance on each side | | 0.61 pF | | | schematic, model bench, CI run of b9a6a81 |
+| Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.7 to 147.6 ohm | 185.7 ohm | 300 ohm, +-10% | schematic, input_path bench, circuits of 56b16ca |
+| VREF deviation at a LATCH edge | | 0.23 mV | 1.39 mV | | schematic, CI run of b9a6a81 |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an
 estimate from .noise of the comparator held at its balance point. The model adds that noise to every decision, with
 kT/C on each top plate, and its SNDR rows rest on that estimate.
 
-The comparator is drawn, but its extracted layout misses the 3 ns decision time at ss_cold, so every figure of the
-converter above comes from the comparator's schematic with its estimated wire loads. The converter's rows are not yet
-shown on the drawn comparator.
+The comparator is drawn, and its extracted layout meets the 3 ns decision time at ss_cold. The converter's figures
+above come from the comparator's schematic with each net's extracted wiring lumped to ground. The sine error is
+missed, and the README says what is known of it.
 
 ## Logic
 
 | Figure | Result | Source and run |
 |---|---|---|
-| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of fa0b03b |
-| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of fa0b03b |
-| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of fa0b03b |
-| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of fa0b03b |
-| Routing and antenna violations | 0 | OpenROAD flow, CI run of fa0b03b |
-| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of fa0b03b |
+| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of b9a6a81 |
+| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of b9a6a81 |
+| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of b9a6a81 |
+| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of b9a6a81 |
+| Routing and antenna violations | 0 | OpenROAD flow, CI run of b9a6a81 |
+| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of b9a6a81 |
 
 ## Plots
 
-The model's plots come from `make records` and `make plots` on commit 8724b6b. The spectra are of mismatch sample 1,
+The model's plots come from `make records` and `make plots` on commit b9a6a81. The spectra are of mismatch sample 1,
 with 4096 samples and the comparator noise and kT/C on.
 
 ![Fast-mode spectrum](plots/spectrum_fast.png)
