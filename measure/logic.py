@@ -6,6 +6,7 @@ from pathlib import Path
 
 from measure.icarus import IDEAL_PARAMETERS, MODEL_SOURCES, ROOT, SimulationError, compile_bench, figures, \
     model_plusargs, run_bench
+from measure.waveform import run as run_main
 
 BENCHES = {
     "logic": {
@@ -56,8 +57,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, errors=(SimulationError,))
