@@ -250,3 +250,9 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - The locked figure is the third word against the mean of the fifth and sixth, and mode_change_settled holds
        the settled word against the ideal.
      - mode_change and mode_change_settled at every corner (CI).
+   * - R5-3
+     - SAMPLE was high under reset and while idle, so the first sample after reset met an empty boost capacitor and
+       came out 11.7 LSB off at ss_cold.
+     - serious
+     - SAMPLE stays low under reset and while idle, and tracks two cycles before each sampling edge.
+     - first_word_fast and first_word_slow at every corner (CI).

@@ -168,6 +168,14 @@ def main(argv=None):
     _, largest = worst(errors)
     print(f"error_lsb = {abs(largest):.4f}")
 
+    # First word after reset
+    if args.warmup > 0:
+        everything, _, _ = converter_results(data, reference, 0, expect=args.expect + args.warmup)
+        first = everything[0]
+        print(f"first_word = {first['word']}")
+        print(f"first_ideal = {first['ideal']:.3f}")
+        print(f"first_error_lsb = {abs(error_lsb(first['word'], first['ideal'])):.4f}")
+
     start, stop = words[args.warmup - 1][0], words[-1][0]
     samples = len(words) - args.warmup
     print(f"power window: {samples} whole samples from {start * 1e6:.4f} to {stop * 1e6:.4f} us", file=sys.stderr)

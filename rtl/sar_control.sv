@@ -65,17 +65,20 @@ module sar_control (
         end
     end
 
+    // Track only in the two cycles before each sampling edge
+    // The bootstrap capacitors charge only while SAMPLE is low, so SAMPLE stays low under reset
+    // and while idle. Otherwise the first sample after reset or after a long idle gets no boost.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active <= 1'b0;
             count <= 5'd0;
-            sample_top <= 1'b1;
+            sample_top <= 1'b0;
             done <= 1'b0;
             data <= 11'd0;
         end else begin
             active <= next_active;
             count <= next_count;
-            sample_top <= !(next_active && next_count >= 5'd2);
+            sample_top <= next_active && next_count < 5'd2;
             done <= active && count == LAST_CYCLE;
             if (active && count == LAST_CYCLE)
                 data <= {1'b0, code1} + {1'b0, trial};
@@ -90,7 +93,7 @@ module sar_control (
     // Falling-edge state
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample_half <= 1'b1;
+            sample_half <= 1'b0;
             latch_enable <= 1'b0;
             chop_half <= 1'b0;
             trial <= FIRST_TRIAL;

@@ -267,6 +267,19 @@ def test_main_prints_figures(write_wrdata, tmp_path, capsys):
     assert "word3" not in figures
 
 
+@pytest.mark.parametrize("first, error", [(200 + 408, "204.0000"), (200 - 41, "20.5000"), (201, "0.5000")])
+def test_main_judges_the_first_word_after_reset(write_wrdata, tmp_path, capsys, first, error):
+    codes = [100, 358, 665]
+    words = [first, 716, 1330]
+    write_wrdata("conversion.txt", synthetic_run(words, [centre(code) for code in codes]))
+    assert conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "1", "--expect", "2"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["first_word"] == str(first)
+    assert float(figures["first_ideal"]) == pytest.approx(200, abs=1e-3)
+    assert figures["first_error_lsb"] == error
+    assert figures["error_lsb"] == "0.0000"
+
+
 def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     write_wrdata("conversion.txt", synthetic_run([5, 6, 7], [0.0] * 3))

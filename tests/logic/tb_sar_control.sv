@@ -128,7 +128,7 @@ module tb_sar_control;
         #3 rst_n = 0;
         #0.1;
         check(!(^{sample_top, sample, latch, chop, fast, dac_p, dac_n, data, done} === 1'bx), "unknown output during reset");
-        check(sample_top && sample && !latch && !chop && fast && dac_p == 10'b1000000000 && !done && data == 0, "reset values");
+        check(!sample_top && !sample && !latch && !chop && fast && dac_p == 10'b1000000000 && !done && data == 0, "reset values");
         #(3.3 * PERIOD) rst_n = 1;
         repeat (5) begin
             @(posedge clk);
@@ -137,11 +137,11 @@ module tb_sar_control;
         end
         $display("reset released, outputs known, fast held at 1");
 
-        // Idle stays tracking
+        // Idle holds SAMPLE low
         repeat (30) @(posedge clk);
         #1;
-        check(sample_top && sample && !latch && !chop && dac_p == 10'b1000000000 && !done, "idle values");
-        $display("idle tracking checked");
+        check(!sample_top && !sample && !latch && !chop && dac_p == 10'b1000000000 && !done, "idle values");
+        $display("idle with SAMPLE low checked");
 
         // Back to back with start held, first sample started asynchronously
         #(0.37 * PERIOD) start = 1;
@@ -149,7 +149,15 @@ module tb_sar_control;
         for (int i = 0; i < 6; i++) begin
             vin_diff = inputs[i] * VREF + 0.25e-3;
             if (i == 0) begin
-                wait_cycle2();
+                realtime track_start;
+                @(posedge sample_top);
+                track_start = $realtime;
+                #0.01;
+                check(sample === 1'b1, "SAMPLE did not rise with SAMPLE_TOP");
+                @(negedge sample_top);
+                #0.01;
+                check($realtime - track_start > 1.99 * PERIOD && $realtime - track_start < 2.01 * PERIOD,
+                      $sformatf("first sample tracked for %0.3f ns", $realtime - track_start - 0.01));
                 check_sample(2, 0);
             end else begin
                 check_sample(0, 1);
@@ -237,7 +245,7 @@ module tb_sar_control;
         // Stop, then a single sample from a short asynchronous start pulse
         start = 0;
         repeat (60) @(posedge clk);
-        check(!done && sample_top && dac_p == 10'b1000000000, "not idle after start fell");
+        check(!done && !sample_top && !sample && dac_p == 10'b1000000000, "not idle after start fell");
         begin
             int count_before;
             count_before = word_count;
@@ -245,7 +253,7 @@ module tb_sar_control;
             #(1.2 * PERIOD) start = 0;
             convert(-0.12345, 2e-3);
             repeat (30) @(posedge clk);
-            check(word_count == count_before + 1 && sample_top && !done, "a start pulse gave other than one sample");
+            check(word_count == count_before + 1 && !sample_top && !sample && !done, "a start pulse gave other than one sample");
             $display("one start pulse gave one sample");
         end
 
@@ -255,7 +263,7 @@ module tb_sar_control;
         repeat (7) @(posedge clk);
         #(0.3 * PERIOD) rst_n = 0;
         #0.1;
-        check(sample_top && sample && !latch && !chop && fast && dac_p == 10'b1000000000 && !done && data == 0, "reset during conversion");
+        check(!sample_top && !sample && !latch && !chop && fast && dac_p == 10'b1000000000 && !done && data == 0, "reset during conversion");
         #(2.4 * PERIOD) rst_n = 1;
         mode = 1;
         convert(0.5003, 0.0);

@@ -49,7 +49,9 @@ there. Keep the input within 90% of full scale where the offset matters.
 
 A conversion takes exactly 24 CLK cycles. You start it by holding START high at a rising CLK edge while the converter
 is idle. START passes two synchronizing flops, so the converter starts tracking two cycles later. If you hold START
-high, samples follow back to back at CLK/24.
+high, samples follow back to back at CLK/24. The input is tracked only in the two cycles before each sampling edge.
+In reset and while idle, SAMPLE stays low so that the bootstrap capacitors stay charged, and the first word after
+reset is as accurate as any later one.
 
 | Cycles | What happens |
 |---|---|

@@ -45,6 +45,15 @@ and the benches hold RST_N low for more than one CLK cycle.
 **ngspice lowers the case of d_cosim's sim_args.** signoff links the Icarus build into each run folder under a
 lower-case name, so `$ROOT/build/rtl/sar_control.vvp` is the path to give.
 
+**The first word after reset was taken on an empty boost capacitor.** The logic held SAMPLE high under reset and
+while idle, so each bootstrapped switch tracked from power-up, and its boost capacitor, which charges only while
+SAMPLE is low, was still empty at the first sampling edge. The gate got no boost and the bus did not follow the
+input. The first fast word at -0.9 of full scale was 11.7 LSB off at ss_cold on the schematic (`convert_fast`, circuits
+of e9958fb), and a whole-IP deck with the extracted comparator and a 100 ns supply ramp saw 204 LSB. Tracking the whole
+idle time would also droop the gate, by about 0.8 V over 400 us at ff_hot. SAMPLE_TOP and SAMPLE now reset to 0 and
+rise only in the two cycles before each sampling edge, so the capacitor charges under reset and while idle. The same
+bench then gave 0.33 LSB at tt, ss_cold and ff_hot, in fast and slow mode.
+
 ## Bootstrapped switch
 
 **Load capacitors without a DC path stopped the operating point.** Their top plates on BUS left 32 internal series
