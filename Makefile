@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold clean
+.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold memory clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl layout
@@ -55,6 +55,7 @@ pytest:
 signoff: all
 	signoff run signoff/cluvik.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/cluvik_drawn.toml
 
 # Convert four DC inputs in fast mode at typical
 convert: all
@@ -72,6 +73,10 @@ mode-cases: all
 crossings: all
 	signoff sim benches/blocks/crossings.toml input_path cdac switches comparator bias -j 4 --out build/crossings \
 	  --corner ss_cold,ff_low_hot,ff_high_cold,sf_typical,fs_typical,ss_best_passives
+
+memory: all
+	signoff sim signoff/comparator.toml memory --corner tt,ss_cold,ff_hot -j 3 --out build/memory
+	signoff sim signoff/comparator.toml memory --corner ss_cold --at temp=70 --out build/memory_hot
 
 sine-ss-cold: all
 	signoff sim signoff/cluvik.toml agreement --corner ss_cold --out build/sine_ss_cold

@@ -181,10 +181,10 @@ C {lab_pin.sym} 1720 800 0 1 {name=l78 lab=VDDA}
 C {lab_pin.sym} 1720 950 0 1 {name=l79 lab=VSSA}
 C {lab_pin.sym} 1720 920 0 1 {name=l80 lab=VSSA}
 T {Input chopper} 400 1180 0 0 0.35 0.35 {}
-T {each switch is a stacked nmos pair of 2 x 0.15u fingers and a pmos of 2 x 0.3u fingers} 400 1230 0 0 0.2 0.2 {}
-T {the stack holds off leakage near 36 pA at ff_hot, and wider switches raise gate tunnelling} 400 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=Mswitch_direct_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1560 0 0 {name=Mswitch_direct_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+T {each switch is a stacked nmos pair of 2 x 1.2u fingers and a pmos of 2 x 0.3u fingers} 400 1230 0 0 0.2 0.2 {}
+T {the stack holds off leakage, and its width sets how fast the gates follow a DAC step} 400 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=Mswitch_direct_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1560 0 0 {name=Mswitch_direct_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 1 {name=Mswitch_direct_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
 N 520 1470 520 1530 {lab=direct_p_stack}
 C {lab_pin.sym} 520 1470 0 1 {name=l81 lab=direct_p_stack}
@@ -202,8 +202,8 @@ N 520 1590 520 1620 {lab=gate_p}
 N 520 1620 550 1620 {lab=gate_p}
 N 550 1620 580 1620 {lab=gate_p}
 N 580 1620 580 1530 {lab=gate_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=Mswitch_cross_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=Mswitch_cross_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=Mswitch_cross_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=Mswitch_cross_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 1 {name=Mswitch_cross_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
 N 720 1470 720 1530 {lab=cross_n_stack}
 C {lab_pin.sym} 720 1470 0 1 {name=l88 lab=cross_n_stack}
@@ -221,8 +221,8 @@ N 720 1590 720 1620 {lab=gate_p}
 N 720 1620 750 1620 {lab=gate_p}
 N 750 1620 780 1620 {lab=gate_p}
 N 780 1620 780 1530 {lab=gate_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1840 0 0 {name=Mswitch_cross_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1960 0 0 {name=Mswitch_cross_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1840 0 0 {name=Mswitch_cross_p_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1960 0 0 {name=Mswitch_cross_p_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 1 {name=Mswitch_cross_p_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
 N 520 1870 520 1930 {lab=cross_p_stack}
 C {lab_pin.sym} 520 1870 0 1 {name=l95 lab=cross_p_stack}
@@ -240,8 +240,8 @@ N 520 1990 520 2020 {lab=gate_n}
 N 520 2020 550 2020 {lab=gate_n}
 N 550 2020 580 2020 {lab=gate_n}
 N 580 2020 580 1930 {lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1840 0 0 {name=Mswitch_direct_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1960 0 0 {name=Mswitch_direct_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=2 m=1 as=0.102p ad=0.057p ps=1.96u pd=1.06u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1840 0 0 {name=Mswitch_direct_n_n_outer format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1960 0 0 {name=Mswitch_direct_n_n_inner format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=2.4u ng=2 m=1 as=0.816p ad=0.456p ps=6.16u pd=3.16u model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 1 {name=Mswitch_direct_n_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u model=sg13_lv_pmos spiceprefix=X}
 N 720 1870 720 1930 {lab=direct_n_stack}
 C {lab_pin.sym} 720 1870 0 1 {name=l102 lab=direct_n_stack}
@@ -510,3 +510,61 @@ C {lab_pin.sym} 1420 3460 0 1 {name=l211 lab=VSSA}
 C {lab_pin.sym} 1420 3430 0 1 {name=l212 lab=VSSA}
 N 1080 3230 1300 3230 {lab=OUTP}
 N 1580 3230 1800 3230 {lab=OUTN}
+T {Preamp equalizer} 2600 1300 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1500 0 0 {name=Mequalize_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=3u ng=2 m=1 as=1.02p ad=0.57p ps=7.36u pd=3.76u model=sg13_lv_nmos spiceprefix=X}
+T {shorts the preamp outputs after each decision, 6u in all for about 1 kohm at ss_cold} 2650 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 1470 0 1 {name=l601 lab=pre_p}
+C {lab_pin.sym} 2620 1530 0 1 {name=l602 lab=pre_n}
+C {lab_pin.sym} 2580 1500 0 0 {name=l603 lab=equalize}
+C {lab_pin.sym} 2620 1500 0 1 {name=l604 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1500 0 0 {name=Mequalize_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=3u ng=2 m=1 as=1.02p ad=0.57p ps=7.36u pd=3.76u model=sg13_lv_nmos spiceprefix=X}
+T {mirror of Mequalize_p, so each output sees the same junctions} 3150 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3120 1470 0 1 {name=l605 lab=pre_n}
+C {lab_pin.sym} 3120 1530 0 1 {name=l606 lab=pre_p}
+C {lab_pin.sym} 3080 1500 0 0 {name=l607 lab=equalize}
+C {lab_pin.sym} 3120 1500 0 1 {name=l608 lab=VSSA}
+T {Equalizer timing} 2600 1700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1900 0 0 {name=Mequalize_delay_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.6u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
+T {resets the delay quickly when LATCH rises} 2650 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 1930 0 1 {name=l609 lab=equalize_d1}
+C {lab_pin.sym} 2620 1870 0 1 {name=l610 lab=VDDA}
+C {lab_pin.sym} 2580 1900 0 0 {name=l611 lab=latch_b}
+C {lab_pin.sym} 2620 1900 0 1 {name=l612 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2020 0 0 {name=Mequalize_delay_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=2u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+T {L=2u, half of the release delay with the wiring of the drawn cell} 2650 1970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 1990 0 1 {name=l613 lab=equalize_d1}
+C {lab_pin.sym} 2620 2050 0 1 {name=l614 lab=VSSA}
+C {lab_pin.sym} 2580 2020 0 0 {name=l615 lab=latch_b}
+C {lab_pin.sym} 2620 2020 0 1 {name=l616 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1900 0 0 {name=Mequalize_late_p format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=1.5u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
+T {L=1.5u, the other half} 3150 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3120 1930 0 1 {name=l617 lab=latch_b_late}
+C {lab_pin.sym} 3120 1870 0 1 {name=l618 lab=VDDA}
+C {lab_pin.sym} 3080 1900 0 0 {name=l619 lab=equalize_d1}
+C {lab_pin.sym} 3120 1900 0 1 {name=l620 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2020 0 0 {name=Mequalize_late_n format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1990 0 1 {name=l621 lab=latch_b_late}
+C {lab_pin.sym} 3120 2050 0 1 {name=l622 lab=VSSA}
+C {lab_pin.sym} 3080 2020 0 0 {name=l623 lab=equalize_d1}
+C {lab_pin.sym} 3120 2020 0 1 {name=l624 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2250 0 0 {name=Mequalize_nor_up_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+T {NOR of LATCH and the delayed latch_b: high from LATCH falling to the release} 2650 2200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 2280 0 1 {name=l625 lab=equalize_stack}
+C {lab_pin.sym} 2620 2220 0 1 {name=l626 lab=VDDA}
+C {lab_pin.sym} 2580 2250 0 0 {name=l627 lab=LATCH}
+C {lab_pin.sym} 2620 2250 0 1 {name=l628 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2370 0 0 {name=Mequalize_nor_up_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 2400 0 1 {name=l629 lab=equalize}
+C {lab_pin.sym} 2620 2340 0 1 {name=l630 lab=equalize_stack}
+C {lab_pin.sym} 2580 2370 0 0 {name=l631 lab=latch_b_late}
+C {lab_pin.sym} 2620 2370 0 1 {name=l632 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2250 0 0 {name=Mequalize_nor_down_a format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2220 0 1 {name=l633 lab=equalize}
+C {lab_pin.sym} 3120 2280 0 1 {name=l634 lab=VSSA}
+C {lab_pin.sym} 3080 2250 0 0 {name=l635 lab=LATCH}
+C {lab_pin.sym} 3120 2250 0 1 {name=l636 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2370 0 0 {name=Mequalize_nor_down_b format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2340 0 1 {name=l637 lab=equalize}
+C {lab_pin.sym} 3120 2400 0 1 {name=l638 lab=VSSA}
+C {lab_pin.sym} 3080 2370 0 0 {name=l639 lab=latch_b_late}
+C {lab_pin.sym} 3120 2370 0 1 {name=l640 lab=VSSA}

@@ -250,6 +250,18 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - The locked figure is the third word against the mean of the fifth and sixth, and mode_change_settled holds
        the settled word against the ideal.
      - mode_change and mode_change_settled at every corner (CI).
+   * - R5-1
+     - A decision about 290 mV one way made the next small residue repeat it, so inputs beside the second trial
+       level read 3.3 LSB off at tt and 6.7 LSB at ss_cold on the extracted comparator.
+     - serious
+     - An equalizer shorts the preamp outputs until the DAC and gates settle, and the chopper's NMOS switches are
+       eight times wider.
+     - trial_level_dc_error at every corner (CI); ``make memory`` (dev).
+   * - R5-2
+     - The documented front-end offset was the held charge alone, without each phase's comparator decisions.
+     - moderate
+     - The documents say what the figure is and give the words' own offset beside it.
+     - offset row (CI).
    * - R5-3
      - SAMPLE was high under reset and while idle, so the first sample after reset met an empty boost capacitor and
        came out 11.7 LSB off at ss_cold.

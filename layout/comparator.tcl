@@ -34,6 +34,7 @@ set top_row {
     {space strongarm} {mark strongarm_start}
     {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
     {device XMlatch_tail} {device XMclock_bar_p}
+    {device XMequalize_delay_p} {device XMequalize_late_p} {device XMequalize_nor_up_a} {device XMequalize_nor_up_b}
     {mark strongarm_end}
     {space latch} {mark latch_start}
     {mirror XMset_bar_p XMhold_p_up XMhold_p_keep_up XMhold_n_keep_up XMhold_n_up XMreset_bar_p}
@@ -51,12 +52,13 @@ set bottom_row {
     {mark chopper_end}
     {section amplifier}
     {space preamp} {mark preamp_start}
-    {pair XMload_n XMload_p} {pair XMcross_load_n XMcross_load_p}
+    {pair XMload_n XMload_p} {pair XMcross_load_n XMcross_load_p} {mirror XMequalize_p XMequalize_n}
     {mark preamp_end}
     {section latching}
     {space strongarm} {mark strongarm_start}
     {mirror XMreset_internal_p XMreset_decision_p XMreset_decision_n XMreset_internal_n}
     {device XMclock_bar_n} {pair XMlatch_down_n XMlatch_down_p}
+    {device XMequalize_delay_n} {device XMequalize_late_n} {device XMequalize_nor_down_a} {device XMequalize_nor_down_b}
     {mark strongarm_end}
     {space latch} {mark latch_start}
     {mirror XMset_bar_n XMhold_p_pull XMhold_p_keep XMhold_n_keep XMhold_n_pull XMreset_bar_n}
@@ -940,6 +942,13 @@ foreach net $paired_tracks {
 }
 set paired {}
 foreach net $paired_tracks {lappend paired $net [partner $net]}
+
+# Lay a passing net without a partner on one track through all its sections
+foreach net $passing {
+    if {$net in $paired} continue
+    set y [track_at [take_tracks [dict get $net_sections $net] 1]]
+    foreach name [dict get $net_sections $net] {dict lappend track_y [key $name $net] $y}
+}
 set track_total 0
 set top_edges [dict create]
 foreach name $sections {

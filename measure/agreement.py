@@ -9,7 +9,7 @@ from measure.model import block_parameters, convert_sine, figures, write_paramet
 from measure.residue import MID_CODE, held_input, held_value, lsb_volts, step_gain, top_difference
 from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample
 
-# Samples after the warm-ups at a rising and a falling zero crossing
+# Samples at a rising and a falling zero crossing
 CROSSINGS = 2
 # Times after the input path's edge at which its DAC holds the first trial code and then bit 8
 PATH_SETTLE = 15e-9
@@ -130,7 +130,7 @@ def model_words(folder, parameters, path, sine, edges, delay, count):
 
 
 def main(argv=None):
-    parser = bench_arguments(__doc__, "agreement.txt", warmup=1)
+    parser = bench_arguments(__doc__, "agreement.txt", warmup=0)
     parser.add_argument("--transistors-only", action="store_true", help="leave out the model's half")
     args = parser.parse_args(argv)
 

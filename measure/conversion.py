@@ -152,7 +152,7 @@ def reference_voltage(value):
 
 
 def main(argv=None):
-    parser = bench_arguments(__doc__, "conversion.txt", warmup=1, expect=4)
+    parser = bench_arguments(__doc__, "conversion.txt", warmup=0, expect=4)
     args = parser.parse_args(argv)
 
     reference = reference_voltage(args.vref)
@@ -169,15 +169,15 @@ def main(argv=None):
     print(f"error_lsb = {abs(largest):.4f}")
 
     # First word after reset
-    if args.warmup > 0:
-        everything, _, _ = converter_results(data, reference, 0, expect=args.expect + args.warmup)
-        first = everything[0]
-        print(f"first_word = {first['word']}")
-        print(f"first_ideal = {first['ideal']:.3f}")
-        print(f"first_error_lsb = {abs(error_lsb(first['word'], first['ideal'])):.4f}")
+    everything, _, _ = converter_results(data, reference, 0, expect=args.expect + args.warmup)
+    first = everything[0]
+    print(f"first_word = {first['word']}")
+    print(f"first_ideal = {first['ideal']:.3f}")
+    print(f"first_error_lsb = {abs(error_lsb(first['word'], first['ideal'])):.4f}")
 
-    start, stop = words[args.warmup - 1][0], words[-1][0]
-    samples = len(words) - args.warmup
+    first = max(args.warmup - 1, 0)
+    start, stop = words[first][0], words[-1][0]
+    samples = len(words) - 1 - first
     print(f"power window: {samples} whole samples from {start * 1e6:.4f} to {stop * 1e6:.4f} us", file=sys.stderr)
     print(f"power_uw = {analog_power(data, start, stop) * 1e6:.4f}")
     print(f"ibias_pin_uw = {bias_pin_power(data, start, stop) * 1e6:.4f}")

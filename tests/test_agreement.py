@@ -15,10 +15,10 @@ DELAY = 1.2e-9
 AMPLITUDE = 0.9
 FREQUENCY = 15 / 32 / (24 * PERIOD)
 VCM = 0.3
-COUNT = 7
+COUNT = 6
 EDGES = sampling_edges(COUNT, PERIOD)
-# Sample 1 sits on a rising zero crossing of the held input and sample 2 near a falling one
-ZERO = EDGES[1] - DELAY
+# The first sample sits on a rising zero crossing of the held input and the second near a falling one
+ZERO = EDGES[0] - DELAY
 
 
 def source(time):
@@ -32,12 +32,12 @@ def agreement_run(delay=DELAY, path=1.1e-9, held_error=0.0, word_errors=(0, 0, 0
     The converter holds the source one delay before each edge, plus held_error at the two crossings, and the
     path alone lags by its own delay. Each measured word is that many half-LSBs off its chopped value.
     """
-    helds = [float(source(edge - delay)) + (held_error if index in (1, 2) else 0.0)
+    helds = [float(source(edge - delay)) + (held_error if index in (0, 1) else 0.0)
              for index, edge in enumerate(EDGES)]
     samples = [{"held1": held, "held2": held, "offset1": comparator, "offset2": -comparator} for held in helds]
     time = converter_columns([0] * COUNT, PERIOD)["time"]
     lines, words = chopped_lines(time, EDGES, samples, PERIOD, GAIN)
-    words = words[:3] + [word + error for word, error in zip(words[3:], word_errors)]
+    words = words[:2] + [word + error for word, error in zip(words[2:], word_errors)]
     columns = converter_columns(words, PERIOD)
     columns.update(lines)
     columns["v(vinp_source)"] = 0.5 + source(time) / 2
@@ -146,7 +146,7 @@ def test_main_missing_column_fails(write_wrdata, tmp_path, name):
 
 def test_main_fewer_samples_fail(write_wrdata, tmp_path):
     columns = agreement_run()
-    late = columns["time"] > EDGES[6]
+    late = columns["time"] > EDGES[5]
     columns["v(done)"][late] = 0.0
     write_wrdata("agreement.txt", columns)
     result = run_module("measure.agreement", str(tmp_path), "--vref", "1.0")

@@ -280,6 +280,17 @@ def test_main_judges_the_first_word_after_reset(write_wrdata, tmp_path, capsys, 
     assert figures["error_lsb"] == "0.0000"
 
 
+def test_main_without_warmup_judges_every_word(write_wrdata, tmp_path, capsys):
+    codes = [100, 358, 665]
+    write_wrdata("conversion.txt", synthetic_run([2 * code + 3 for code in codes], [centre(code) for code in codes]))
+    assert conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "0", "--expect", "3"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [figures[f"error{index}_lsb"] for index in range(3)] == ["1.500"] * 3
+    assert figures["first_word"] == "203"
+    assert figures["first_error_lsb"] == "1.5000"
+    assert float(figures["power_uw"]) > 0
+
+
 def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     write_wrdata("conversion.txt", synthetic_run([5, 6, 7], [0.0] * 3))

@@ -45,15 +45,29 @@ xc4 vdda latch_in chop_in comparator_case cm=-0.1 diff=-1m
 * fell back to the transient start with VCM at 0.12 V.
 .nodeset v(xc1.vcm)={0.3*vref} v(xc2.vcm)={0.3*vref} v(xc3.vcm)={0.3*vref} v(xc4.vcm)={0.3*vref}
 
-.save v(vdda)
+.csparam reference = {vref}
+.save v(vdda) v(xc1.vcm) v(xc2.vcm) v(xc3.vcm) v(xc4.vcm)
 .save v(xc1.latch) v(xc1.outp) v(xc1.outn)
 .save v(xc2.latch) v(xc2.outp) v(xc2.outn)
 .save v(xc3.latch) v(xc3.outp) v(xc3.outn)
 .save v(xc4.latch) v(xc4.outp) v(xc4.outn)
 
 .control
+* Find the operating point first
+* At ss_cold the transient's own operating point failed every stepping method with the equalizer in
+* place and fell back to a transient start with VCM at 0.12 V. A separate op leaves a start from which
+* the transient's operating point converges.
+echo "comparator: operating point"
+op
 echo "comparator: transient of four cases"
 tran 10p 54n
+
+* VCM at the start, which sets the inputs' common mode
+let vcm_error_pct = 0
+foreach c 1 2 3 4
+  let vcm_error_pct = max(vcm_error_pct, 100*abs(v(xc{$c}.vcm)[0]/(0.3*reference)-1))
+end
+echo "vcm_error_pct = $&vcm_error_pct"
 let half = mean(v(vdda))/2
 let worst = 0
 let swing_least = 10
@@ -122,6 +136,10 @@ foreach c 1 2 3 4
   echo "comparator: case $c decisions in $&delay2_ps ps direct, $&delay3_ps ps crossed, least held swing $&hold_least V"
 end
 
+if vcm_error_pct gt 2
+  echo "error: VCM starts $&vcm_error_pct % off its level"
+  let failures = failures + 1
+end
 if failures gt 0
   * A wrong or missing decision is a measured miss, so it prints a failing figure rather than voiding the run
   echo "comparator: $&failures failed checks, so decision_ns is set to 1000"

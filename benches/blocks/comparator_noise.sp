@@ -103,6 +103,16 @@ xlatch_slow vdda vbp_slow vcm_slow comparator_held latch=1
 xclamp_fast xlatch_fast.xdut.latch_int_p xlatch_fast.xdut.latch_int_n xlatch_fast.xdut.decision_p xlatch_fast.xdut.decision_n latch_clamps
 xclamp_slow xlatch_slow.xdut.latch_int_p xlatch_slow.xdut.latch_int_n xlatch_slow.xdut.decision_p xlatch_slow.xdut.decision_n latch_clamps
 
+* Start the equalizer's delay chain where LATCH leaves it
+* Without these the operating point failed every stepping method, and its transient fallback ran for
+* over ten minutes.
+.nodeset v(xinput_fast.xdut.equalize)=0 v(xinput_fast.xdut.equalize_d1)=0 v(xinput_fast.xdut.latch_b_late)={vdd}
+.nodeset v(xinput_slow.xdut.equalize)=0 v(xinput_slow.xdut.equalize_d1)=0 v(xinput_slow.xdut.latch_b_late)={vdd}
+.nodeset v(xnoise_fast.xdut.equalize)=0 v(xnoise_fast.xdut.equalize_d1)=0 v(xnoise_fast.xdut.latch_b_late)={vdd}
+.nodeset v(xnoise_slow.xdut.equalize)=0 v(xnoise_slow.xdut.equalize_d1)=0 v(xnoise_slow.xdut.latch_b_late)={vdd}
+.nodeset v(xlatch_fast.xdut.equalize)=0 v(xlatch_fast.xdut.equalize_d1)={vdd} v(xlatch_fast.xdut.latch_b_late)=0
+.nodeset v(xlatch_slow.xdut.equalize)=0 v(xlatch_slow.xdut.equalize_d1)={vdd} v(xlatch_slow.xdut.latch_b_late)=0
+
 * KLU gives wrong .noise results, so this deck uses the sparse solver.
 .option sparse
 

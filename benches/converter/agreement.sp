@@ -4,12 +4,12 @@ Sine samples and aperture delay in fast mode
 .param tsample = {24*tclk}
 
 * Sine at 15/32 of the sample rate, 0.9 of full scale
-* Successive samples step 168.75 degrees. Samples 1 and 2, after the warm-up, sit on a rising and
+* Successive samples step 168.75 degrees. Samples 1 and 2, the first after reset, sit on a rising and
 * near a falling zero crossing, where the aperture delay is measured, and samples 3 to 6 spread over
 * -0.71 to +0.83 of the amplitude.
 .param frequency = {15/32*2.4e6}
 .param amplitude = {0.45*vref}
-.param tzero = {first_edge+tsample-1.5n}
+.param tzero = {first_edge-1.5n}
 bvinp vinp_source 0 v = min(time/tramp, 1)*(vref/2 + amplitude*sin(2*pi*frequency*(time-tzero)))
 bvinn vinn_source 0 v = min(time/tramp, 1)*(vref/2 - amplitude*sin(2*pi*frequency*(time-tzero)))
 
@@ -41,12 +41,12 @@ xpath vdda 0 path_vinp path_vinn path_vref path_ibias rst_n path_sample_top path
 + 0 path_step_b vdda vdda vdda vdda vdda vdda vdda vdda
 + path_outp path_outn cluvik_core
 
-* One warm-up, two samples at zero crossings and four sine samples
+* Two samples at zero crossings and four sine samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
 + v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
 + v(path_sample_top) v(xpath.topp) v(xpath.topn)
-.tran 0.2n {first_edge+167.5*tclk}
+.tran 0.2n {first_edge+143.5*tclk}
 
 * The sine's settings, for the model's half of the comparison
 .csparam sine_frequency = {frequency}
@@ -57,7 +57,7 @@ xpath vdda 0 path_vinp path_vinn path_vref path_ibias rst_n path_sample_top path
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-echo "agreement: transient of seven fast samples"
+echo "agreement: transient of six fast samples"
 run
 echo "agreement: writing the waveforms"
 echo "sine_frequency_hz = $&sine_frequency"

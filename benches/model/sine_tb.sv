@@ -75,7 +75,8 @@ module sine_tb;
     int  words = 0;
     int  cycles_since_done = 0;
 
-    always @(negedge model.sample_top) instants.push_back($realtime * 1e-9);
+    // SAMPLE_TOP goes from unknown to 0 as reset takes hold, which is no sampling instant
+    always @(negedge model.sample_top) if (rst_n) instants.push_back($realtime * 1e-9);
 
     always @(posedge clk) begin
         cycles_since_done++;

@@ -279,6 +279,38 @@ pull-down holds it decided.
 diode's source and body pins and shorted VBP to VDDA, which xschem reported only by its exit code. Each wire now ends
 on pins or on other wires' ends, and each netlist was compared device by device with the one that was sized.
 
+**The comparator repeated a large decision.** A decision on about 290 mV at the top plates, such as the MSB trial of
+an input near half of full scale, made the next small residue come out the same way. On the drawn sixth layout the
+converter on the extracted comparator read inputs beside the second trial level 3.3 LSB off at tt and 6.7 LSB off at
+ss_cold (`convert_trial_level` on the circuits of 650fcae). There were two causes. The preamp's outputs saturate and
+its cross-coupled loads recover with a time constant of about 2.3 ns, so the last decision was still on them at the
+next LATCH edge. And the chopper's stacked NMOS switches, 0.15 um fingers sized for leakage, let the preamp's gates
+follow a DAC step with a time constant of about 1.7 ns at ss_cold, where the top plates sit near 0.3 V and the
+switches have little gate drive. The preamp's outputs are now shorted by an equalizer from LATCH falling until a
+delay chain releases it once the DAC and the gates have settled, 3.9 ns later at tt and 5.3 ns at ss_cold in a deck
+of the chain alone with the drawn cell's wire loads, and the chopper's NMOS switches are eight times as wide. The attempts, each judged by the `memory` bench (threshold shift
+after a decision 256 LSB the other way, in LSB at the pins, the DAC's codes 1.5 ns after each CLK edge):
+
+| Comparator | tt | ss_cold, 0 C | ss_cold, 70 C | ff_hot |
+|---|---|---|---|---|
+| sixth layout, extracted | see below | see below | | |
+| equalizer, chopper as before, schematic | 1.83 | more than 8 | | |
+| equalizer, chopper twice as wide, schematic | | more than 8 | | |
+| equalizer, chopper four times as wide, schematic | 0.05 | 0.67 | | |
+| the same with the neutralization capacitors halved | | 0.44 | | |
+| the same without them | 0.00 | 0.27 | 0.02 | -0.02 |
+| six times as wide, without them, extracted | -0.02 | 0.03 | -0.02 | -0.05 |
+| eight times as wide, with them (kept), extracted | -0.02 | 0.02 | -0.02 | -0.05 |
+
+Without the neutralization capacitors the input capacitance rose from about 100 fF to 344 fF, the attenuation from
+pin to top plate fell from 0.58 to 0.48, and the noise at the pins rose to 0.331 mV fast and 0.290 mV slow at tt, so
+the wider switch with the capacitors was kept. It gives 0.246 and 0.218 mV (`comparator_noise` at tt). With the
+first chopper, the converter at ss_cold still had 20 mV on the gates when the equalizer released, and the preamp's
+outputs started 200 mV off. The delay chain's first sizing, L = 4 um and 3 um, took over 8.6 ns on the drawn layout,
+whose wiring put 22 fF on its first node, so the equalizer was still on when LATCH rose and every decision at
+ss_cold came out wrong. The chain is now L = 2 um and 1.5 um. At ff_hot the held charge itself differs slightly
+between the two cases, and the comparator's own shift, read from the top plates, is -0.03 LSB.
+
 ## Benches
 
 **The residue after the last decision carries the chopper's crossing.** The last decision of the first conversion
@@ -325,6 +357,24 @@ trial now follows a decision 5 mV below it, as the delay runs do, and the bisect
 conversion sits at its end code while the other still moves, so the word steps by one where it should step by two,
 and the first and last four codes read two LSB wide. The end-point line through them tilted every INL figure. The
 model's code density now leaves out eight codes at each end, more than the chopped codes' largest offset.
+
+**The memory bench's VCM started at the wrong level.** Its first form started VCM at 0.3 VREF by `.ic` and ran
+with `uic`, which left the decoupling capacitors at 0 V, so the top plates sat near 0.05 V and the bench read
+almost no memory at ss_cold where the converter failed. A kit switch now holds VCM at its level through the supply
+ramp and opens before tracking starts. The bias bank's divider can then pull VCM by a few percent over the run (4.8% at
+tt in a trial of the comparator bench), because its own nodes were never precharged, which moves the common mode
+and not the threshold shift.
+
+**The comparator bench's operating point failed with the equalizer.** At ss_cold every stepping method failed and the
+transient fallback left VCM at 0.12 V, where the -100 mV cases held their inputs at 20 mV and decided in 3.0 ns. A
+separate `op` before the transient leaves a start from which the transient's own operating point converges by
+dynamic gmin stepping, and the bench now prints VCM at the start and fails a run whose VCM is more than 2% off. The
+noise deck needed `.nodeset` on the delay chain's nodes for the same reason. The drawn cell's inner nets cannot be
+named in a `.nodeset` of the extracted run, because signoff renames them.
+
+**The model's sine testbench counted a sampling instant at reset.** With SAMPLE_TOP reset to 0, its change from
+unknown to 0 at the start is a falling edge in Verilog, and the testbench paired two instants with the first word.
+It now counts falling edges only after RST_N has risen.
 
 ## Comparator layout
 
