@@ -37,7 +37,7 @@ sample.
 | Fast mode DC error, four inputs across 90% of full scale, a third of an LSB off code centres | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
 | Slow mode DC error, the same inputs | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
 | Fast-mode sine at 1.125 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 1.64 LSB, missed | tt | schematic |
-| Front-end offset over both chop phases, 3 sigma of 30 mismatch samples | within +-2 LSB | -0.70 to +0.83 LSB | tt | schematic |
+| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | within +-2 LSB | -0.70 to +0.83 LSB | tt | schematic |
 | Comparator decision time at 1 mV, fast bias | at most 3 ns | 2.19 ns (0 C), 1.50 ns (70 C) | ss_cold | extracted layout |
 | Slow-mode analog power, VDDA and VREF, 100 kS/s | at most 15 uW (stretch 8) | 7.30 uW | tt | schematic |
 | Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 131.2 uW | tt | schematic |
@@ -60,9 +60,13 @@ with the distance from mid-scale, like a gain about 0.3% high, which the DC rows
 off lies within 1.0 LSB of the transistors and within 0.65 LSB of the ideal. The cause is not yet isolated, and the
 row is on the pending list.
 
-The chopper is what holds the offset row. The offset is taken from the DAC's trial code and the top-plate residue
-before each conversion's last decision, so it is continuous. Over the 30 samples each conversion's code alone is off
-by up to 4.8 LSB, while the residue offset averaged over both phases has a sigma of 0.26 LSB.
+The offset row is the held charge alone: the DAC's trial code and the top-plate residue before each conversion's
+last decision, averaged over both phases, so it is continuous and leaves out each phase's comparator decisions. The
+words carry those decisions, and the offset that you see in the words is larger. Over the same 30 samples in the CI
+run of 269df43 (one input 0.3 LSB above zero, words judged in half-LSB steps), the words' own offset has a mean of
++0.22 LSB and a sigma of 0.53 LSB, so mean +-3 sigma spans -1.38 to +1.82 LSB, within the 2 LSB limit. Each
+conversion's code alone is off by up to 4.8 LSB, which the chopper cancels in the word. Budget the words' figure, not
+the held charge's, when you budget the offset.
 
 Power counts VDDA and VREF over whole samples after the warm-up. The IBIAS pin hands 0.75 uW (fast) and 0.89 uW
 (slow) to the bench's sink at tt, which is printed apart because VDDA already carries that current. Across the

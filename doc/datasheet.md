@@ -89,7 +89,8 @@ best-case passives). Where a figure is given at one corner, the other columns ar
 | DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
 | DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
 | Error on a 1.125 MHz sine, four samples | | 1.64 LSB | | 1.5 LSB, missed | schematic, CI run of b9a6a81 |
-| Front-end offset, 3 sigma of 30 mismatch samples | -0.70 LSB | 0.06 LSB (mean) | 0.83 LSB | +-2 LSB | schematic, CI run of b9a6a81 |
+| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | -0.70 LSB | 0.06 LSB (mean) | 0.83 LSB | +-2 LSB | schematic, CI run of b9a6a81 |
+| Offset of the output words, one input 0.3 LSB above zero, mean +-3 sigma of 30 mismatch samples | -1.38 LSB | 0.22 LSB (mean) | 1.82 LSB | | schematic, offset bench in the CI run of 269df43 |
 | SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 60.6 dB | | 63.3 dB | at least 55 dB | model, CI run of b9a6a81 |
 | SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 60.8 dB | | 64.0 dB | at least 59 dB (stretch) | model, CI run of b9a6a81 |
 | SFDR, fast mode, 8 mismatch samples | 69.4 dB | | 76.6 dB | | model, CI run of b9a6a81 |
