@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold memory clean
+.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold memory moving-drawn clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl layout
@@ -80,6 +80,9 @@ memory: all
 
 sine-ss-cold: all
 	signoff sim signoff/cluvik.toml agreement --corner ss_cold --out build/sine_ss_cold
+
+moving-drawn: all
+	signoff sim signoff/cluvik_drawn.toml convert_moving --corner tt,ss_cold,ff_hot -j 3 --out build/moving_drawn
 
 # Datasheet records: the model's spectra and code density at tt, and the comparator's decision time
 records: all

@@ -268,3 +268,9 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - serious
      - SAMPLE stays low under reset and while idle, and tracks two cycles before each sampling edge.
      - first_word_fast and first_word_slow at every corner (CI).
+   * - R5-4
+     - A moving input's excursion before the first trial stayed on the preamp, so words a few LSB past mid-scale
+       came out 3.9 LSB off at tt.
+     - serious
+     - LATCH rises once on the first trial, only to run the equalizer, and that decision is dropped.
+     - moving_error at every corner (CI).

@@ -91,6 +91,9 @@ module sar_control (
     assign comp_clean = (comp_p === 1'b1);
 
     // Falling-edge state
+    // The first LATCH after the sampling edge, in cycle 3, only runs the comparator's equalizer on the first
+    // trial's residue, and its decision is dropped. The top plates follow the input until the bottom plates
+    // leave it, so without that pulse the first decision would start from the preamp's excursion.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_half <= 1'b0;
@@ -100,15 +103,14 @@ module sar_control (
             code1 <= 10'd0;
         end else begin
             sample_half <= sample_top;
-            latch_enable <= active && ((count >= 5'd2 && count <= 5'd11) || (count >= 5'd13 && count <= 5'd22));
-            chop_half <= active && count >= 5'd12;
+            latch_enable <= active && count >= 5'd2 && count <= 5'd22;
+            chop_half <= active && count >= 5'd13;
 
-            if (active && count >= 5'd3 && count <= 5'd12) begin
-                trial[5'd12 - count] <= !comp_clean;
-                if (count != 5'd12)
-                    trial[5'd11 - count] <= 1'b1;
+            if (active && count >= 5'd4 && count <= 5'd12) begin
+                trial[5'd13 - count] <= !comp_clean;
+                trial[5'd12 - count] <= 1'b1;
             end else if (active && count == 5'd13) begin
-                code1 <= trial;
+                code1 <= {trial[9:1], !comp_clean};
                 trial <= FIRST_TRIAL;
             end else if (active && count >= 5'd14) begin
                 trial[5'd23 - count] <= comp_clean;

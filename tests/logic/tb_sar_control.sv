@@ -74,17 +74,17 @@ module tb_sar_control;
             #(PERIOD / 4);
             check(sample_top === (k < 2), $sformatf("cycle %0d high: sample_top %b", k, sample_top));
             check(sample === (k <= 2), $sformatf("cycle %0d high: sample %b", k, sample));
-            check(latch === ((k >= 3 && k <= 12) || (k >= 14 && k <= 23)), $sformatf("cycle %0d high: latch %b", k, latch));
-            check(chop === (k >= 13), $sformatf("cycle %0d high: chop %b", k, chop));
+            check(latch === (k >= 3), $sformatf("cycle %0d high: latch %b", k, latch));
+            check(chop === (k >= 14), $sformatf("cycle %0d high: chop %b", k, chop));
             check(done === (k == 0 && check_word), $sformatf("cycle %0d: done %b", k, done));
-            if (k <= 3 || k == 14)
+            if (k <= 4 || k == 14)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d high: dac_p %b", k, dac_p));
             #(PERIOD / 2);
             check(sample_top === (k < 2), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
             check(sample === (k < 2), $sformatf("cycle %0d low: sample %b", k, sample));
             check(latch === 1'b0, $sformatf("cycle %0d low: latch %b", k, latch));
-            check(chop === (k >= 12), $sformatf("cycle %0d low: chop %b", k, chop));
-            if (k <= 2 || k == 13)
+            check(chop === (k >= 13), $sformatf("cycle %0d low: chop %b", k, chop));
+            if (k <= 3 || k == 13)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d low: dac_p %b", k, dac_p));
             #(PERIOD / 4);
         end

@@ -54,6 +54,21 @@ idle time would also droop the gate, by about 0.8 V over 400 us at ff_hot. SAMPL
 rise only in the two cycles before each sampling edge, so the capacitor charges under reset and while idle. The same
 bench then gave 0.33 LSB at tt, ss_cold and ff_hot, in fast and slow mode.
 
+**The first decision after sampling remembered the input's excursion.** Between the SAMPLE_TOP edge and the first
+trial on the bottom plates, about 12.5 ns at tt, the top plates follow a moving input, by about 40 mV at the slope of
+a -0.5 dBFS 1.2 MHz sine. The first trial then stood for only about 5 ns before the first LATCH edge, and the
+equalizer, which only a falling LATCH edge starts, had not run, so the preamp still carried the excursion. A word
+sampled a few LSB past mid-scale, moving away from it, kept an MSB trial that should have been dropped. The DC
+benches and the memory bench hold the input still, and the agreement bench judges no word near mid-scale, so none
+showed it. The `convert_moving` bench (eight words up to about 9 LSB past alternate zero crossings, each against
+the word that its own held charge gives) gave, on the schematic of 6230be1: 3.88 LSB at tt, 3.42 LSB at ss_cold and
+1.78 LSB at ff_hot, against 1.5. The logic now raises LATCH once in cycle 3 on the first trial, only to run the
+equalizer, drops that decision, and decides the first conversion in cycles 4 to 13. The idle cycle between the
+conversions goes, so the chopper's crossing and the second conversion's first trial come on the falling edge of
+cycle 13, right after a LATCH edge like every other trial, and the conversion still takes 24 cycles. The same bench
+then gave 0.46, 0.45 and 0.47 LSB. The DAC no longer shows the first conversion's whole code, so the benches read
+its LSB from COMP_P.
+
 ## Bootstrapped switch
 
 **Load capacitors without a DC path stopped the operating point.** Their top plates on BUS left 32 internal series
