@@ -94,6 +94,8 @@ module sar_control (
     // The first LATCH after the sampling edge, in cycle 3, only runs the comparator's equalizer on the first
     // trial's residue, and its decision is dropped. The top plates follow the input until the bottom plates
     // leave it, so without that pulse the first decision would start from the preamp's excursion.
+    // In slow mode the bottom plates leave the input a cycle later, so that the first trial stands only half a
+    // cycle. The chopper's off switches leak across the top plates for as long as a trial stands.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_half <= 1'b0;
@@ -102,7 +104,7 @@ module sar_control (
             trial <= FIRST_TRIAL;
             code1 <= 10'd0;
         end else begin
-            sample_half <= sample_top;
+            sample_half <= sample_top || (active && count == 5'd2 && !fast);
             latch_enable <= active && count >= 5'd2 && count <= 5'd22;
             chop_half <= active && count >= 5'd13;
 

@@ -69,11 +69,18 @@ module tb_sar_control;
     endfunction
 
     // Sequence check of one sample, entered just after the rising edge of cycle first
+    // In slow mode SAMPLE stays high until the falling edge of cycle 3.
+    int slow_samples = 0;
     task automatic check_sample(input int first, input bit check_word);
+        bit slow = 0;
         for (int k = first; k < 24; k++) begin
             #(PERIOD / 4);
+            if (k == 2) begin
+                slow = (fast === 1'b0);
+                if (slow) slow_samples++;
+            end
             check(sample_top === (k < 2), $sformatf("cycle %0d high: sample_top %b", k, sample_top));
-            check(sample === (k <= 2), $sformatf("cycle %0d high: sample %b", k, sample));
+            check(sample === (k <= 2 || (slow && k == 3)), $sformatf("cycle %0d high: sample %b", k, sample));
             check(latch === (k >= 3), $sformatf("cycle %0d high: latch %b", k, latch));
             check(chop === (k >= 14), $sformatf("cycle %0d high: chop %b", k, chop));
             check(done === (k == 0 && check_word), $sformatf("cycle %0d: done %b", k, done));
@@ -81,7 +88,7 @@ module tb_sar_control;
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d high: dac_p %b", k, dac_p));
             #(PERIOD / 2);
             check(sample_top === (k < 2), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
-            check(sample === (k < 2), $sformatf("cycle %0d low: sample %b", k, sample));
+            check(sample === (k < 2 || (slow && k == 2)), $sformatf("cycle %0d low: sample %b", k, sample));
             check(latch === 1'b0, $sformatf("cycle %0d low: latch %b", k, latch));
             check(chop === (k >= 13), $sformatf("cycle %0d low: chop %b", k, chop));
             if (k <= 3 || k == 13)
@@ -164,6 +171,14 @@ module tb_sar_control;
             end
         end
         $display("sequence checked over six back-to-back samples");
+
+        // Slow mode tracks one cycle longer
+        mode = 0;
+        for (int i = 0; i < 3; i++) check_sample(0, 1);
+        check(slow_samples >= 2, $sformatf("only %0d slow samples checked", slow_samples));
+        mode = 1;
+        for (int i = 0; i < 2; i++) check_sample(0, 1);
+        $display("slow-mode sequence checked over %0d samples", slow_samples);
 
         // Words of back-to-back samples
         for (int i = 0; i < 6; i++) begin

@@ -57,8 +57,8 @@ reset is as accurate as any later one.
 |---|---|
 | 0 to 2 | The input is tracked on the bottom plates |
 | 2 | SAMPLE_TOP falls, which is the sampling instant |
-| 2.5 | SAMPLE falls and the bottom plates leave the input for the first trial code |
-| 3 | LATCH rises once only to equalize the comparator on the first trial, and that decision is dropped |
+| 2.5 in fast mode, 3.5 in slow mode | SAMPLE falls and the bottom plates leave the input for the first trial code |
+| 3 | LATCH rises once, only to run the comparator's equalizer as it falls, and that decision is dropped |
 | 4 to 13 | First conversion, one bit a cycle, latched on the rising CLK edge and taken on the falling edge |
 | 13.5 | The chopper crosses the comparator's inputs and the DAC returns to the first trial code |
 | 14 to 23 | Second conversion, with each decision inverted |

@@ -67,7 +67,12 @@ equalizer, drops that decision, and decides the first conversion in cycles 4 to 
 conversions goes, so the chopper's crossing and the second conversion's first trial come on the falling edge of
 cycle 13, right after a LATCH edge like every other trial, and the conversion still takes 24 cycles. The same bench
 then gave 0.46, 0.45 and 0.47 LSB. The DAC no longer shows the first conversion's whole code, so the benches read
-its LSB from COMP_P.
+its LSB from COMP_P. That first form let the first trial stand 1.5 cycles in both modes, and at 100 kS/s and ff_hot
+the chopper's off switches, which leak across the top plates for as long as a trial stands, then took a code off
+either end of the range: slow_dc_error at ff_hot rose from 1.17 to 2.17 LSB and first_word_slow to 1.67 LSB (CI run
+of b2f88c0). In slow mode the bottom plates now leave the input a cycle later, at the falling edge of cycle 3, as
+the equalizer starts, so the first trial stands half a cycle as before, and `convert_slow` at ff_hot gave 1.17 LSB
+again.
 
 ## Bootstrapped switch
 
