@@ -272,5 +272,6 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - A moving input's excursion before the first trial stayed on the preamp, so words a few LSB past mid-scale
        came out 3.9 LSB off at tt.
      - serious
-     - LATCH rises once on the first trial, only to run the equalizer, and that decision is dropped.
+     - Tracking takes one cycle, and LATCH rises once on the first trial in the cycle freed, only to run the
+       equalizer; that decision is dropped.
      - moving_error at every corner (CI).

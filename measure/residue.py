@@ -8,18 +8,17 @@ DAC_BITS = 10
 MID_CODE = 512
 
 # Cycles after the sampling edge
-# The first LATCH, one cycle after the sampling edge, only equalizes the comparator, so the first trial stands
+# The LATCH pulse one cycle after the sampling edge only equalizes the comparator, so the first trial stands
 # until cycle 2. The attenuation is read across the second trial's DAC step, with LATCH low at both instants.
 BEFORE_STEP = 1.95
 AFTER_STEP = 2.95
 # Each conversion's held value is read from the DAC and top plates while LATCH is low before its last
-# decision. The DAC never shows the first conversion's whole code, because it steps to the second
-# conversion's first trial as that last decision is read, so the code's LSB is read from the comparator's
-# output while it still holds that decision. The second code is read after its last bit has settled.
+# decision, which in the first conversion comes ahead of the chopper's crossing. Its code is read after
+# the last bit has settled and before the DAC moves again.
 HELD1_CYCLES = 10.95
-HELD2_CYCLES = 20.95
-DECISION1_CYCLES = 11.4
-CODE2_CYCLES = 21.8
+HELD2_CYCLES = 21.95
+CODE1_CYCLES = 12.4
+CODE2_CYCLES = 22.8
 
 
 def dac_code(data, at, threshold):
@@ -66,28 +65,16 @@ def held_value(code, residue, gain, reference):
     return (code - MID_CODE) * lsb_volts(reference) - residue / gain
 
 
-def first_code(data, trial, at, threshold):
-    """First conversion's code from its last trial and the comparator's last decision.
-
-    The logic keeps the LSB on trial when COMP_P is low, because it inverts the first conversion's decisions.
-    """
-    level = sample(data["time"], column(data, "v(xdut.comp_p)"), at)[0]
-    if abs(level - threshold) < 0.25 * threshold:
-        raise MeasurementError(f"COMP_P at {at:.4g} s is {level:.3f} V, neither 0 nor 1")
-    return trial if level < threshold else trial & ~1
-
-
 def conversions(data, edge, period, reference, threshold):
     """Both chopped conversions of the sample taken at one edge: codes, residues and held values."""
     gain = attenuation(data, edge, period, reference)
     phases = []
-    for held_cycles in (HELD1_CYCLES, HELD2_CYCLES):
+    for held_cycles, code_cycles in ((HELD1_CYCLES, CODE1_CYCLES), (HELD2_CYCLES, CODE2_CYCLES)):
         at = edge + held_cycles * period
         trial = dac_code(data, at, threshold)
         residue = top_difference(data, at)
-        phases.append({"trial": trial, "residue": residue, "held": held_value(trial, residue, gain, reference)})
-    phases[0]["code"] = first_code(data, phases[0]["trial"], edge + DECISION1_CYCLES * period, threshold)
-    phases[1]["code"] = dac_code(data, edge + CODE2_CYCLES * period, threshold)
+        phases.append({"code": dac_code(data, edge + code_cycles * period, threshold),
+                       "residue": residue, "held": held_value(trial, residue, gain, reference)})
     return gain, phases
 
 

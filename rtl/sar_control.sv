@@ -65,7 +65,7 @@ module sar_control (
         end
     end
 
-    // Track only in the two cycles before each sampling edge
+    // Track only in the cycle before each sampling edge
     // The bootstrap capacitors charge only while SAMPLE is low, so SAMPLE stays low under reset
     // and while idle. Otherwise the first sample after reset or after a long idle gets no boost.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,7 +78,7 @@ module sar_control (
         end else begin
             active <= next_active;
             count <= next_count;
-            sample_top <= next_active && next_count < 5'd2;
+            sample_top <= next_active && next_count == 5'd0;
             done <= active && count == LAST_CYCLE;
             if (active && count == LAST_CYCLE)
                 data <= {1'b0, code1} + {1'b0, trial};
@@ -91,11 +91,11 @@ module sar_control (
     assign comp_clean = (comp_p === 1'b1);
 
     // Falling-edge state
-    // The first LATCH after the sampling edge, in cycle 3, only runs the comparator's equalizer on the first
-    // trial's residue, and its decision is dropped. The top plates follow the input until the bottom plates
-    // leave it, so without that pulse the first decision would start from the preamp's excursion.
-    // In slow mode the bottom plates leave the input a cycle later, so that the first trial stands only half a
-    // cycle. The chopper's off switches leak across the top plates for as long as a trial stands.
+    // The LATCH pulse of cycle 2 only runs the comparator's equalizer on the first trial, and its decision is
+    // dropped. The top plates follow the input until the bottom plates leave it, so without that pulse the first
+    // decision would start from the preamp's excursion. In slow mode the bottom plates leave the input as that
+    // pulse falls, so that the first trial stands only half a cycle, because the chopper's off switches leak
+    // across the top plates for as long as a trial stands.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_half <= 1'b0;
@@ -104,15 +104,16 @@ module sar_control (
             trial <= FIRST_TRIAL;
             code1 <= 10'd0;
         end else begin
-            sample_half <= sample_top || (active && count == 5'd2 && !fast);
-            latch_enable <= active && count >= 5'd2 && count <= 5'd22;
-            chop_half <= active && count >= 5'd13;
+            sample_half <= sample_top || (active && count == 5'd1 && !fast);
+            latch_enable <= active && ((count >= 5'd1 && count <= 5'd11) || (count >= 5'd13 && count <= 5'd22));
+            chop_half <= active && count >= 5'd12;
 
-            if (active && count >= 5'd4 && count <= 5'd12) begin
-                trial[5'd13 - count] <= !comp_clean;
-                trial[5'd12 - count] <= 1'b1;
+            if (active && count >= 5'd3 && count <= 5'd12) begin
+                trial[5'd12 - count] <= !comp_clean;
+                if (count != 5'd12)
+                    trial[5'd11 - count] <= 1'b1;
             end else if (active && count == 5'd13) begin
-                code1 <= {trial[9:1], !comp_clean};
+                code1 <= trial;
                 trial <= FIRST_TRIAL;
             end else if (active && count >= 5'd14) begin
                 trial[5'd23 - count] <= comp_clean;

@@ -37,8 +37,8 @@ def conversion_starts(count, period):
 
 
 def sampling_edges(count, period):
-    """Times at which each SAMPLE_TOP fall crosses half the supply."""
-    return conversion_starts(count, period) + 2 * period + RISE / 2
+    """Times at which each SAMPLE_TOP fall crosses half the supply, one cycle into each conversion."""
+    return conversion_starts(count, period) + period + RISE / 2
 
 
 def converter_columns(words, period):
@@ -51,7 +51,7 @@ def converter_columns(words, period):
         "v(vdda)": np.full_like(time, VDD),
         "v(clk)": digital(time, [(t, t + period / 2) for t in np.arange(period, time[-1], period)]),
         "v(done)": digital(time, [(t, t + period) for t in done]),
-        "v(xdut.sample_top)": digital(time, [(t, t + 2 * period) for t in starts]),
+        "v(xdut.sample_top)": digital(time, [(t, t + period) for t in starts]),
     }
     columns.update(word_lines(time, done, words, period / 2))
     return columns
@@ -87,7 +87,6 @@ def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45, c
     segments = [(-np.inf, edges[0], FIRST_TRIAL)]
     following = list(edges[1:]) + [np.inf]
     words = []
-    decisions = []
     for edge, after, sample in zip(edges, following, samples):
         codes, trials, residues, finals = [], [], [], []
         for held, offset in ((sample["held1"], sample["offset1"]), (sample["held2"], sample["offset2"])):
@@ -101,19 +100,17 @@ def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45, c
         first_trial = -gain * sample["held1"]
         second_trial = first_trial + np.copysign(gain * reference / 2, sample["held1"] + sample["offset1"])
         for start, stop, value in ((0.5, 2.5, first_trial), (2.5, 10.5, second_trial), (10.5, 11.5, residues[0]),
-                                   (11.5, 20.5, BUSY_TOP + crossing), (20.5, 21.5, residues[1]),
-                                   (21.5, 22.0, finals[1])):
+                                   (11.5, 12.5, finals[0] + crossing), (12.5, 21.5, BUSY_TOP),
+                                   (21.5, 22.5, residues[1]), (22.5, 23.0, finals[1])):
             top[(time >= edge + start * period) & (time < edge + stop * period)] = value
         segments += [(edge, edge + 10.5 * period, BUSY_CODE),
                      (edge + 10.5 * period, edge + 11.5 * period, trials[0]),
-                     (edge + 11.5 * period, edge + 20.5 * period, BUSY_CODE),
-                     (edge + 20.5 * period, edge + 21.5 * period, trials[1]),
-                     (edge + 21.5 * period, edge + 22 * period, codes[1]),
-                     (edge + 22 * period, after, FIRST_TRIAL)]
-        if not codes[0] & 1:
-            decisions.append((edge + 11.05 * period, edge + 11.95 * period))
-    columns = {"v(xdut.x_core.topp)": vcm + top / 2, "v(xdut.x_core.topn)": vcm - top / 2,
-               "v(xdut.comp_p)": digital(time, decisions)}
+                     (edge + 11.5 * period, edge + 12.5 * period, codes[0]),
+                     (edge + 12.5 * period, edge + 21.5 * period, BUSY_CODE),
+                     (edge + 21.5 * period, edge + 22.5 * period, trials[1]),
+                     (edge + 22.5 * period, edge + 23 * period, codes[1]),
+                     (edge + 23 * period, after, FIRST_TRIAL)]
+    columns = {"v(xdut.x_core.topp)": vcm + top / 2, "v(xdut.x_core.topn)": vcm - top / 2}
     for bit in range(DAC_BITS):
         columns[f"v(xdut.dp{bit})"] = digital(time, [(on, off) for on, off, code in segments if code >> bit & 1])
     return columns, words

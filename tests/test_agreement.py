@@ -44,7 +44,7 @@ def agreement_run(delay=DELAY, path=1.1e-9, held_error=0.0, word_errors=(0, 0, 0
     columns["v(vinn_source)"] = 0.5 - source(time) / 2
 
     # Input path alone: the DAC at the first trial code from 12 ns after each edge and bit 8 from 16 ns
-    columns["v(path_sample_top)"] = digital(time, [(edge - 2 * PERIOD, edge - 1e-9) for edge in EDGES])
+    columns["v(path_sample_top)"] = digital(time, [(edge - PERIOD, edge - 1e-9) for edge in EDGES])
     difference = np.zeros_like(time)
     for edge in EDGES:
         held = float(source(edge - path))

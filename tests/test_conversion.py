@@ -19,7 +19,7 @@ def synthetic_run(words, differentials, vref_at_latch=(), bit_levels=None):
     time = columns["time"]
     starts = conversion_starts(len(words), PERIOD)
     done = starts + 24 * PERIOD
-    latch = [start + k * PERIOD for start in starts for k in list(range(3, 13)) + list(range(14, 24))]
+    latch = [start + k * PERIOD for start in starts for k in list(range(2, 13)) + list(range(14, 24))]
     columns["v(xdut.latch)"] = digital(time, [(t, t + PERIOD / 2) for t in latch])
     if bit_levels:
         for bit, level in bit_levels.items():
@@ -214,7 +214,7 @@ def test_converter_results_match_inputs():
     assert len(words) == 4
     assert [result["word"] for result in results] == [716, 1330, 1944]
     assert [result["ideal"] for result in results] == pytest.approx([716, 1330, 1944], abs=1e-6)
-    assert results[0]["edge"] == pytest.approx(PERIOD * 28 + RISE / 2, rel=1e-9)
+    assert results[0]["edge"] == pytest.approx(PERIOD * 27 + RISE / 2, rel=1e-9)
 
 
 def test_input_taken_one_aperture_before_the_edge():
@@ -224,7 +224,7 @@ def test_input_taken_one_aperture_before_the_edge():
     data["v(vinp_source)"] = 0.5 + differential / 2
     data["v(vinn_source)"] = 0.5 - differential / 2
     results, _, _ = converter_results(data, 1.0, warmup=1, aperture=10e-9)
-    edge = PERIOD * 28 + RISE / 2
+    edge = PERIOD * 27 + RISE / 2
     assert results[0]["ideal"] == pytest.approx(1023 + 1024 * (-0.2 + 2e5 * (edge - 10e-9)), abs=1e-6)
 
 

@@ -70,11 +70,11 @@ def test_fewer_words_than_the_bench_gives_fail(write_wrdata, tmp_path):
         moving.main([str(tmp_path), "--vref", "1.0", "--expect", "9"])
 
 
-def test_missing_comparator_output_fails(write_wrdata, tmp_path):
+def test_missing_top_plate_fails(write_wrdata, tmp_path):
     columns = moving_run()
-    del columns["v(xdut.comp_p)"]
+    del columns["v(xdut.x_core.topn)"]
     write_wrdata("moving.txt", columns)
-    with pytest.raises(MeasurementError, match="comp_p"):
+    with pytest.raises(MeasurementError, match="topn"):
         moving.main([str(tmp_path), "--vref", "1.0"])
 
 

@@ -28,8 +28,8 @@ rinput_path_p vinp_source path_vinp 1k
 rinput_path_n vinn_source path_vinn 1k
 rpath_ref vref_source path_vref 50
 ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
-vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
-vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-2*tclk} {tedge} {tedge} {2.5*tclk-tedge} {tsample})
+vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-tclk} {tedge} {tedge} {tclk-tedge} {tsample})
+vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-tclk} {tedge} {tedge} {1.5*tclk-tedge} {tsample})
 vpath_step_source path_step_source 0 pulse(0 {vdd} {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
 vpath_step_b_source path_step_b_source 0 pulse({vdd} 0 {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
 xpath_top path_sample_top path_top_source vddd 0 sg13g2_buf_4
@@ -44,9 +44,9 @@ xpath vdda 0 path_vinp path_vinn path_vref path_ibias rst_n path_sample_top path
 * Two samples at zero crossings and four sine samples
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
-+ v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(xdut.comp_p)
++ v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
 + v(path_sample_top) v(xpath.topp) v(xpath.topn)
-.tran 0.2n {first_edge+143.5*tclk}
+.tran 0.2n {first_edge+144.5*tclk}
 
 * The sine's settings, for the model's half of the comparison
 .csparam sine_frequency = {frequency}
@@ -63,6 +63,6 @@ echo "agreement: writing the waveforms"
 echo "sine_frequency_hz = $&sine_frequency"
 echo "sine_amplitude_v = $&sine_amplitude"
 echo "sine_zero_s = $&sine_zero"
-wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(xdut.comp_p) v(path_sample_top) v(xpath.topp) v(xpath.topn)
+wrdata agreement.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(path_sample_top) v(xpath.topp) v(xpath.topn)
 .endc
 .end

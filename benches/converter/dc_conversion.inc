@@ -26,7 +26,7 @@ xmode mode mode_source vddd 0 sg13g2_buf_1
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(xdut.latch) v(vinp_source) v(vinn_source) v(vref) v(ibias)
 + i(vdda) i(vref_source) i(vibias_sense)
-.tran 0.2n {first_edge+(95.5+24*warmups)*tclk} 0 {tmax}
+.tran 0.2n {first_edge+(96.5+24*warmups)*tclk} 0 {tmax}
 
 .control
 set wr_singlescale

@@ -15,8 +15,8 @@ xmode mode mode_source vddd 0 sg13g2_buf_1
 
 .save v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn)
-+ v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(xdut.comp_p)
-.tran 0.2n {first_edge+23.5*tclk}
++ v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
+.tran 0.2n {first_edge+24.5*tclk}
 
 .control
 set wr_singlescale
@@ -25,6 +25,6 @@ option numdgt=9
 echo "offset: transient of one sample"
 run
 echo "offset: writing the waveforms"
-wrdata offset.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(xdut.comp_p)
+wrdata offset.txt v(vdda) v(clk) v(done) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.sample_top) v(vinp_source) v(vinn_source) v(xdut.x_core.topp) v(xdut.x_core.topn) v(xdut.dp9) v(xdut.dp8) v(xdut.dp7) v(xdut.dp6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0)
 .endc
 .end

@@ -69,35 +69,35 @@ module tb_sar_control;
     endfunction
 
     // Sequence check of one sample, entered just after the rising edge of cycle first
-    // In slow mode SAMPLE stays high until the falling edge of cycle 3.
+    // LATCH in cycle 2 only equalizes the comparator. In slow mode SAMPLE stays high until it falls.
     int slow_samples = 0;
     task automatic check_sample(input int first, input bit check_word);
         bit slow = 0;
         for (int k = first; k < 24; k++) begin
             #(PERIOD / 4);
-            if (k == 2) begin
+            if (k == 1) begin
                 slow = (fast === 1'b0);
                 if (slow) slow_samples++;
             end
-            check(sample_top === (k < 2), $sformatf("cycle %0d high: sample_top %b", k, sample_top));
-            check(sample === (k <= 2 || (slow && k == 3)), $sformatf("cycle %0d high: sample %b", k, sample));
-            check(latch === (k >= 3), $sformatf("cycle %0d high: latch %b", k, latch));
-            check(chop === (k >= 14), $sformatf("cycle %0d high: chop %b", k, chop));
+            check(sample_top === (k < 1), $sformatf("cycle %0d high: sample_top %b", k, sample_top));
+            check(sample === (k <= 1 || (slow && k == 2)), $sformatf("cycle %0d high: sample %b", k, sample));
+            check(latch === ((k >= 2 && k <= 12) || (k >= 14 && k <= 23)), $sformatf("cycle %0d high: latch %b", k, latch));
+            check(chop === (k >= 13), $sformatf("cycle %0d high: chop %b", k, chop));
             check(done === (k == 0 && check_word), $sformatf("cycle %0d: done %b", k, done));
-            if (k <= 4 || k == 14)
+            if (k <= 3 || k == 14)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d high: dac_p %b", k, dac_p));
             #(PERIOD / 2);
-            check(sample_top === (k < 2), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
-            check(sample === (k < 2 || (slow && k == 2)), $sformatf("cycle %0d low: sample %b", k, sample));
+            check(sample_top === (k < 1), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
+            check(sample === (k < 1 || (slow && k == 1)), $sformatf("cycle %0d low: sample %b", k, sample));
             check(latch === 1'b0, $sformatf("cycle %0d low: latch %b", k, latch));
-            check(chop === (k >= 13), $sformatf("cycle %0d low: chop %b", k, chop));
-            if (k <= 3 || k == 13)
+            check(chop === (k >= 12), $sformatf("cycle %0d low: chop %b", k, chop));
+            if (k <= 2 || k == 13)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d low: dac_p %b", k, dac_p));
             #(PERIOD / 4);
         end
     endtask
 
-    task automatic wait_cycle2();
+    task automatic wait_sampling_edge();
         @(negedge sample_top);
         #0.01;
     endtask
@@ -107,8 +107,8 @@ module tb_sar_control;
         real ideal;
         vin_diff = vin;
         offset = vos;
-        wait_cycle2();
-        check_sample(2, 0);
+        wait_sampling_edge();
+        check_sample(1, 0);
         code1 = expected_code(vin - vos);
         code2 = expected_code(vin + vos);
         check(done === 1'b1, "done missing");
@@ -163,16 +163,16 @@ module tb_sar_control;
                 check(sample === 1'b1, "SAMPLE did not rise with SAMPLE_TOP");
                 @(negedge sample_top);
                 #0.01;
-                check($realtime - track_start > 1.99 * PERIOD && $realtime - track_start < 2.01 * PERIOD,
+                check($realtime - track_start > 0.99 * PERIOD && $realtime - track_start < 1.01 * PERIOD,
                       $sformatf("first sample tracked for %0.3f ns", $realtime - track_start - 0.01));
-                check_sample(2, 0);
+                check_sample(1, 0);
             end else begin
                 check_sample(0, 1);
             end
         end
         $display("sequence checked over six back-to-back samples");
 
-        // Slow mode tracks one cycle longer
+        // Slow mode tracks until the equalizing LATCH pulse falls
         mode = 0;
         for (int i = 0; i < 3; i++) check_sample(0, 1);
         check(slow_samples >= 2, $sformatf("only %0d slow samples checked", slow_samples));

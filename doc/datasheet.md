@@ -49,18 +49,18 @@ there. Keep the input within 90% of full scale where the offset matters.
 
 A conversion takes exactly 24 CLK cycles. You start it by holding START high at a rising CLK edge while the converter
 is idle. START passes two synchronizing flops, so the converter starts tracking two cycles later. If you hold START
-high, samples follow back to back at CLK/24. The input is tracked only in the two cycles before each sampling edge.
+high, samples follow back to back at CLK/24. The input is tracked only in the cycle before each sampling edge.
 In reset and while idle, SAMPLE stays low so that the bootstrap capacitors stay charged, and the first word after
 reset is as accurate as any later one.
 
 | Cycles | What happens |
 |---|---|
-| 0 to 2 | The input is tracked on the bottom plates |
-| 2 | SAMPLE_TOP falls, which is the sampling instant |
-| 2.5 in fast mode, 3.5 in slow mode | SAMPLE falls and the bottom plates leave the input for the first trial code |
-| 3 | LATCH rises once, only to run the comparator's equalizer as it falls, and that decision is dropped |
-| 4 to 13 | First conversion, one bit a cycle, latched on the rising CLK edge and taken on the falling edge |
-| 13.5 | The chopper crosses the comparator's inputs and the DAC returns to the first trial code |
+| 0 to 1 | The input is tracked on the bottom plates |
+| 1 | SAMPLE_TOP falls, which is the sampling instant |
+| 1.5 in fast mode, 2.5 in slow mode | SAMPLE falls and the bottom plates leave the input for the first trial code |
+| 2 | LATCH rises once, only to run the comparator's equalizer as it falls, and that decision is dropped |
+| 3 to 12 | First conversion, one bit a cycle, decided on the falling CLK edge |
+| 12.5 to 14 | The chopper crosses the comparator's inputs and the DAC returns to the first trial code |
 | 14 to 23 | Second conversion, with each decision inverted |
 | 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
 

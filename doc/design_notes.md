@@ -60,19 +60,21 @@ a -0.5 dBFS 1.2 MHz sine. The first trial then stood for only about 5 ns before 
 equalizer, which only a falling LATCH edge starts, had not run, so the preamp still carried the excursion. A word
 sampled a few LSB past mid-scale, moving away from it, kept an MSB trial that should have been dropped. The DC
 benches and the memory bench hold the input still, and the agreement bench judges no word near mid-scale, so none
-showed it. The `convert_moving` bench (eight words up to about 9 LSB past alternate zero crossings, each against
-the word that its own held charge gives) gave, on the schematic of 6230be1: 3.88 LSB at tt, 3.42 LSB at ss_cold and
-1.78 LSB at ff_hot, against 1.5. The logic now raises LATCH once in cycle 3 on the first trial, only to run the
-equalizer, drops that decision, and decides the first conversion in cycles 4 to 13. The idle cycle between the
-conversions goes, so the chopper's crossing and the second conversion's first trial come on the falling edge of
-cycle 13, right after a LATCH edge like every other trial, and the conversion still takes 24 cycles. The same bench
-then gave 0.46, 0.45 and 0.47 LSB. The DAC no longer shows the first conversion's whole code, so the benches read
-its LSB from COMP_P. That first form let the first trial stand 1.5 cycles in both modes, and at 100 kS/s and ff_hot
-the chopper's off switches, which leak across the top plates for as long as a trial stands, then took a code off
-either end of the range: slow_dc_error at ff_hot rose from 1.17 to 2.17 LSB and first_word_slow to 1.67 LSB (CI run
-of b2f88c0). In slow mode the bottom plates now leave the input a cycle later, at the falling edge of cycle 3, as
-the equalizer starts, so the first trial stands half a cycle as before, and `convert_slow` at ff_hot gave 1.17 LSB
-again.
+showed it. The `convert_moving` bench (eight fast words up to about 9 LSB past alternate zero crossings, each against
+the word that its own held charge gives) gave, on the schematic of 6230be1, 3.88 LSB at tt, 3.42 LSB at ss_cold and
+1.78 LSB at ff_hot, against 1.5. Each cycle map below keeps 24 cycles and adds a LATCH pulse on the first trial whose
+decision is dropped, so that the equalizer runs before the first decision:
+
+| Cycle map | convert_moving, tt, ss_cold, ff_hot | What else it did |
+|---|---|---|
+| Equalizing pulse in cycle 3, first conversion in cycles 4 to 13, no idle cycle before the second (b2f88c0) | 0.46, 0.45, 0.47 LSB (schematic) | The chopper crossed on the edge where the DAC stepped to the second conversion's first trial. On the extracted comparator at tt the second conversion's held charge then moved by 6.6 to 7.6 LSB whenever the first code's MSB was 0. The first trial stood 1.5 cycles, and at 100 kS/s and ff_hot the chopper's off switches, which leak across the top plates for as long as a trial stands, took a code off either end: slow_dc_error 2.17 LSB, first_word_slow 1.67 LSB (CI run of b2f88c0) |
+| The same with SAMPLE a cycle longer in slow mode (9de3b6a) | not rerun | convert_slow at ff_hot 1.17 LSB again; the crossing on the DAC's step stayed |
+| Tracking one cycle, equalizing pulse in cycle 2, both conversions in their old cycles, SAMPLE falling with the pulse in slow mode (kept) | «moving_final» | «kept_else» |
+
+The kept map crosses the chopper on the falling edge of cycle 12, while the top plates differ only by the residue,
+as before. The cycle of tracking that it gives up leaves 17.4 ns in fast mode, about nine times the aperture delay
+of 1.90 ns that the agreement bench measures at tt, and 417 ns in slow mode. The benches' first sampling edge and
+stop time, and the residue reader's instants, moved with it.
 
 ## Bootstrapped switch
 
