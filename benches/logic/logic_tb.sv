@@ -58,7 +58,11 @@ module logic_tb;
     bit  done_before = 0;
     bit  released = 0;
 
-    always @(negedge rst_n) reset_cycle = cycle;
+    // A reset pulse between two clock edges restarts the sequence, so it restarts the hang count too
+    always @(negedge rst_n) begin
+        reset_cycle = cycle;
+        waiting_cycles = 0;
+    end
     always @(posedge rst_n) released = 1;
     always @(mode) begin
         disturbed_cycle = cycle;

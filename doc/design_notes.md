@@ -394,6 +394,12 @@ dynamic gmin stepping, and the bench now prints VCM at the start and fails a run
 noise deck needed `.nodeset` on the delay chain's nodes for the same reason. The drawn cell's inner nets cannot be
 named in a `.nodeset` of the extracted run, because signoff renames them.
 
+**The logic bench's hang check missed a reset shorter than a cycle.** It counted cycles with START high since the
+last DONE and restarted only when it saw RST_N low at a rising edge, so a random reset pulse between two edges
+restarted the logic but not the count, and the 27 cycles from that reset to the next DONE were added to the cycles
+before it. With one cycle of tracking the random sequence first met that case (the CI run of 0172131, one failure).
+A falling RST_N now restarts the count.
+
 **The model's sine testbench counted a sampling instant at reset.** With SAMPLE_TOP reset to 0, its change from
 unknown to 0 at the start is a falling edge in Verilog, and the testbench paired two instants with the first word.
 It now counts falling edges only after RST_N has risen.
