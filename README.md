@@ -7,14 +7,17 @@ the clock rate differ between the modes.
 
 Each sample is taken on the bottom plates of a split-capacitor C-DAC through bootstrapped switches and converted
 twice. A chopper crosses the comparator's inputs for the second conversion and the logic inverts its decisions, so
-the output word, the sum of the two 10-bit codes, carries no comparator offset.
+the output word, the sum of the two 10-bit codes, carries no comparator offset. The comparator is a preamplifier
+with a StrongARM latch and an SR latch. An equalizer shorts the preamplifier's outputs for a few nanoseconds after
+each falling LATCH edge, so each decision starts from its own trial and not from the last one, and the logic raises
+LATCH once on the first trial, only to run the equalizer, before the first decision of each sample.
 
 ```
  VINP --[1k]--> bootstrap_switch --BUSP, GATEP--> cdac (P) --TOPP--+
                                                                    +--> comparator --OUTP/OUTN--> sar_control --> D[10:0], DONE
  VINN --[1k]--> bootstrap_switch --BUSN, GATEN--> cdac (N) --TOPN--+    chopper, preamp,             |
-                                                     ^   ^              StrongARM, SR latch          +--> SAMPLE_TOP, SAMPLE, LATCH,
- IBIAS ----> bias_bank --VBP-------------------------|---|------------> (tail bias)                       CHOP, FAST, DP[9:0], DN[9:0]
+                                                     ^   ^              equalizer, StrongARM,        +--> SAMPLE_TOP, SAMPLE, LATCH,
+ IBIAS ----> bias_bank --VBP-------------------------|---|------------> SR latch (tail bias)              CHOP, FAST, DP[9:0], DN[9:0]
  VREF  ----> bias_bank --VCM (precharged in reset)---+   +--VREF (10 pF on each side)
 ```
 
@@ -23,58 +26,54 @@ from the pin to each sampled bottom plate is bootstrapped.
 
 ## Results
 
-The rows below come from the run of `.ci/run` on a clean clone of commit b9a6a81, which ended SIGNOFF FAIL on
-`signoff/cluvik.toml`. Every spec row was met but the sine error's regression, which is on the pending list, and the
-planted latch_tail_gate fault gave no value, because a new VCM check in the comparator bench withheld its figure.
-2fbbd39 takes that check out, and its own `signoff run --only faults` and `signoff run signoff/comparator.toml` are
-given below. Every transistor row of the converter is judged on the schematic with each comparator net's
-extracted wiring lumped to ground, and the comparator's own row on its extracted layout. The SNDR rows come from the
-real-number model, whose parameters the model bench measures with short block decks at the same corner and mismatch
-sample.
+The rows below come from the run of `.ci/run` on a clean clone of commit 02fcf06, which ended SIGNOFF PASS on
+`signoff/cluvik.toml`, `signoff/comparator.toml` and `signoff/cluvik_drawn.toml`. Every
+transistor row of the converter is judged on the schematic with each comparator net's extracted wiring lumped to
+ground, the comparator's own row on its extracted layout, and trial_level_dc_error on the whole converter with the
+comparator's extracted netlist. The SNDR rows come from the real-number model, whose parameters the model bench
+measures with short block decks at the same corner and mismatch sample.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | Fast mode DC error, four inputs across 90% of full scale, a third of an LSB off code centres | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
-| Slow mode DC error, the same inputs | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
-| Fast-mode sine at 1.125 MHz against the ideal at the effective sampling instant | at most 1.5 LSB | 1.64 LSB, missed | tt | schematic |
-| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | within +-2 LSB | -0.70 to +0.83 LSB | tt | schematic |
-| Comparator decision time at 1 mV, fast bias | at most 3 ns | 2.19 ns (0 C), 1.50 ns (70 C) | ss_cold | extracted layout |
-| Slow-mode analog power, VDDA and VREF, 100 kS/s | at most 15 uW (stretch 8) | 7.30 uW | tt | schematic |
-| Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 131.2 uW | tt | schematic |
+| Slow mode DC error, the same inputs | at most 1.5 LSB | 0.67 LSB (tt, ss_cold), 1.17 LSB (ff_hot) | tt, ss_cold, ff_hot | schematic |
+| First word after RST_N rises, fast and slow, DC input near -0.9 of full scale (the project's own rows) | at most 1.5 LSB | 0.33 LSB fast; 0.33 LSB slow (tt, ss_cold), 1.17 LSB slow (ff_hot) | tt, ss_cold, ff_hot | schematic |
+| Fast-mode sine at 1.125 MHz against the ideal at the effective sampling instant, four samples | at most 1.5 LSB | 0.65 LSB | tt | schematic |
+| Fast-mode words of a moving input up to 9 LSB past mid-scale at a 1.2 MHz sine's slope, against their own held charge (the project's own row) | at most 1.5 LSB | 0.45 LSB (tt), 0.65 LSB (ss_cold), 0.45 LSB (ff_hot) | tt, ss_cold, ff_hot | schematic |
+| Fast-mode DC inputs beside the second trial level (the project's own row) | at most 1.5 LSB | 0.83 LSB (tt), 0.67 LSB (ss_cold), 1.33 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator |
+| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | within +-2 LSB | -0.76 to +0.71 LSB | tt | schematic |
+| Comparator decision time at 1 mV, fast bias | at most 3 ns | 2.24 ns (0 C), 1.56 ns (70 C) | ss_cold | extracted layout |
+| Slow-mode analog power, VDDA and VREF, 100 kS/s | at most 15 uW (stretch 8) | 7.64 uW | tt | schematic |
+| Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 138.8 uW | tt | schematic |
 | Third fast word after a slow-to-fast change against the settled word | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot | schematic |
 | Settled fast word against the ideal word (the project's own row) | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
-| Fast-mode SNDR at 1.199 MHz, -0.5 dBFS, worst of 8 mismatch samples | at least 55 dB | 60.6 dB | tt | model |
-| Slow-mode SNDR at 49.98 kHz, worst of 8 mismatch samples (stretch) | at least 59 dB | 60.8 dB | tt | model |
-| Model with its noise off against the transistors, four sine samples | at most 1 LSB | 1.0 LSB | tt | model and schematic |
-| Failed checks of the logic bench (2077 words, random MODE, START and RST_N) | 0 | 0 | none | Icarus |
-| Unknown outputs after reset (15930 checks) | 0 | 0 | none | Icarus |
-| Worst setup slack, slow corner, 5% derate, routed | at least 0 | 2.98 ns | flow's slow corner | OpenROAD |
-| Worst hold slack, fast corner, 5% derate, routed | at least 0 | 0.117 ns | flow's fast corner | OpenROAD |
+| Fast-mode SNDR at 1.199 MHz, -0.5 dBFS, worst of 8 mismatch samples | at least 55 dB | 61.0 dB | tt | model |
+| Slow-mode SNDR at 49.98 kHz, worst of 8 mismatch samples (stretch) | at least 59 dB | 61.0 dB | tt | model |
+| Model with its noise off against the transistors, four sine samples | at most 1 LSB | 0 LSB | tt | model and schematic |
+| Failed checks of the logic bench (2082 words, random MODE, START and RST_N) | 0 | 0 | none | Icarus |
+| Unknown outputs after reset (15894 checks) | 0 | 0 | none | Icarus |
+| Worst setup slack, slow corner, 5% derate, routed | at least 0 | 3.04 ns | flow's slow corner | OpenROAD |
+| Worst hold slack, fast corner, 5% derate, routed | at least 0 | 0.125 ns | flow's fast corner | OpenROAD |
 | Routing and antenna violations | 0 | 0 | none | OpenROAD |
 
-On the comparator's schematic the decision takes 1.99 ns at 0 C and 1.24 ns at 70 C at ss_cold.
-
-The sine error is a regression. It was 1.13 LSB before the sixth comparator layout and the front end's stress changes
-were merged. The transistors' four words lie -0.63, +0.93, -1.02 and +1.64 LSB from the ideal, an error that grows
-with the distance from mid-scale, like a gain about 0.3% high, which the DC rows do not show. The model with its noise
-off lies within 1.0 LSB of the transistors and within 0.65 LSB of the ideal. The cause is not yet isolated, and the
-row is on the pending list.
+The moving-input row judges each word against the word that its own held charge gives, so it leaves out the
+sampling, which the sine row judges, and holds the first decision after sampling. That decision starts from an
+equalized preamplifier, because the logic's LATCH pulse in cycle 2 only runs the equalizer on the first trial.
 
 The offset row is the held charge alone: the DAC's trial code and the top-plate residue before each conversion's
-last decision, averaged over both phases, so it is continuous and leaves out each phase's comparator decisions. The
-words carry those decisions, and the offset that you see in the words is larger. Over the same 30 samples in the CI
-run of 269df43 (one input 0.3 LSB above zero, words judged in half-LSB steps), the words' own offset has a mean of
-+0.22 LSB and a sigma of 0.53 LSB, so mean +-3 sigma spans -1.38 to +1.82 LSB, within the 2 LSB limit. Each
-conversion's code alone is off by up to 4.8 LSB, which the chopper cancels in the word. Budget the words' figure, not
-the held charge's, when you budget the offset.
+last decision, averaged over both phases, so it is continuous and leaves out each phase's comparator decisions. Over
+the 30 samples its mean is -0.02 LSB and its sigma 0.25 LSB. The words carry those decisions, and the offset that you
+see in the words is larger. Over the same samples (one input 0.3 LSB above zero, words judged in half-LSB steps),
+the words' own offset has a mean of -0.03 LSB and a sigma of 0.31 LSB, so mean +-3 sigma spans -0.98 to +0.91 LSB.
+Budget the words' figure, not the held charge's, when you budget the offset.
 
-Power counts VDDA and VREF over whole samples after the warm-up. The IBIAS pin hands 0.75 uW (fast) and 0.89 uW
-(slow) to the bench's sink at tt, which is printed apart because VDDA already carries that current. Across the
-corners the fast mode draws 112.4 uW at ss_cold to 151.0 uW at ff_hot, and the slow mode 6.38 to 8.70 uW. The
-stronger chopper drive of the sixth comparator layout raised the fast-mode power from 116.3 to 131.2 uW at tt.
+Power counts VDDA and VREF over whole samples from the first DONE. The IBIAS pin hands 0.89 uW (slow) and 0.75 uW
+(fast) to the bench's sink at tt, which is printed apart because VDDA already carries that current. Across the
+corners the fast mode draws 118.4 uW at ss_cold to 160.9 uW at ff_hot, and the slow mode 6.65 to 9.15 uW.
 
 `doc/datasheet.md` is the user guide: pins, operating conditions, the sequence, the mode change, start-up and the
-electrical characteristics over the corners, with the model's spectra, DNL and INL.
+electrical characteristics over the corners, with the model's spectra, DNL and INL. `doc/design_notes.md` keeps each
+design failure with its cause and fix, and `doc/design_review.rst` the review's findings with their present results.
 
 ## Set-up
 
@@ -97,7 +96,8 @@ Pass the tests (the measurement code's own tests, then `signoff run` on each con
 ## Block figures
 
 These come from single-bench runs of `signoff sim` on the schematic, with each comparator net's extracted wiring
-lumped to ground. Each table names the commit whose circuits it ran.
+lumped to ground, unless a figure says otherwise. Each names the commit whose circuits it ran. No circuit has changed
+since 269df43; the commits after it changed the logic and the benches.
 
 Input path, `input_path` bench, circuits of 56b16ca:
 
@@ -117,42 +117,49 @@ is 0.985 to 0.990 LSB. At ss_cold and the crossings (`make crossings` on 097fa40
 0.009 LSB and the steps within 0.982 to 0.997 LSB. Bit 9 is 0.69 to 0.76 LSB short, with the lower bits in
 proportion, which is the gain error of the 0.5 fF estimates from GATE and from BUS to TOP.
 
-Comparator, `comparator` bench, circuits of 88bfd58 (schematic):
+Comparator, circuits of b2f88c0:
 
-| Figure | tt | ss_cold, 0 C | ss_cold, 70 C | ff_hot |
-|---|---|---|---|---|
-| Decision time at 1 mV, fast bias, VCM +-100 mV (ns) | 0.52 | 1.99 | 1.24 | 0.28 |
+| Figure | tt | ss_cold, 0 C | ss_cold, 70 C | ff_hot, 0 C | ff_hot, 70 C |
+|---|---|---|---|---|---|
+| Decision time at 1 mV, fast bias, VCM +-100 mV, schematic, `comparator` (ns) | 0.54 (0 C), 0.50 (70 C) | 2.08 | 1.31 | 0.30 | 0.29 |
+| Threshold shift after a decision 256 LSB the other way, extracted, `memory` on 269df43 (LSB) | -0.016 | +0.016 | -0.016 | | -0.047 |
 
-The comparator remembers its last decision. After a decision 5 mV the other way, its threshold at tt moves by
-about 0.15 mV at its pins (`decision_sweep` on 56e1503), about 0.13 LSB.
+The `memory` bench bisects the comparator's threshold on a small residue right after a decision about 290 mV the
+other way at the top plates, with the drawn cell's extracted netlist, and you run it with `make memory`. It takes
+about 12 CPU minutes a corner, so CI does not run it and no row holds it (the pending list says so).
 
 The `comparator_noise` bench estimates the noise per decision from .noise, because ngspice has no periodic noise
-analysis. Referred to the input pins through the attenuation that it measures on the C-DAC (0.583 fast, 0.588 slow),
-it gives 0.314 mV rms in fast mode and 0.233 mV rms in slow mode at tt (run on 097fa40), against 0.4 and 0.3 mV.
+analysis. Referred to the input pins through the attenuation that it measures on the C-DAC (0.580 fast, 0.585 slow),
+it gives 0.246 mV rms in fast mode and 0.218 mV rms in slow mode at tt (circuits of 269df43), against 0.4 and 0.3 mV.
+The comparator's input capacitance is about 100 fF in fast mode and 90 fF in slow mode.
 
 Bias bank, `bias` bench from power-up with no initial condition: VCM is within 1% of its final value when RST_N
 rises 200 ns after the supplies, at -0.62% to +0.29% over tt, ss_cold, ff_hot and the crossings, and within 1% by
 187 to 273 ns after the start of the supply ramp (runs on cc58f45 and 097fa40). VBP settles within 1% in 138 to 159
 ns after a change to fast mode and 26 to 35 ns after a change to slow mode.
 
-Switch leakage, `switches` bench at ff_hot with 0.5 V across (run on 1b7421f): the top-plate reset pair leaks
-180.8 pA and each chopper switch pin draws 156.8 pA, against the plan's 20 pA. The slow DC row at ff_hot, where it
-would show, is met. Both stay open on the pending list.
+Switch leakage, `switches` bench at ff_hot with 0.5 V across (circuits of 269df43): the top-plate reset pair leaks
+180.8 pA and each chopper switch pin draws 1379 pA, against the plan's 20 pA. The chopper's NMOS switches are eight
+times as wide as before, so that the preamp's gates follow a DAC step at ss_cold. Both stay open on the pending list.
 
 The comparator is drawn in Magic by `layout/comparator.tcl` (`make layout`) in three sections, the chopper with its
-drivers, the preamp, and the StrongARM with the output latch, each with its own wiring channel.
-`signoff/comparator.toml` judges it on its own extracted netlist, and on 2fbbd39 it ended SIGNOFF PASS: DRC shows no error, LVS matches, the
-decision takes 2.19 ns at 0 C and 1.50 ns at 70 C at ss_cold against 3 ns, and the cell covers 8,300 um2. The converter's benches simulate
-the comparator's schematic with each net's extracted wiring lumped to ground. One `convert_fast` run at tt on the
-extracted netlist gave 1.17 LSB against 0.67 LSB and took about a third longer, which the pending list records.
+drivers, the preamp with its equalizer and delay chain, and the StrongARM with the output latch, each with its own
+wiring channel. `signoff/comparator.toml` judges it on its own extracted netlist, and in the CI run of 02fcf06 it
+ended SIGNOFF PASS: DRC shows no error, LVS matches, the decision takes 2.24 ns at 0 C and 1.56 ns at 70 C at
+ss_cold against 3 ns, and the cell covers 8,682 um2. The converter's locked rows simulate the comparator's schematic
+with each net's extracted wiring lumped to ground. `signoff/cluvik_drawn.toml` runs the whole converter on the
+extracted netlist for the DC inputs beside the second trial level (trial_level_dc_error), and `make moving-drawn`
+runs the moving-input bench on it as a record: on the circuits and logic of 0172131 it gave 0.37 LSB at tt, with both
+phases' held charge within 1.02 LSB of each other.
 
 ![Comparator layout](doc/plots/comparator_layout.png)
 
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. The run below used
-the circuits of 097fa40, with the switch bench on 1b7421f and the device voltages from the input-path runs on the
-circuits of 56b16ca, before the bench checked its VCM. ss_cold is ss at 1.08 V and 0 C.
+the circuits of 097fa40, before the comparator's equalizer and wider chopper, with the switch bench on 1b7421f and
+the device voltages from the input-path runs on the circuits of 56b16ca, before the bench checked its VCM. ss_cold
+is ss at 1.08 V and 0 C.
 
 | Crossing | Path R_on (ohm), spread | Largest device voltage (V) | Comparator decision, 0 and 70 C (ns) | Reset and chopper leakage (pA) | VCM at release |
 |---|---|---|---|---|---|
@@ -166,12 +173,12 @@ circuits of 56b16ca, before the bench checked its VCM. ss_cold is ss at 1.08 V a
 The C-DAC bench gives the same picture at every crossing: 511 to 512 within 0.009 LSB and bit 9 0.69 to 0.76 LSB
 short. The comparator ran at 0 and 70 C at every crossing. Every miss is on the pending list: leakage over 20 pA,
 device voltages over 1.32 V, and the input-path bench's VCM, which leaves its band at two crossings, so that their
-device voltages are not given.
+device voltages are not given. The comparator and switch columns are not yet rerun on the present circuits.
 
 ## Further records
 
-Mode changes, `make mode-cases` at tt on the circuits of 74f4f31, DC input a third of an LSB above the centre of
-code 665:
+Mode changes, `make mode-cases` at tt on the circuits of 74f4f31, before the equalizer and the present cycle map, DC
+input a third of an LSB above the centre of code 665:
 
 | Case | Word under way | Third word against settled | Settled word against ideal |
 |---|---|---|---|
@@ -185,12 +192,11 @@ The sine at ss_cold, `make sine-ss-cold` on the circuits of 74f4f31, fails the b
 converter's aperture delay is 3.00 ns and the input path alone gives 3.25 ns, 0.26 ns apart against 0.2 ns. Taken
 with the converter's own delay, the four words lie within 0.79 LSB of the ideal.
 
-
 `make records` runs the model at tt on two mismatch samples with its spectra and a code-density record of 65536
 samples, and the comparator's decision time against input at tt and at ss_cold at 0 and 70 C. `make plots` draws the
-datasheet's plots from them. On commit b9a6a81 the model gave an SNDR of 62.1 to 63.3 dB (fast) and 62.4 to 64.0 dB
-(slow), DNL from -0.20 to +0.18 LSB and INL from -0.25 to +0.28 LSB over the two samples, with eight codes left out
-at each end of the code density.
+datasheet's plots from them. On the circuits and logic of 0172131 the model gave an SNDR of 62.3 to 62.6 dB (fast)
+and 62.4 to 62.6 dB (slow), DNL from -0.23 to +0.15 LSB and INL from -0.25 to +0.26 LSB over the two samples, with
+eight codes left out at each end of the code density.
 
 ## Benches
 
@@ -201,17 +207,20 @@ operating point is the trivial all-zero one and every flop and latch starts from
 reset leave. RST_N rises 200 ns after the reference, and no converter bench sets an initial condition. A `post`
 script in `measure/` turns the waveforms into figures.
 
-| Bench | What it runs | Rows | CPU per run |
+| Bench | What it runs | Rows | Wall time per run in CI |
 |---|---|---|---|
-| convert_fast | one warm-up, then DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode | fast_dc_error, power_fast | 584 to 636 s |
-| convert_slow | the same inputs in slow mode | slow_dc_error, power_slow | 561 to 636 s |
-| agreement | one warm-up, two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone; then the model's block decks and the model on the same four samples | sine_error, model_agreement | 1616 s |
-| offset | one sample 0.3 LSB above zero straight after reset, with mismatch | offset | 91 to 164 s a sample, 30 samples |
-| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 627 to 683 s |
-| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 30 to 35 s |
-| model | the model's block decks (comparator thresholds and delay, input path, .noise, C-DAC capacitors), then 4096 samples in each mode | sndr_fast, sndr_slow_stretch | 201 to 223 s a sample, 8 samples |
-| logic | the logic bench and the reset test in Icarus | logic_bench, logic_reset | 4 s |
-| flow | sar_control through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack, hold_slack, route_violations | 136 s |
+| convert_fast | DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode, the first straight after reset | fast_dc_error, first_word_fast, power_fast | 283 to 302 s |
+| convert_slow | the same inputs in slow mode | slow_dc_error, first_word_slow, power_slow | 287 to 321 s |
+| convert_moving | eight fast words of a sine just above half the sample rate, each up to about 9 LSB past alternate zero crossings | moving_error | 542 to 562 s |
+| convert_trial_level | in `signoff/cluvik_drawn.toml`, with the comparator's extracted netlist: fast DC inputs beside the second trial level, 250 to 256 LSB from the MSB trial | trial_level_dc_error | 428 to 462 s |
+| agreement | two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone; then the model's block decks and the model on the same four samples | sine_error, model_agreement | 890 s |
+| offset | one sample 0.3 LSB above zero straight after reset, with mismatch | offset | 81 to 94 s a sample, 30 samples |
+| mode_change | one slow sample, MODE and CLK to fast one cycle before its DONE, six fast samples | mode_change, mode_change_settled | 464 to 494 s |
+| comparator | comparator and bias bank at fast bias, 1 mV held on 640 fF at VCM +- 100 mV | decision_time | 32 to 34 s |
+| model | the model's block decks (comparator thresholds and delay, input path, .noise, C-DAC capacitors), then 4096 samples in each mode | sndr_fast, sndr_slow_stretch | 74 to 82 s a sample, 8 samples |
+| logic | the logic bench and the reset test in Icarus | logic_bench, logic_reset | a few seconds |
+| flow | sar_control through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack, hold_slack, route_violations | 77 s |
+| memory | in `signoff/comparator.toml`, the extracted comparator's threshold after a decision 256 LSB the other way, by bisection; `make memory` | none | about 12 CPU minutes a corner |
 | comparator_noise | .noise of the comparator at its balance point in both modes, and the attenuation on the C-DAC | none | about 30 s |
 | bias | bias bank from power-up, then FAST both ways | none | about 20 s |
 | cdac | both DAC halves with their input path, each code's threshold residue and the range of X | none | about 300 s |
@@ -221,13 +230,10 @@ script in `measure/` turns the waveforms into figures.
 | model_records | the model with spectra and a 65536-sample code-density record, run by `make records` | none | about 200 s |
 | fast_to_slow, mid_conversion, while_tracking | further mode changes, run by `make mode-cases` | none | 300 to 700 s |
 
-The CPU times are the wall times of the single-thread runs in the CI run of b9a6a81, eight at a time on eight cores.
-Times from different runs compare poorly, because the same four offset samples took 94 to 114 s each in one run on
-this machine and 65 to 72 s in another.
-The spec runs add up to 211 minutes and the planted faults' runs to 29, of which msb_unit_length reruns
-the model bench's eight samples. `/usr/bin/time` gave 216 CPU minutes (user and system) for the whole of
-`.ci/run`, against the budget of 150. Block runs outside CI shared the machine for about the first half of that
-run, so these times are high, and the budget stays on the pending list.
+The wall times are those of the single-thread runs in the CI run of 02fcf06, eight at a time on eight cores. The
+converter runs on the comparator's extracted netlist take about 1.5 times as long as the same length of run on the
+schematic. `/usr/bin/time` gave 191 CPU minutes (user and system) and 38.5 minutes of wall time for the whole of
+`.ci/run`, against the budget of 180 CPU minutes, so the budget stays on the pending list.
 
 `signoff run` leaves out the benches that no row uses. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.
@@ -252,6 +258,7 @@ run, so these times are high, and the budget stays on the pending list.
 
 ## Open items
 
-`signoff/pending` lists what is not met, with its figure: the sine error's regression to 1.64 LSB, the converter's
-runs on the comparator's extracted netlist, the leakage of the reset and chopper switches at ff_hot, device voltages
-over 1.32 V on switching edges at ff_hot, the input-path bench's VCM at two crossings, and the CI run's CPU time.
+`signoff/pending` lists what is not met, with its figure: the leakage of the reset and chopper switches at ff_hot,
+device voltages over 1.32 V on switching edges at ff_hot, the converter's locked rows still judged on the
+comparator's schematic rather than its extracted netlist, the input-path bench's VCM at two crossings, the memory
+bench outside CI, and the CI run's CPU time.

@@ -65,7 +65,7 @@ reset is as accurate as any later one.
 | 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
 
 D stays valid from DONE until the next DONE. The effective sampling instant lies before the SAMPLE_TOP edge by the
-aperture delay, which the agreement bench measures at 1.90 ns at tt (schematic, CI run of b9a6a81).
+aperture delay, which the agreement bench measures at 1.90 ns at tt (schematic, CI run of 02fcf06).
 
 ## Mode change
 
@@ -88,52 +88,56 @@ best-case passives). Where a figure is given at one corner, the other columns ar
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
-| DC error, slow mode, the same inputs | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of b9a6a81, all corners |
-| Error on a 1.125 MHz sine, four samples | | 1.64 LSB | | 1.5 LSB, missed | schematic, CI run of b9a6a81 |
-| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | -0.70 LSB | 0.06 LSB (mean) | 0.83 LSB | +-2 LSB | schematic, CI run of b9a6a81 |
-| Offset of the output words, one input 0.3 LSB above zero, mean +-3 sigma of 30 mismatch samples | -1.38 LSB | 0.22 LSB (mean) | 1.82 LSB | | schematic, offset bench in the CI run of 269df43 |
-| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 60.6 dB | | 63.3 dB | at least 55 dB | model, CI run of b9a6a81 |
-| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 60.8 dB | | 64.0 dB | at least 59 dB (stretch) | model, CI run of b9a6a81 |
-| SFDR, fast mode, 8 mismatch samples | 69.4 dB | | 76.6 dB | | model, CI run of b9a6a81 |
-| DNL, mismatch samples 1 and 2 | -0.20 LSB | | 0.18 LSB | | model, records of b9a6a81 |
-| INL, mismatch samples 1 and 2 | -0.25 LSB | | 0.28 LSB | | model, records of b9a6a81 |
-| Model against transistors, four sine samples | | 1.0 LSB | | 1 LSB | model and schematic, CI run of b9a6a81 |
-| Analog power, slow mode, 100 kS/s | 6.38 uW | 7.30 uW | 8.70 uW | 15 uW (8 stretch) at tt | schematic, CI run of b9a6a81 |
-| Analog power, fast mode, 2.4 MS/s | 112.4 uW | 131.2 uW | 151.0 uW | 400 uW at tt | schematic, CI run of b9a6a81 |
-| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of b9a6a81 |
-| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of b9a6a81, all corners |
-| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, schematic | 1.24 ns (ss_cold, 70 C) | 0.52 ns | 1.99 ns (ss_cold, 0 C) | | schematic, CI run of b9a6a81 (tt: circuits of 88bfd58) |
-| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, extracted | 1.50 ns (ss_cold, 70 C) | | 2.19 ns (ss_cold, 0 C) | 3 ns at ss_cold | extracted layout, `signoff run signoff/comparator.toml` on 2fbbd39 |
-| Comparator noise per decision, at the comparator's pins | | 0.18 mV fast, 0.14 mV slow | | | estimate from .noise, model bench, CI run of b9a6a81 |
-| Comparator noise per decision, referred to the input pins | | 0.31 mV fast, 0.23 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, commit 097fa40 |
-| Aperture delay | | 1.90 ns | | | schematic, CI run of b9a6a81 |
-| Sampled capacitance on each side | | 0.61 pF | | | schematic, model bench, CI run of b9a6a81 |
+| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
+| DC error, slow mode, the same inputs | | 0.67 LSB | 1.17 LSB (ff_hot) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
+| Error of the first word after RST_N rises, fast and slow | | 0.33 LSB | 1.17 LSB (slow, ff_hot) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
+| Error on a 1.125 MHz sine, four samples | | 0.65 LSB | | 1.5 LSB | schematic, CI run of 02fcf06 |
+| Error of fast words up to 9 LSB past mid-scale on a moving input, against their held charge | | 0.45 LSB | 0.65 LSB (ss_cold) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
+| DC error beside the second trial level, fast mode | | 0.83 LSB | 1.33 LSB (ff_hot) | 1.5 LSB | extracted comparator, CI run of 02fcf06, all corners |
+| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | -0.76 LSB | -0.02 LSB (mean) | 0.71 LSB | +-2 LSB | schematic, CI run of 02fcf06 |
+| Offset of the output words, one input 0.3 LSB above zero, mean +-3 sigma of 30 mismatch samples | -0.98 LSB | -0.03 LSB (mean) | 0.91 LSB | | schematic, offset bench in the CI run of 02fcf06 |
+| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 63.9 dB | at least 55 dB | model, CI run of 02fcf06 |
+| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 64.1 dB | at least 59 dB (stretch) | model, CI run of 02fcf06 |
+| SFDR, fast mode, mismatch samples 1 and 2 | 76.7 dB | | 76.9 dB | | model, records of 0172131 |
+| DNL, mismatch samples 1 and 2 | -0.23 LSB | | 0.15 LSB | | model, records of 0172131 |
+| INL, mismatch samples 1 and 2 | -0.25 LSB | | 0.26 LSB | | model, records of 0172131 |
+| Model against transistors, four sine samples | | 0 LSB | | 1 LSB | model and schematic, CI run of 02fcf06 |
+| Analog power, slow mode, 100 kS/s | 6.65 uW | 7.64 uW | 9.15 uW | 15 uW (8 stretch) at tt | schematic, CI run of 02fcf06 |
+| Analog power, fast mode, 2.4 MS/s | 118.4 uW | 138.8 uW | 160.9 uW | 400 uW at tt | schematic, CI run of 02fcf06 |
+| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of 02fcf06 |
+| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of 02fcf06, all corners |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, schematic | 0.29 ns (ff_hot, 70 C) | 0.54 ns (0 C), 0.50 ns (70 C) | 2.08 ns (ss_cold, 0 C) | | schematic, `comparator` bench on the circuits of b2f88c0 |
+| Comparator decision time at 1 mV, fast bias, VCM +-100 mV, extracted | 1.56 ns (ss_cold, 70 C) | | 2.24 ns (ss_cold, 0 C) | 3 ns at ss_cold | extracted layout, CI run of 02fcf06 |
+| Comparator threshold shift after a decision 256 LSB the other way, extracted | -0.047 LSB (ff_hot) | -0.016 LSB | 0.016 LSB (ss_cold, 0 C) | | `memory` bench on the circuits of 269df43 |
+| Comparator noise per decision, at the comparator's pins | | 0.14 mV fast, 0.13 mV slow | | | estimate from .noise, model bench, CI run of 02fcf06 |
+| Comparator noise per decision, referred to the input pins | | 0.246 mV fast, 0.218 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, circuits of 269df43 |
+| Aperture delay | | 1.90 ns | | | schematic, CI run of 02fcf06 |
+| Sampled capacitance on each side | | 0.61 pF | | | schematic, model bench, CI run of 02fcf06 |
 | Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.7 to 147.6 ohm | 185.7 ohm | 300 ohm, +-10% | schematic, input_path bench, circuits of 56b16ca |
-| VREF deviation at a LATCH edge | | 0.23 mV | 1.39 mV | | schematic, CI run of b9a6a81 |
+| VREF deviation at a LATCH edge | | 0.21 mV | 1.41 mV (ss_cold) | | schematic, CI run of 02fcf06 |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an
 estimate from .noise of the comparator held at its balance point. The model adds that noise to every decision, with
 kT/C on each top plate, and its SNDR rows rest on that estimate.
 
 The comparator is drawn, and its extracted layout meets the 3 ns decision time at ss_cold. The converter's figures
-above come from the comparator's schematic with each net's extracted wiring lumped to ground. The sine error is
-missed, and the README says what is known of it.
+above come from the comparator's schematic with each net's extracted wiring lumped to ground, except the DC error
+beside the second trial level, which comes from the whole converter with the comparator's extracted netlist.
 
 ## Logic
 
 | Figure | Result | Source and run |
 |---|---|---|
-| Failed checks of the logic bench, 2077 words with random MODE, START and RST_N | 0 | Icarus, CI run of b9a6a81 |
-| Unknown outputs after reset, comparator outputs x and then z, 15930 checks | 0 | Icarus, CI run of b9a6a81 |
-| Worst setup slack, slow corner, 5% derate, routed | 2.98 ns | OpenROAD flow, CI run of b9a6a81 |
-| Worst hold slack, fast corner, 5% derate, routed | 0.117 ns | OpenROAD flow, CI run of b9a6a81 |
-| Routing and antenna violations | 0 | OpenROAD flow, CI run of b9a6a81 |
-| Standard cells, core area | 430, 12260 um2 | OpenROAD flow, CI run of b9a6a81 |
+| Failed checks of the logic bench, 2082 words with random MODE, START and RST_N | 0 | Icarus, CI run of 02fcf06 |
+| Unknown outputs after reset, comparator outputs x and then z, 15894 checks | 0 | Icarus, CI run of 02fcf06 |
+| Worst setup slack, slow corner, 5% derate, routed | 3.04 ns | OpenROAD flow, CI run of 02fcf06 |
+| Worst hold slack, fast corner, 5% derate, routed | 0.125 ns | OpenROAD flow, CI run of 02fcf06 |
+| Routing and antenna violations | 0 | OpenROAD flow, CI run of 02fcf06 |
+| Standard cells, core area | 429, 12260 um2 | OpenROAD flow, CI run of 02fcf06 |
 
 ## Plots
 
-The model's plots come from `make records` and `make plots` on commit b9a6a81. The spectra are of mismatch sample 1,
+The model's plots come from `make records` and `make plots` on the circuits and logic of 0172131. The spectra are of mismatch sample 1,
 with 4096 samples and the comparator noise and kT/C on.
 
 ![Fast-mode spectrum](plots/spectrum_fast.png)

@@ -69,7 +69,7 @@ decision is dropped, so that the equalizer runs before the first decision:
 |---|---|---|
 | Equalizing pulse in cycle 3, first conversion in cycles 4 to 13, no idle cycle before the second (b2f88c0) | 0.46, 0.45, 0.47 LSB (schematic) | The chopper crossed on the edge where the DAC stepped to the second conversion's first trial. On the extracted comparator at tt the second conversion's held charge then moved by 6.6 to 7.6 LSB whenever the first code's MSB was 0. The first trial stood 1.5 cycles, and at 100 kS/s and ff_hot the chopper's off switches, which leak across the top plates for as long as a trial stands, took a code off either end: slow_dc_error 2.17 LSB, first_word_slow 1.67 LSB (CI run of b2f88c0) |
 | The same with SAMPLE a cycle longer in slow mode (9de3b6a) | not rerun | convert_slow at ff_hot 1.17 LSB again; the crossing on the DAC's step stayed |
-| Tracking one cycle, equalizing pulse in cycle 2, both conversions in their old cycles, SAMPLE falling with the pulse in slow mode (kept) | «moving_final» | «kept_else» |
+| Tracking one cycle, equalizing pulse in cycle 2, both conversions in their old cycles, SAMPLE falling with the pulse in slow mode (kept) | 0.45, 0.65, 0.45 LSB (CI run of 02fcf06) | On the extracted comparator convert_moving at tt gave 0.37 LSB with both phases' held charge within 1.02 LSB (circuits and logic of 0172131), and trial_level_dc_error 0.83, 0.67 and 1.33 LSB; slow_dc_error at ff_hot 1.17 LSB (CI run of 02fcf06) |
 
 The kept map crosses the chopper on the falling edge of cycle 12, while the top plates differ only by the residue,
 as before. The cycle of tracking that it gives up leaves 17.4 ns in fast mode, about nine times the aperture delay
