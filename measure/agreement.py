@@ -7,7 +7,7 @@ import numpy as np
 from measure.conversion import converter_results, error_lsb, ideal_word, reference_voltage, worst
 from measure.model import block_parameters, convert_sine, figures, write_parameters
 from measure.residue import MID_CODE, held_input, held_value, lsb_volts, step_gain, top_difference
-from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample
+from measure.waveform import MeasurementError, bench_arguments, column, crossings, read_bench, run, sample, slope_at
 
 # Samples at a rising and a falling zero crossing
 CROSSINGS = 2
@@ -16,11 +16,6 @@ PATH_SETTLE = 15e-9
 PATH_STEP = 21e-9
 MEASURED = 4
 DELAY_AGREEMENT = 0.2e-9
-
-
-def slope_at(time, source, at, step=0.5e-9):
-    """Slope of the source at one instant, in V/s."""
-    return (sample(time, source, at + step)[0] - sample(time, source, at - step)[0]) / (2 * step)
 
 
 def delay_of(time, source, held, edge):

@@ -2,10 +2,8 @@
 import numpy as np
 
 from measure.conversion import converter_results, error_lsb, ideal_word, reference_voltage, worst
-from measure.residue import MID_CODE, conversions, lsb_volts
-from measure.waveform import bench_arguments, column, read_bench, run, sample
-
-SLOPE_STEP = 0.5e-9
+from measure.residue import MID_CODE, held_input, lsb_volts
+from measure.waveform import bench_arguments, column, read_bench, run, slope_at
 
 
 def main(argv=None):
@@ -24,10 +22,8 @@ def main(argv=None):
     errors = []
     for index, result in enumerate(results):
         edge = result["edge"]
-        _, phases = conversions(data, edge, period, reference, threshold)
-        held = float(np.mean([phase["held"] for phase in phases]))
-        before, after = sample(time, source, [edge - SLOPE_STEP, edge + SLOPE_STEP])
-        outward = np.sign(held) * (after - before) / (2 * SLOPE_STEP) / lsb
+        held, _, phases = held_input(data, edge, period, reference, threshold)
+        outward = np.sign(held) * slope_at(time, source, edge) / lsb
         errors.append(error_lsb(result["word"], ideal_word(held, reference)))
         print(f"word{index} = {result['word']}")
         for number, phase in enumerate(phases, start=1):

@@ -52,6 +52,11 @@ def sample(time, values, at):
     return np.interp(at, time, values)
 
 
+def slope_at(time, values, at, step=0.5e-9):
+    """Slope of a waveform at one instant, in V/s."""
+    return (sample(time, values, at + step)[0] - sample(time, values, at - step)[0]) / (2 * step)
+
+
 def crossings(time, values, level, rising=True):
     """Times at which a waveform crosses a level in one direction."""
     above = values > level
