@@ -4,16 +4,15 @@ set netlist_path [expr {[info exists env(NETLIST)] ? $env(NETLIST) : "build/desi
 set output_dir [expr {[info exists env(OUTPUT)] ? $env(OUTPUT) : "build/layout"}]
 file mkdir $output_dir
 
-# Row order, left to right
-# An entry is {device NAME}, {part NAME COUNT} for one of COUNT equal parts of
-# a device, {pair A B} for an ABBA row of unit fingers with dummies at both
-# ends and every second finger mirrored, so that neighbours face each other
-# with like terminals, {matched A B ...} for devices in one row with dummies
-# at both ends and the second half mirrored, {mirror A B ...} for devices
-# whose second half is the mirror image of the first, {space NAME} for the
-# gap that lines a block up with its other half in the other row, {mark NAME}
-# for a place that later steps refer to, or {section NAME} for the start of a
-# group of blocks with a channel of its own.
+# Rows, left to right
+# {device NAME} is one device, {part NAME COUNT} one of COUNT equal parts of it,
+# {pair A B} a common-centroid row A B B A of half devices with a dummy at each
+# end and every second unit mirrored, so that neighbours face each other with
+# like terminals, {matched A B ...} devices in one row with a dummy at each end
+# and the second half mirrored, {mirror A B ...} devices whose second half is
+# the mirror image of the first, {space UM} the gap that lines a block up with
+# its other half in the other row, {mark NAME} a place that later steps refer
+# to, and {section NAME} the start of a group of blocks with a channel of its own.
 # The chopper drivers stand beside their switches and the preamp tail in two
 # halves beside the input pair, over the loads. With the tail between them the
 # switch drives ran 125 um and the chopper took 5 ns to cross.
@@ -23,22 +22,17 @@ set top_row {
     {device XMdirect_select_up_a} {device XMdirect_select_up_b} {device XMdirect_delay_p} {device XMdirect_late_p}
     {device XMcross_select_up_a} {device XMcross_select_up_b} {device XMcross_delay_p} {device XMcross_late_p}
     {device XMdirect_bar_p} {device XMdirect_drive_p} {device XMcross_bar_p} {device XMcross_drive_p}
-    {space chopper} {mark chopper_start}
+    {space 7.04}
     {matched XMswitch_direct_p_p XMswitch_cross_p_p XMswitch_cross_n_p XMswitch_direct_n_p}
-    {mark chopper_end}
-    {section amplifier}
-    {space preamp} {mark preamp_start}
+    {section amplifier} {space 7.04}
+    {mark preamp_start}
     {part XMtail 2} {pair XMinput_p XMinput_n} {part XMtail 2}
     {mark preamp_end}
     {section latching}
-    {space strongarm} {mark strongarm_start}
     {pair XMlatch_input_p XMlatch_input_n} {pair XMlatch_up_p XMlatch_up_n}
     {device XMlatch_tail} {device XMclock_bar_p}
     {device XMequalize_delay_p} {device XMequalize_late_p} {device XMequalize_nor_up_a} {device XMequalize_nor_up_b}
-    {mark strongarm_end}
-    {space latch} {mark latch_start}
     {mirror XMset_bar_p XMhold_p_up XMhold_p_keep_up XMhold_n_keep_up XMhold_n_up XMreset_bar_p}
-    {mark latch_end}
 }
 set bottom_row {
     {section switching}
@@ -46,53 +40,97 @@ set bottom_row {
     {device XMdirect_select_down_a} {device XMdirect_select_down_b} {device XMdirect_delay_n} {device XMdirect_late_n}
     {device XMcross_select_down_a} {device XMcross_select_down_b} {device XMcross_delay_n} {device XMcross_late_n}
     {device XMdirect_bar_n} {device XMdirect_drive_n} {device XMcross_bar_n} {device XMcross_drive_n}
-    {space chopper} {mark chopper_start}
+    {space 4.08}
     {matched XMswitch_direct_p_n_outer XMswitch_direct_p_n_inner XMswitch_cross_p_n_outer XMswitch_cross_p_n_inner
         XMswitch_cross_n_n_inner XMswitch_cross_n_n_outer XMswitch_direct_n_n_inner XMswitch_direct_n_n_outer}
-    {mark chopper_end}
-    {section amplifier}
-    {space preamp} {mark preamp_start}
+    {section amplifier} {space 9.52}
+    {mark preamp_start}
     {pair XMload_n XMload_p} {pair XMcross_load_n XMcross_load_p} {mirror XMequalize_p XMequalize_n}
     {mark preamp_end}
-    {section latching}
-    {space strongarm} {mark strongarm_start}
+    {section latching} {space 21.77}
     {mirror XMreset_internal_p XMreset_decision_p XMreset_decision_n XMreset_internal_n}
     {device XMclock_bar_n} {pair XMlatch_down_n XMlatch_down_p}
     {device XMequalize_delay_n} {device XMequalize_late_n} {device XMequalize_nor_down_a} {device XMequalize_nor_down_b}
-    {mark strongarm_end}
-    {space latch} {mark latch_start}
+    {space 12.25}
     {mirror XMset_bar_n XMhold_p_pull XMhold_p_keep XMhold_n_keep XMhold_n_pull XMreset_bar_n}
-    {mark latch_end}
 }
 
-# Sections
+# Channel edges in um: the top row of each section, the bottom row everywhere
+set top_edges {switching 20.96 amplifier 11.72 latching 17.6}
+set bottom_edge -0.8
+
+# Metal3 tracks: section, net, track numbers from the channel's foot, span in um
 # Each section has its own channel, so that a stub crosses only the tracks of
 # its own section. In one channel along the whole cell the StrongARM's stubs
 # crossed 67 tracks and its decision nets carried 40 fF.
-set sections {switching amplifier latching}
-
-# Capacitors over the preamp, left to right, each half the mirror image of the other
-set capacitors {XCload_p XCneutral_p XCneutral_n XCload_n}
-
-# Channel tracks
 # Each half of a pair has its own track with a ground track after it, so that
 # both halves see the same neighbours over the same length and the halves of
-# the preamp and latch outputs do not load each other.
-# With one track per net in netlist order the halves differed by a few
-# femtofarads, and the extracted comparator then decided the same way in both
-# chop phases for a 1 mV input.
-set paired_tracks {pre_p gate_p INP direct_p_stack cross_p_stack decision_p latch_int_p set_b hold_p OUTP direct direct_b}
-
-# Space the tracks of the preamp, chopper and latch outputs and the switch drives
-# At the minimum Metal3 spacing a track couples about 0.2 fF/um to each
-# neighbouring ground track, which made most of these nets' load. The direct
-# and cross drives get ground tracks as well, because side by side they swing
-# in opposite directions at each chop and slowed the switches by nanoseconds.
-set sensitive_tracks {pre_p gate_p decision_p latch_int_p direct direct_b}
-set sensitive_steps 2
-
-set regions {chopper preamp strongarm latch}
-set region_section {chopper switching preamp amplifier strongarm latching latch latching}
+# the preamp and latch outputs do not load each other. With one track per net
+# the halves differed by a few femtofarads, and the extracted comparator then
+# decided the same way in both chop phases for a 1 mV input.
+# The preamp, latch and switch drive tracks stand a free track from their
+# ground tracks. At the minimum Metal3 spacing a track couples about 0.2 fF/um
+# to each neighbour, which made most of these nets' load. The direct and cross
+# drives get ground tracks as well, because side by side they swing in
+# opposite directions at each chop and slowed the switches by nanoseconds.
+# A net that reaches more than one section passes between them on one track at
+# the same height, and a track runs across each mirrored block that it meets.
+set tracks {
+    switching VSSA {1 5 9 13 17 21 25 27 29 31 33 35 37} -1.2 67.41
+    switching VDDA 47 0.0 66.21
+    switching direct 3 8.77 69.22
+    switching cross 7 8.77 69.22
+    switching gate_p 11 35.04 135.56
+    switching gate_n 15 35.04 135.56
+    switching direct_b 19 19.64 62.18
+    switching cross_b 23 19.64 62.18
+    switching INP 26 35.04 69.22
+    switching INN 28 35.04 69.22
+    switching direct_p_stack 30 35.04 69.22
+    switching direct_n_stack 32 35.04 69.22
+    switching cross_p_stack 34 35.04 69.22
+    switching cross_n_stack 36 35.04 69.22
+    switching chop_b 38 0.8 15.96
+    switching CHOP 39 2.32 5.66
+    switching cross_late 39 6.96 21.91
+    switching direct_stack 40 3.12 18.29
+    switching direct_select 41 3.12 30.9
+    switching cross_stack 42 3.12 18.29
+    switching cross_select 43 3.12 30.9
+    switching direct_late 44 6.96 21.91
+    switching direct_delayed 45 7.76 22.92
+    switching cross_delayed 46 7.76 22.92
+    amplifier VSSA {1 5 9 13 17 20 22} 72.02 175.86
+    amplifier VDDA 25 73.22 174.66
+    amplifier pre_p 3 82.74 200.64
+    amplifier pre_n 7 82.74 200.64
+    amplifier gate_p 11 35.04 135.56
+    amplifier gate_n 15 35.04 135.56
+    amplifier equalize 18 161.3 236.54
+    amplifier common 23 74.02 138.96
+    amplifier VBP 24 109.72 174.66
+    latching VSSA {1 5 9 13 17 22 26 28 30 32 34} 178.26 249.61
+    latching VDDA 39 179.46 248.41
+    latching pre_p 3 82.74 200.64
+    latching pre_n 7 82.74 200.64
+    latching decision_p 11 179.46 249.21
+    latching decision_n 15 179.46 249.21
+    latching equalize 18 161.3 236.54
+    latching latch_int_p 20 179.46 216.94
+    latching set_b 20 238.35 249.21
+    latching latch_int_n 24 179.46 216.94
+    latching reset_b 24 238.35 249.21
+    latching hold_p 27 238.35 249.21
+    latching hold_n 29 238.35 249.21
+    latching OUTP 31 238.35 249.21
+    latching OUTN 33 238.35 249.21
+    latching latch_tail 35 179.46 216.94
+    latching latch_b_late 35 220.67 237.55
+    latching latch_b 36 179.46 230.75
+    latching equalize_stack 36 234.73 237.05
+    latching LATCH 37 200.64 235.74
+    latching equalize_d1 38 216.99 233.93
+}
 set pairs {
     {INP INN} {gate_p gate_n} {pre_p pre_n} {decision_p decision_n}
     {latch_int_p latch_int_n} {set_b reset_b} {OUTP OUTN} {hold_p hold_n}
@@ -100,6 +138,22 @@ set pairs {
     {direct_select cross_select} {direct_delayed cross_delayed} {direct_late cross_late}
     {direct_p_stack direct_n_stack} {cross_p_stack cross_n_stack}
 }
+
+# Capacitors under the preamp loads, left to right
+# Each plate rises on Metal4 through the bottom row to the preamp tracks at
+# the foot of the channel, at the given distance in um from the preamp's
+# centre, where it stands 0.6 um clear of every Metal4 stub of the bottom row.
+# Dropped from above, the plates had crossed the top row and the whole channel.
+set capacitors {
+    XCload_p {13.2 13.9} XCneutral_p {3.9 6.5} XCneutral_n {3.0 6.5} XCload_n {11.3 13.9}
+}
+
+# Preamp levels above its top row, upward
+# The preamp outputs and gates are joined on Metal3 over their own row, from
+# the input pair's drains and gates and the StrongARM input pair's gates, and
+# each net leaves for the channel on one stub only. Every stub across the
+# channel had carried 2 to 3 fF.
+set joined_levels {pre_p 0 gate_p 1 gate_n 2 pre_n 3}
 
 # Geometry in um
 set track_pitch 0.42
@@ -121,7 +175,7 @@ set matched_gap 2.0
 # they run its full height, and at 0.6 um they coupled about 3 fF per pair of
 # stubs between the preamp outputs, so those units stand further apart.
 set facing_gap 0.6
-set split_gap [dict create top 2.4 bottom 1.2]
+set split_gap {top 2.4 bottom 1.2}
 set dummy_gap 1.0
 
 proc um {value} {
@@ -129,8 +183,6 @@ proc um {value} {
 }
 
 proc draw {layer x1 y1 x2 y2} {
-    global drawing
-    if {!$drawing} return
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
@@ -149,12 +201,25 @@ proc spice_value {text} {
     return [expr {$text * 1e6}]
 }
 
+proc track_y {index} {
+    return [expr {$index * $::track_pitch}]
+}
+
+proc partner {net} {
+    foreach pair $::pairs {
+        lassign $pair first second
+        if {$net eq $first} {return $second}
+        if {$net eq $second} {return $first}
+    }
+    return $net
+}
+
 # Read the netlisted schematic
 puts "comparator layout: reading $netlist_path"
-set ports {}
 set handle [open $netlist_path]
 set text [string map {"\n+" " "} [read $handle]]
 close $handle
+set ports {}
 set devices [dict create]
 foreach line [split $text "\n"] {
     set words [regexp -all -inline {\S+} $line]
@@ -166,135 +231,93 @@ foreach line [split $text "\n"] {
     if {$model eq "sg13_lv_nmos" || $model eq "sg13_lv_pmos"} {
         set entry [dict create model $model d [lindex $words 1] g [lindex $words 2] \
             s [lindex $words 3] b [lindex $words 4] ng 1]
-        foreach word [lrange $words 6 end] {
-            lassign [split $word =] key value
-            if {$key in {w l}} {dict set entry $key [spice_value $value]}
-            if {$key eq "ng"} {dict set entry ng $value}
-        }
-        dict set devices [lindex $words 0] $entry
     } elseif {[lindex $words 3] eq "cap_cmim"} {
         set entry [dict create model cap_cmim top [lindex $words 1] bottom [lindex $words 2]]
-        foreach word [lrange $words 4 end] {
-            lassign [split $word =] key value
-            if {$key in {w l}} {dict set entry $key [spice_value $value]}
-        }
-        dict set devices [lindex $words 0] $entry
+    } else {
+        continue
     }
+    foreach word [lrange $words 4 end] {
+        lassign [split $word =] key value
+        if {$key in {w l}} {dict set entry $key [spice_value $value]}
+        if {$key eq "ng"} {dict set entry ng $value}
+    }
+    dict set devices [lindex $words 0] $entry
 }
 puts "comparator layout: [dict size $devices] devices, ports $ports"
 
-# Split a matched device into units
-# The units are as large as an even count allows, because every unit takes
-# its own stubs across the channel. With four or more units per device the
-# row runs ABBA BAAB and puts one device's unit at each end. Otherwise the
-# same device ends the row at both sides, and the dummies stand further off
-# so that they load it less.
-proc unit_fingers {fingers} {
-    for {set unit 8} {$unit >= 1} {incr unit -1} {
-        if {$fingers % $unit == 0 && ($fingers / $unit) % 2 == 0} {return $unit}
-    }
-    error "$fingers fingers can't be split into an even number of units"
-}
-
-# Expand rows into drawn units
-# A unit is {model w l nf d g s b gap mirrored}, w for one finger. Dummies
-# tie every terminal to the bulk.
-proc unit_of {name fingers} {
-    global devices
-    set device [dict get $devices $name]
+# Units
+# A unit is {model w l nf d g s b gap mirrored}, w for one finger. Dummies tie
+# every terminal to the bulk. An empty gap is the device gap.
+proc unit_of {name fingers gap mirrored} {
+    set device [dict get $::devices $name]
     dict with device {
-        return [list $model [expr {$w / $ng}] $l $fingers $d $g $s $b]
+        return [list $model [expr {$w / $ng}] $l $fingers $d $g $s $b $gap $mirrored]
     }
 }
 
-proc dummy_of {unit} {
+proc dummy_of {unit gap mirrored} {
     lassign $unit model w l nf d g s b
-    return [list $model $w $l 1 $b $b $b $b]
+    return [list $model $w $l 1 $b $b $b $b $gap $mirrored]
 }
 
 proc expand_row {row side} {
-    global devices matched_gap dummy_gap facing_gap split_gap
+    global devices
     set units {}
-    set placed {}
     foreach entry $row {
-        set kind [lindex $entry 0]
         set names [lrange $entry 1 end]
-        if {$kind in {mark space section}} {
-            lappend units $entry
-            continue
-        }
-        if {$kind eq "part"} {
-            lassign $names name parts
-            set names [list $name]
-        }
-        foreach name $names {
-            if {![dict exists $devices $name]} {error "device $name is not in the schematic"}
-            if {$name ni $placed} {lappend placed $name}
-        }
-        if {$kind in {pair matched mirror}} {lappend units [list mark block:[lindex $names 0]:start]}
-        switch $kind {
+        switch [lindex $entry 0] {
+            section - space - mark {
+                lappend units $entry
+            }
             device {
                 set name [lindex $names 0]
-                lappend units [unit_of $name [dict get $devices $name ng]]
+                lappend units [unit_of $name [dict get $devices $name ng] "" 0]
             }
             part {
-                set fingers [dict get $devices $name ng]
-                if {$fingers % $parts != 0} {error "$name can't be split into $parts parts"}
-                lappend units [unit_of $name [expr {$fingers / $parts}]]
+                lassign $names name parts
+                lappend units [unit_of $name [expr {[dict get $devices $name ng] / $parts}] "" 0]
             }
             pair {
-                lassign $names first second
-                set fingers [dict get $devices $first ng]
-                if {[dict get $devices $second ng] != $fingers} {error "$first and $second differ in fingers"}
-                set unit_fingers [unit_fingers $fingers]
-                set count [expr {$fingers / $unit_fingers}]
-                set a [unit_of $first $unit_fingers]
-                set b [unit_of $second $unit_fingers]
-                set end_gap [expr {$count % 4 == 0 ? "" : $dummy_gap}]
-                lappend units [list {*}[dummy_of $a] $end_gap 0]
-                set order {}
-                for {set k 0} {$k < 2 * $count} {incr k} {
-                    set first_in_block [expr {($k / 4) % 2 == 0 ? $a : $b}]
-                    set second_in_block [expr {($k / 4) % 2 == 0 ? $b : $a}]
-                    lappend order [expr {$k % 4 == 0 || $k % 4 == 3 ? $first_in_block : $second_in_block}]
+                lassign $names a b
+                set fingers [expr {[dict get $devices $a ng] / 2}]
+                if {[dict get $devices $b ng] != [dict get $devices $a ng] || [dict get $devices $a ng] % 2} {
+                    error "$a and $b need the same even number of fingers"
                 }
-                for {set k 0} {$k < 2 * $count} {incr k} {
-                    set unit [lindex $order $k]
-                    set gap [expr {$unit eq [lindex $order $k+1] ? $facing_gap : [dict get $split_gap $side]}]
-                    if {$k == 2 * $count - 1} {set gap $end_gap}
-                    lappend units [list {*}$unit $gap [expr {$k % 2}]]
-                }
-                lappend units [list {*}[dummy_of $a] "" 1]
+                set split [dict get $::split_gap $side]
+                lappend units [dummy_of [unit_of $a 1 "" 0] $::dummy_gap 0]
+                lappend units [unit_of $a $fingers $split 0] [unit_of $b $fingers $::facing_gap 1]
+                lappend units [unit_of $b $fingers $split 0] [unit_of $a $fingers $::dummy_gap 1]
+                lappend units [dummy_of [unit_of $a 1 "" 0] "" 1]
             }
             matched {
-                set members {}
-                foreach name $names {
-                    lappend members [unit_of $name [dict get $devices $name ng]]
-                }
-                set members [list [dummy_of [lindex $members 0]] {*}$members [dummy_of [lindex $members end]]]
+                set members [lmap name $names {unit_of $name [dict get $devices $name ng] $::matched_gap 0}]
+                set members [list [dummy_of [lindex $members 0] $::matched_gap 0] {*}$members \
+                    [dummy_of [lindex $members end] $::matched_gap 0]]
                 set half [expr {[llength $members] / 2}]
-                set index 0
-                foreach unit $members {
-                    lappend units [list {*}$unit $matched_gap [expr {$index >= $half}]]
-                    incr index
+                for {set k 0} {$k < [llength $members]} {incr k} {
+                    lappend units [lreplace [lindex $members $k] end end [expr {$k >= $half}]]
                 }
             }
             mirror {
                 set half [expr {[llength $names] / 2}]
-                set index 0
-                foreach name $names {
-                    lappend units [list {*}[unit_of $name [dict get $devices $name ng]] "" [expr {$index >= $half}]]
-                    incr index
+                for {set k 0} {$k < [llength $names]} {incr k} {
+                    set name [lindex $names $k]
+                    lappend units [unit_of $name [dict get $devices $name ng] "" [expr {$k >= $half}]]
                 }
             }
-            default {error "unknown row entry $kind"}
+            default {error "unknown row entry [lindex $entry 0]"}
         }
-        if {$kind in {pair matched mirror}} {lappend units [list mark block:[lindex $names 0]:end]}
     }
-    return [list $units $placed]
+    return $units
 }
 
-# Generate each cell once
+# Generate each device cell once
+# Gates are contacted on the channel side only, which moves the diffusion off
+# the cell's origin, away from the contact, by half the contact's extra reach.
+# Under 0.3 um the contact columns reach past the channel, so the gate contact
+# moves out to keep its Metal1 spacing to them. The generator also widens the
+# diffusion at the contacts of a finger under 0.3 um and moves the contacts
+# out, and moves the gate contact out as well when the gate is under 0.3 um.
 set cells [dict create]
 proc generated_cell {model args} {
     global cells
@@ -310,17 +333,10 @@ proc generated_cell {model args} {
     return [dict get $cells $key]
 }
 
-# Gates are contacted on the channel side only, which moves the diffusion off
-# the cell's origin, away from the contact, by half the contact's extra reach.
-# Under 0.3 um the contact columns reach past the channel, so the gate contact
-# moves out to keep its Metal1 spacing to them.
 proc gate_reach {w} {
     return [expr {$w < 0.3 ? 0.27 : 0.22}]
 }
 
-# The generator widens the diffusion at the contacts of a finger under 0.3 um
-# and moves the contacts out, and moves the gate contact out as well when the
-# gate is also under 0.3 um long.
 proc drawn_reach {w l} {
     return [expr {[gate_reach $w] + ($w < 0.3 && $l < 0.3 ? (0.3 - $w) / 2.0 : 0.0)}]
 }
@@ -335,26 +351,23 @@ proc device_cell {model w l nf direction} {
         gate_to_polycont [gate_reach $w] {*}$contacts]
 }
 
-# Terminal list: {net x y kind section}
+# Terminals: {net x y kind section}
 set terminals {}
 set marks [dict create]
-
-proc add_terminal {net x y layer} {
-    global terminals section
-    lappend terminals [list $net $x $y $layer $section]
+proc add_terminal {net x y kind} {
+    lappend ::terminals [list $net $x $y $kind $::section]
 }
 
 # Place one row of units
-# The channel side of every diffusion lines up at edge_y. The top row turns
-# its terminals down on Metal2, the bottom row up on Metal4.
+# The channel side of every diffusion lines up at the section's edge. The top
+# row turns its terminals down on Metal2, the bottom row up on Metal4.
 proc place_row {row units edges direction} {
-    global side_offset device_gap well_gap section_gap marks spacers drawing section
+    global side_offset device_gap well_gap section_gap marks section
     set x 0.0
     set segments {}
     set ties {}
     set bulk_now ""
-    set far_edge [tcl::mathfunc::max {*}[lmap edge [dict values $edges] {expr {$direction * $edge}}]]
-    set far_edge [expr {$direction * $far_edge}]
+    set far_edge [expr {$direction * [tcl::mathfunc::max {*}[lmap edge [dict values $edges] {expr {$direction * $edge}}]]}]
     set index 0
     foreach unit $units {
         switch [lindex $unit 0] {
@@ -365,21 +378,15 @@ proc place_row {row units edges direction} {
                 }
                 set bulk_now ""
                 set section [lindex $unit 1]
-                if {[dict exists $spacers $row:$section]} {
-                    set x [expr {$x + [dict get $spacers $row:$section]}]
-                }
-                dict set marks $row:${section}_start $x
                 set edge_y [dict get $edges $section]
+                continue
+            }
+            space {
+                set x [expr {$x + [lindex $unit 1]}]
                 continue
             }
             mark {
                 dict set marks $row:[lindex $unit 1] $x
-                continue
-            }
-            space {
-                if {[dict exists $spacers $row:[lindex $unit 1]]} {
-                    set x [expr {$x + [dict get $spacers $row:[lindex $unit 1]]}]
-                }
                 continue
             }
         }
@@ -397,7 +404,7 @@ proc place_row {row units edges direction} {
 
         # A mirrored device has its gate stub on the left and its drain on the right
         set pitch [column_pitch $w $l]
-        if {$mirrored eq "1"} {
+        if {$mirrored} {
             set side_x $x
             set first_column [expr {$x + $side_offset}]
         } else {
@@ -411,13 +418,11 @@ proc place_row {row units edges direction} {
 
         set center_x [expr {$first_column + $nf / 2.0 * $pitch}]
         set center_y [expr {$edge_y + $direction * $w / 2.0}]
-        if {$drawing} {
-            set cell [device_cell $model $w $l $nf $direction]
-            box 0 0 0 0
-            getcell $cell child 0 0 parent [um $center_x] [um [expr {$center_y - $direction * ([drawn_reach $w $l] - 0.03) / 2.0}]]
-            identify device_${row}_$index
-            incr index
-        }
+        set cell [device_cell $model $w $l $nf $direction]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [um $center_x] [um [expr {$center_y - $direction * ([drawn_reach $w $l] - 0.03) / 2.0}]]
+        identify device_${row}_$index
+        incr index
 
         # Source and drain columns alternate from the drain
         # Narrow columns get more Metal1 on the far side for the area rule. The
@@ -428,7 +433,7 @@ proc place_row {row units edges direction} {
         set strap_y [expr {$center_y + $direction * (max($w / 2.0, 0.26) + 0.35)}]
         set drain_columns {}
         for {set i 0} {$i <= $nf} {incr i} {
-            set from_drain [expr {$mirrored eq "1" ? $nf - $i : $i}]
+            set from_drain [expr {$mirrored ? $nf - $i : $i}]
             set column_x [expr {$first_column + $i * $pitch}]
             draw metal1 [expr {$column_x - 0.13}] [expr {$center_y - $direction * 0.105}] \
                 [expr {$column_x + 0.13}] [expr {$center_y + $direction * max(0.25, $w / 2.0 - 0.045)}]
@@ -443,7 +448,7 @@ proc place_row {row units edges direction} {
         if {$d eq $b} {
             foreach column_x $drain_columns {lappend ties [list $column_x $center_y]}
         } else {
-            add_terminal $d [lindex $drain_columns [expr {$mirrored eq "1" ? "end" : 0}]] $center_y drain
+            add_terminal $d [lindex $drain_columns [expr {$mirrored ? "end" : 0}]] $center_y drain
         }
         if {[llength $drain_columns] > 1 && $d ne $b} {
             foreach column_x $drain_columns {
@@ -465,8 +470,7 @@ proc place_row {row units edges direction} {
         set x $next_x
     }
     lset segments end 1 [expr {$x - $device_gap + 0.3}]
-    dict set marks $row:${section}_end $x
-    return [list $segments $far_edge $x $ties]
+    return [list $segments $far_edge $ties]
 }
 
 # Draw the well taps along the far side of a row
@@ -476,6 +480,7 @@ proc draw_taps {segments far_edge direction ties} {
     set tap_low [expr {$far_edge + $direction * 0.5}]
     set tap_high [expr {$tap_low + $direction * 0.3}]
     set tap_mid [expr {($tap_low + $tap_high) / 2.0}]
+    set diffusion [expr {$direction > 0 ? {nsd nsc} : {psd psc}}]
     foreach tie $ties {
         lassign $tie x y
         draw metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $tap_mid
@@ -483,13 +488,8 @@ proc draw_taps {segments far_edge direction ties} {
     }
     foreach segment $segments {
         lassign $segment start end bulk stubs
-        if {$direction > 0} {
-            draw nsd [expr {$start - 0.3}] $tap_low $end $tap_high
-            draw nsc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
-        } else {
-            draw psd [expr {$start - 0.3}] $tap_low $end $tap_high
-            draw psc [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
-        }
+        draw [lindex $diffusion 0] [expr {$start - 0.3}] $tap_low $end $tap_high
+        draw [lindex $diffusion 1] [expr {$start - 0.23}] [expr {$tap_mid - 0.08}] [expr {$end - 0.07}] [expr {$tap_mid + 0.08}]
         draw metal1 [expr {$start - 0.28}] [expr {$tap_mid - 0.08}] [expr {$end - 0.02}] [expr {$tap_mid + 0.08}]
         foreach stub $stubs {
             lassign $stub stub_x ::section
@@ -505,56 +505,37 @@ proc draw_taps {segments far_edge direction ties} {
 # Build the cell
 load comparator -force
 box 0 0 0 0
-lassign [expand_row $top_row top] top_units top_names
-lassign [expand_row $bottom_row bottom] bottom_units bottom_names
-set drawn [concat $top_names $bottom_names $capacitors]
+set top_units [expand_row $top_row top]
+set bottom_units [expand_row $bottom_row bottom]
+set drawn [dict keys $capacitors]
+foreach unit [concat $top_row $bottom_row] {
+    if {[lindex $unit 0] in {device part pair matched mirror}} {lappend drawn {*}[lrange $unit 1 end]}
+}
 foreach name [dict keys $devices] {
     if {$name ni $drawn} {error "device $name has no place in the rows"}
 }
-set nets {}
-foreach unit [concat $top_units $bottom_units] {
-    foreach net [lrange $unit 4 7] {
-        if {$net ni $nets && [lindex $unit 0] ni {mark space section}} {lappend nets $net}
-    }
-}
-foreach name $capacitors {
-    foreach net [list [dict get $devices $name top] [dict get $devices $name bottom]] {
-        if {$net ni $nets} {lappend nets $net}
-    }
-}
 
-proc partner {net} {
-    global pairs
-    foreach pair $pairs {
-        lassign $pair first second
-        if {$net eq $first} {return $second}
-        if {$net eq $second} {return $first}
-    }
-    return $net
+# Top row, its n-wells and taps
+puts "comparator layout: placing the devices"
+lassign [place_row top $top_units $top_edges 1] top_segments top_far top_ties
+set top_tap [draw_taps $top_segments $top_far 1 $top_ties]
+foreach segment $top_segments {
+    lassign $segment start end bulk stubs edge_y
+    draw nwell [expr {$start - 0.6}] [expr {$edge_y - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
 }
+set top_terminals $terminals
 
-# Place the capacitors under the preamp loads
-# The two halves are mirror images, each capacitor with its TopVia1 on the
-# outer side. Each plate rises on Metal4 through the bottom row to the preamp
-# lanes at the foot of the channel, and shifts outward first until it stands
-# 0.6 um clear of every Metal4 stub of the bottom row. Dropped from above, the
-# plates had crossed the top row and the whole channel.
-proc clear_at {x} {
-    global bottom_terminals terminals
-    foreach terminal [concat $bottom_terminals $terminals] {
-        if {abs([lindex $terminal 1] - $x) < 0.6} {return 0}
-    }
-    return 1
-}
+# Bottom row, with one line of taps along its whole length
+set terminals {}
+set bottom_edges [dict map {name edge} $top_edges {set bottom_edge}]
+lassign [place_row bottom $bottom_units $bottom_edges -1] bottom_segments bottom_far bottom_ties
+set bottom_stubs [concat {*}[lmap segment $bottom_segments {lindex $segment 3}]]
+set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA $bottom_stubs]]
+set bottom_tap [draw_taps $bottom_segments $bottom_far -1 $bottom_ties]
+set bottom_terminals $terminals
 
-# Find the smallest outward shift that clears a drop
-proc free_offset {center offset side} {
-    while {![clear_at [expr {$center + $side * $offset}]]} {
-        set offset [expr {$offset + 0.1}]
-    }
-    return $offset
-}
-
+# Capacitors
+# The two halves are mirror images, each capacitor with its TopVia1 on the outer side.
 proc drop_point {net x y stub_x} {
     square via4 $x $y 0.1 0.1
     square metal4 $x $y 0.1 0.145
@@ -562,530 +543,158 @@ proc drop_point {net x y stub_x} {
     add_terminal $net $stub_x $y plate
 }
 
-proc place_capacitors {bottom_tap} {
-    global capacitors devices marks drawing
-    set center [expr {([dict get $marks bottom:preamp_start] + [dict get $marks bottom:preamp_end]) / 2.0}]
-    set count [expr {[llength $capacitors] / 2}]
-    set left [lreverse [lrange $capacitors 0 [expr {$count - 1}]]]
-    set right [lrange $capacitors $count end]
-    set edge 0.5
-    foreach left_name $left right_name $right {
-        set entry [dict get $devices $left_name]
-        set half [expr {max([dict get $entry w], [dict get $entry l]) / 2.0}]
-        set cap_offset [expr {$edge + $half + 0.6}]
-        set via_offset [expr {$cap_offset + $half + 1.6}]
-        set cap_y [expr {$bottom_tap - 2.1 - $half}]
-        set plate_high [expr {$cap_y + [dict get $entry l] / 2.0 + 0.6}]
-        foreach side {-1 1} name [list $left_name $right_name] {
-            set entry [dict get $devices $name]
-            set cap_x [expr {$center + $side * $cap_offset}]
-            set via_x [expr {$center + $side * $via_offset}]
-            if {$drawing} {
-                set cell [generated_cell cap_cmim w [format %.3f [dict get $entry w]] l [format %.3f [dict get $entry l]]]
-                box 0 0 0 0
-                getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
-                identify capacitor_$name
-            }
+set terminals {}
+set section amplifier
+set center [expr {([dict get $marks bottom:preamp_start] + [dict get $marks bottom:preamp_end]) / 2.0}]
+set names [dict keys $capacitors]
+set count [expr {[llength $names] / 2}]
+set edge 0.5
+foreach left [lreverse [lrange $names 0 $count-1]] right [lrange $names $count end] {
+    set entry [dict get $devices $left]
+    set half [expr {max([dict get $entry w], [dict get $entry l]) / 2.0}]
+    set cap_offset [expr {$edge + $half + 0.6}]
+    set via_offset [expr {$cap_offset + $half + 1.6}]
+    set cap_y [expr {$bottom_tap - 2.1 - $half}]
+    set plate_high [expr {$cap_y + [dict get $entry l] / 2.0 + 0.6}]
+    foreach side {-1 1} name [list $left $right] {
+        set entry [dict get $devices $name]
+        lassign [dict get $capacitors $name] plate_stub via_stub
+        set cap_x [expr {$center + $side * $cap_offset}]
+        set via_x [expr {$center + $side * $via_offset}]
+        set cell [generated_cell cap_cmim w [format %.3f [dict get $entry w]] l [format %.3f [dict get $entry l]]]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
+        identify capacitor_$name
 
-            draw metal5 [expr {$cap_x - 0.3}] $plate_high [expr {$cap_x + 0.3}] [expr {$plate_high + 1.0}]
-            set plate_stub [free_offset $center $cap_offset $side]
-            drop_point [dict get $entry bottom] $cap_x [expr {$plate_high + 0.7}] [expr {$center + $side * $plate_stub}]
-
-            draw metal6 [expr {$cap_x - $half}] [expr {$cap_y - $half}] [expr {$cap_x + $half}] [expr {$cap_y + $half}]
-            draw metal6 $cap_x [expr {$cap_y - 0.85}] [expr {$via_x + $side * 0.9}] [expr {$cap_y + 0.85}]
-            square via5 $via_x $cap_y 0.45 0.45
-            square metal5 $via_x $cap_y 0.5 0.5
-            set via_stub [free_offset $center $via_offset $side]
-            drop_point [dict get $entry top] $via_x $cap_y [expr {$center + $side * $via_stub}]
-        }
-        set edge [expr {$via_offset + 2.6}]
+        draw metal5 [expr {$cap_x - 0.3}] $plate_high [expr {$cap_x + 0.3}] [expr {$plate_high + 1.0}]
+        drop_point [dict get $entry bottom] $cap_x [expr {$plate_high + 0.7}] [expr {$center + $side * $plate_stub}]
+        draw metal6 [expr {$cap_x - $half}] [expr {$cap_y - $half}] [expr {$cap_x + $half}] [expr {$cap_y + $half}]
+        draw metal6 $cap_x [expr {$cap_y - 0.85}] [expr {$via_x + $side * 0.9}] [expr {$cap_y + 0.85}]
+        square via5 $via_x $cap_y 0.45 0.45
+        square metal5 $via_x $cap_y 0.5 0.5
+        drop_point [dict get $entry top] $via_x $cap_y [expr {$center + $side * $via_stub}]
     }
+    set edge [expr {$via_offset + 2.6}]
 }
-
-# Pack spans onto shared lanes
-proc pack {groups} {
-    global spans
-    set lanes {}
-    set ends {}
-    foreach group [lsort -real -index 1 $groups] {
-        lassign $group name low high
-        set placed 0
-        for {set i 0} {$i < [llength $lanes]} {incr i} {
-            if {[lindex $ends $i] + 1.0 < $low} {
-                lset lanes $i [concat [lindex $lanes $i] [list $name]]
-                lset ends $i $high
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            lappend lanes [list $name]
-            lappend ends $high
-        }
-    }
-    return $lanes
-}
+set cap_terminals $terminals
 
 # Join the preamp's top row above the channel
-# The preamp outputs and gates are joined on Metal3 levels over their own
-# row, from the input pair's drains and gates and the StrongARM input pair's
-# gates, and each net leaves for the channel on one stub only. Every stub
-# across the channel had carried 2 to 3 fF. The halves of each pair take
-# mirrored levels, with the preamp outputs outermost, and nets whose reaches
-# are apart share a level.
-set joined_nets {pre_p pre_n gate_p gate_n}
-proc join_preamp {edge_y} {
-    global top_terminals marks joins joined_nets
-    set low [dict get $marks top:preamp_start]
-    set high [dict get $marks top:preamp_end]
-    set groups [dict create]
-    set kept {}
-    foreach terminal $top_terminals {
-        lassign $terminal net x y kind
-        if {$kind ni {drain side} || $x < $low || $x > $high || $net ni $joined_nets} {
-            lappend kept $terminal
-            continue
-        }
-        if {![dict exists $groups $net]} {lappend kept $terminal}
-        dict lappend groups $net $terminal
-    }
-    set top_terminals $kept
-
-    # Pack each half onto levels
-    set halves {first {} second {}}
-    dict for {net members} $groups {
-        if {[llength $members] < 2} continue
-        set xs [lmap terminal $members {lindex $terminal 1}]
-        set group [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        set half [expr {[lsearch -exact [lmap pair $::pairs {lindex $pair 0}] $net] >= 0 ? "first" : "second"}]
-        dict lappend halves $half $group
-    }
-    set outer {}
-    foreach half {first second} {
-        set groups_here [dict get $halves $half]
-        set outermost [lsearch -index 0 -inline $groups_here [expr {$half eq "first" ? "pre_p" : "pre_n"}]]
-        set rest [lsearch -index 0 -all -inline -not $groups_here [lindex $outermost 0]]
-        set lanes [pack $rest]
-        if {$outermost ne ""} {set lanes [list [list [lindex $outermost 0]] {*}$lanes]}
-        dict set outer $half $lanes
-    }
-    set levels [concat [dict get $outer first] [lreverse [dict get $outer second]]]
-    set level_of [dict create]
-    set index 0
-    foreach lane $levels {
-        foreach net $lane {dict set level_of $net [expr {$edge_y + 0.5 + $index * 1.2}]}
-        incr index
-    }
-
-    # Run the risers of both halves to the pair's outer level
-    # Both halves then cross the same levels.
-    set joins {}
-    dict for {net level_y} $level_of {
-        set partner_y [expr {[dict exists $level_of [partner $net]] ? [dict get $level_of [partner $net]] : $level_y}]
-        lappend joins [list $net $level_y [expr {min($level_y, $partner_y)}] [expr {max($level_y, $partner_y)}] [dict get $groups $net]]
+# Both halves of a pair rise to the pair's outer level, so that they cross the same levels.
+set low [dict get $marks top:preamp_start]
+set high [dict get $marks top:preamp_end]
+set kept {}
+set members [dict create]
+foreach terminal $top_terminals {
+    lassign $terminal net x y kind
+    if {$kind in {drain side} && $x >= $low && $x <= $high && [dict exists $joined_levels $net]} {
+        if {![dict exists $members $net]} {lappend kept $terminal}
+        dict lappend members $net $terminal
+    } else {
+        lappend kept $terminal
     }
 }
-
-proc draw_joins {} {
-    global joins via_end
-    foreach join $joins {
-        lassign $join net level_y reach_low reach_high members
-        set xs [lmap terminal $members {lindex $terminal 1}]
-        draw metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$level_y - 0.1}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level_y + 0.1}]
-        foreach terminal $members {
-            lassign $terminal name x y
-            draw metal2 [expr {$x - 0.1}] [expr {min($y, $reach_low) - $via_end}] [expr {$x + 0.1}] [expr {max($y, $reach_high) + $via_end}]
-            square via2 $x $level_y 0.1 0.1
-        }
+set top_terminals $kept
+proc level_y {net} {
+    return [expr {[dict get $::top_edges amplifier] + 0.5 + [dict get $::joined_levels $net] * 1.2}]
+}
+foreach net [dict keys $joined_levels] {
+    set level_y [level_y $net]
+    set partner_y [level_y [partner $net]]
+    set xs [lmap terminal [dict get $members $net] {lindex $terminal 1}]
+    draw metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$level_y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level_y + 0.1}]
+    foreach terminal [dict get $members $net] {
+        lassign $terminal name x y
+        draw metal2 [expr {$x - 0.1}] [expr {min($y, $level_y, $partner_y) - $via_end}] \
+            [expr {$x + 0.1}] [expr {max($y, $level_y, $partner_y) + $via_end}]
+        square via2 $x $level_y 0.1 0.1
     }
 }
-
-# Place rows, wells, taps and capacitors
-# The bottom row lies at the same height in every section, and the top row
-# sits above its own section's channel. Both rows keep one line of taps.
-proc place_all {top_edges bottom_edge} {
-    global terminals top_units bottom_units top_terminals bottom_terminals cap_terminals
-    global top_tap sections section
-    set terminals {}
-    lassign [place_row top $top_units $top_edges 1] top_segments top_far top_end top_ties
-    set top_tap [draw_taps $top_segments $top_far 1 $top_ties]
-    foreach segment $top_segments {
-        lassign $segment start end bulk stubs edge_y
-        draw nwell [expr {$start - 0.6}] [expr {$edge_y - 0.5}] [expr {$end + 0.3}] [expr {$top_tap + 0.4}]
-    }
-    set top_terminals $terminals
-
-    set terminals {}
-    set bottom_edges [dict create]
-    foreach name $sections {dict set bottom_edges $name $bottom_edge}
-    lassign [place_row bottom $bottom_units $bottom_edges -1] bottom_segments bottom_far bottom_end bottom_ties
-    set bottom_stubs [concat {*}[lmap segment $bottom_segments {lindex $segment 3}]]
-    set bottom_segments [list [list [lindex $bottom_segments 0 0] [lindex $bottom_segments end 1] VSSA $bottom_stubs]]
-    set bottom_tap [draw_taps $bottom_segments $bottom_far -1 $bottom_ties]
-    set bottom_terminals $terminals
-
-    set terminals {}
-    set section amplifier
-    place_capacitors $bottom_tap
-    set cap_terminals $terminals
-
-    join_preamp [dict get $top_edges amplifier]
-}
-
-# Line the sections and matched blocks up in both rows
-# A section starts at the same place in both rows. Each block starts at the
-# same place in both rows and the narrower half is centred over the wider, so
-# that the blocks' mirror axes coincide.
-puts "comparator layout: planning the rows"
-set drawing 0
-set spacers [dict create]
-set planned_edges [dict create]
-foreach name $sections {dict set planned_edges $name 10.0}
-set alignments {}
-foreach name $sections {
-    lappend alignments [list $name $name]
-    foreach region $regions {
-        if {[dict get $region_section $region] eq $name} {lappend alignments [list $region ""]}
-    }
-}
-foreach alignment $alignments {
-    lassign $alignment region section_name
-    place_all $planned_edges -1.0
-    set start [expr {max([dict get $marks top:${region}_start], [dict get $marks bottom:${region}_start])}]
-    if {$section_name ne ""} {
-        foreach row {top bottom} {
-            dict set spacers $row:$region [expr {$start - [dict get $marks $row:${region}_start]}]
-        }
-        continue
-    }
-    set widths {}
-    foreach row {top bottom} {
-        lappend widths [expr {[dict get $marks $row:${region}_end] - [dict get $marks $row:${region}_start]}]
-    }
-    set widest [tcl::mathfunc::max {*}$widths]
-    foreach row {top bottom} width $widths {
-        dict set spacers $row:$region [expr {$start - [dict get $marks $row:${region}_start] + ($widest - $width) / 2.0}]
-    }
-}
-place_all $planned_edges -1.0
-
-# Find the reach of each net in each section
-# A net that reaches more than one section, other than the supplies, passes
-# between them on one track at the same height in every channel.
-proc key {section net} {
-    return "$section $net"
-}
-set all_terminals [concat $top_terminals $bottom_terminals $cap_terminals]
-set spans [dict create]
-set section_reach [dict create]
-set net_sections [dict create]
-foreach terminal $all_terminals {
-    lassign $terminal net x y kind section
-    foreach item [list [list spans [key $section $net]] [list section_reach $section]] {
-        lassign $item table name
-        if {[dict exists [set $table] $name]} {
-            lassign [dict get [set $table] $name] low high
-            dict set $table $name [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set $table $name [list $x $x]
-        }
-    }
-    if {![dict exists $net_sections $net] || $section ni [dict get $net_sections $net]} {
-        dict lappend net_sections $net $section
-    }
-}
-set passing {}
-dict for {net reached} $net_sections {
-    if {[llength $reached] > 1 && $net ni {VSSA VDDA}} {lappend passing $net}
-}
-
-# Join a passing net's reaches into one span and share it with each section
-foreach net $passing {
-    set low 1e9
-    set high -1e9
-    foreach name [dict get $net_sections $net] {
-        lassign [dict get $spans [key $name $net]] section_low section_high
-        set low [expr {min($low, $section_low)}]
-        set high [expr {max($high, $section_high)}]
-    }
-    foreach name $sections {
-        lassign [dict get $section_reach $name] section_low section_high
-        if {$high >= $section_low && $low <= $section_high} {
-            dict set spans [key $name $net] [list $low $high]
-            if {$name ni [dict get $net_sections $net]} {dict lappend net_sections $net $name}
-        }
-    }
-}
-
-# Give both halves of a pair the same span
-dict for {name span} $spans {
-    lassign $name section net
-    set other [key $section [partner $net]]
-    if {$other eq $name || ![dict exists $spans $other]} continue
-    lassign $span low_first high_first
-    lassign [dict get $spans $other] low_second high_second
-    set joined [list [expr {min($low_first, $low_second)}] [expr {max($high_first, $high_second)}]]
-    dict set spans $name $joined
-    dict set spans $other $joined
-}
-
-# Run tracks across the matched blocks they meet
-# The blocks are drawn as their own mirror images, and a track that stopped
-# inside one would cross the stubs of one half only. Every stub of the top row
-# runs down across the channel, so a track that meets a top block runs across
-# it. A bottom stub rises only to its own lane, so a track runs across a
-# bottom block only where its own net or partner has a stub there. Extending
-# every track over the whole width of both rows had carried the preamp's gate
-# tracks across the loads.
-proc has_terminal {terminals net low high} {
-    foreach terminal $terminals {
-        lassign $terminal name x
-        if {($name eq $net || $name eq [partner $net]) && $x >= $low && $x <= $high} {return 1}
-    }
-    return 0
-}
-set reach $spans
-dict for {name span} $reach {
-    lassign $name section net
-    if {$net in {VSSA VDDA}} continue
-    lassign $span low high
-    foreach row {top bottom} {
-        foreach block_key [dict keys $marks $row:block:*:start] {
-            set region_low [dict get $marks $block_key]
-            set region_high [dict get $marks [string range $block_key 0 end-5]end]
-            if {$high <= $region_low || $low >= $region_high} continue
-            if {$row eq "bottom" && ![has_terminal $bottom_terminals $net $region_low $region_high]} continue
-            foreach other [dict keys $spans "* $net"] {
-                lassign [dict get $spans $other] low_now high_now
-                dict set spans $other [list [expr {min($low_now, $region_low)}] [expr {max($high_now, $region_high)}]]
-            }
-        }
-    }
-}
-
-# Pack the tracks
-# Nets whose spans are apart share a track. From the bottom up each channel
-# holds ground, the pairs with a ground track after each half, the other nets
-# and the supply, so that the many ground and supply stubs stay short. The
-# passing pairs come first, at the same height in every section they reach,
-# and the lane of the first net in paired_tracks, which the bottom row loads
-# most, lies lowest. A lane takes the lowest free tracks of its sections.
-set occupied [dict create]
-foreach name $sections {dict set occupied $name {0 1}}
-proc take_tracks {names size} {
-    global occupied
-    for {set start 1} {$start < 1000} {incr start} {
-        set free 1
-        foreach name $names {
-            foreach index [dict get $occupied $name] {
-                if {$index >= $start && $index < $start + $size} {set free 0}
-            }
-        }
-        if {$free} {
-            foreach name $names {
-                for {set index $start} {$index < $start + $size} {incr index} {dict lappend occupied $name $index}
-            }
-            return $start
-        }
-    }
-    error "no free tracks for a lane of $size"
-}
-proc track_at {index} {
-    global channel_low track_pitch
-    return [expr {$channel_low + $index * $track_pitch}]
-}
-set channel_low 0.0
-set track_y [dict create]
-foreach name $sections {dict set track_y [key $name VSSA] [list [track_at 1]]}
-
-proc lay_pairs {lane_sections groups} {
-    global paired_tracks sensitive_tracks sensitive_steps track_y
-    set lanes [pack $groups]
-    set first_lane 0
-    for {set i 0} {$i < [llength $lanes]} {incr i} {
-        if {[lindex $paired_tracks 0] in [lindex $lanes $i]} {set first_lane $i}
-    }
-    foreach lane [list [lindex $lanes $first_lane] {*}[lreplace $lanes $first_lane $first_lane]] {
-        set steps 1
-        foreach net $lane {
-            if {$net in $sensitive_tracks} {set steps $sensitive_steps}
-        }
-        set start [take_tracks $lane_sections [expr {4 * $steps}]]
-        set offsets [list [expr {$steps - 1}] [expr {2 * $steps - 1}] [expr {3 * $steps - 1}] [expr {4 * $steps - 1}]]
-        lassign [lmap offset $offsets {track_at [expr {$start + $offset}]}] y_first shield_first y_second shield_second
-        foreach name $lane_sections {
-            dict lappend track_y [key $name VSSA] $shield_first $shield_second
-            foreach net $lane {
-                dict lappend track_y [key $name $net] $y_first
-                dict lappend track_y [key $name [partner $net]] $y_second
-            }
-        }
-    }
-}
-
-proc pair_groups {section nets} {
-    global paired_tracks spans
-    set groups {}
-    foreach net $paired_tracks {
-        if {$net in $nets && [dict exists $spans [key $section $net]]} {
-            lappend groups [list $net {*}[dict get $spans [key $section $net]]]
-        }
-    }
-    return $groups
-}
-
-foreach net $paired_tracks {
-    if {$net in $passing} {
-        lay_pairs [dict get $net_sections $net] [pair_groups [lindex [dict get $net_sections $net] 0] [list $net]]
-    }
-}
-set paired {}
-foreach net $paired_tracks {lappend paired $net [partner $net]}
-
-# Lay a passing net without a partner on one track through all its sections
-foreach net $passing {
-    if {$net in $paired} continue
-    set y [track_at [take_tracks [dict get $net_sections $net] 1]]
-    foreach name [dict get $net_sections $net] {dict lappend track_y [key $name $net] $y}
-}
-set track_total 0
-set top_edges [dict create]
-foreach name $sections {
-    set local {}
-    dict for {span_key span} $spans {
-        lassign $span_key section net
-        if {$section eq $name && $net ni $passing && $net ni {VSSA VDDA}} {lappend local $net}
-    }
-    lay_pairs [list $name] [pair_groups $name $local]
-    set singles {}
-    foreach net $local {
-        if {$net ni $paired} {lappend singles [list $net {*}[dict get $spans [key $name $net]]]}
-    }
-    foreach lane [pack $singles] {
-        set y [track_at [take_tracks [list $name] 1]]
-        foreach net $lane {dict lappend track_y [key $name $net] $y}
-    }
-    set top_index [tcl::mathfunc::max {*}[dict get $occupied $name]]
-    dict set occupied $name [concat [dict get $occupied $name] [expr {$top_index + 1}]]
-    dict set track_y [key $name VDDA] [list [track_at [expr {$top_index + 1}]]]
-    lassign [dict get $section_reach $name] low high
-    dict set spans [key $name VSSA] [list [expr {$low - 1.2}] [expr {$high + 1.2}]]
-    dict set spans [key $name VDDA] [list $low $high]
-    dict set top_edges $name [expr {[track_at [expr {$top_index + 2}]] + 0.8}]
-    set track_total [expr {$track_total + $top_index + 1}]
-    puts [format "comparator layout: %s channel of %d tracks" $name [expr {$top_index + 1}]]
-}
-set bottom_edge [expr {$channel_low - 0.8}]
-foreach net $sensitive_tracks {
-    foreach member [list $net [partner $net]] {
-        set length 0.0
-        foreach span_key [dict keys $spans "* $member"] {
-            lassign [dict get $spans $span_key] low high
-            set length [expr {max($length, $high - $low)}]
-        }
-        puts [format "comparator layout: %s track %.1f um" $member $length]
-    }
-}
-
-# Draw everything
-puts "comparator layout: placing the devices"
-set drawing 1
-place_all $top_edges $bottom_edge
-
-draw_joins
 
 # Lay the Metal3 tracks
-# A passing net's track is drawn once over its whole span.
-set drawn_tracks {}
-dict for {span_key span} $spans {
-    lassign $span low high
-    foreach y [dict get $track_y $span_key] {
-        set track [list [format %.3f $low] [format %.3f $high] [format %.3f $y]]
-        if {$track in $drawn_tracks} continue
-        lappend drawn_tracks $track
+set track_of [dict create]
+set section_reach [dict create]
+foreach {section net indices low high} $tracks {
+    dict set track_of "$section $net" [lmap index $indices {track_y $index}]
+    if {$net eq "VDDA"} {dict set section_reach $section [list $low $high]}
+    foreach index $indices {
+        set y [track_y $index]
         draw metal3 [expr {$low - 0.2}] [expr {$y - 0.1}] [expr {max($high + 0.2, $low + 0.6)}] [expr {$y + 0.1}]
     }
 }
 
-# Drop the top row on Metal2
+# Tracks of a net and its partner in one section
 # A stub of one half of a pair runs on to its partner's track, so that both
 # halves pass the same neighbours over the same length. With the n stubs
 # ending one track short, direct_b and cross_b coupled 0.1 fF more to gate_p,
 # enough to kick the held gates by a millivolt at each chop.
 proc pair_tracks {section net} {
-    global track_y
-    set tracks [dict get $track_y [key $section $net]]
-    set other [key $section [partner $net]]
-    if {$other ne [key $section $net] && [dict exists $track_y $other]} {
-        lappend tracks {*}[dict get $track_y $other]
-    }
+    set tracks [dict get $::track_of "$section $net"]
+    if {[partner $net] ne $net} {lappend tracks {*}[dict get $::track_of "$section [partner $net]"]}
     return $tracks
 }
 
+# Drop the top row on Metal2
 foreach terminal $top_terminals {
     lassign $terminal net x y kind section
-    set ty [tcl::mathfunc::max {*}[dict get $track_y [key $section $net]]]
+    set ty [tcl::mathfunc::max {*}[dict get $track_of "$section $net"]]
     set reach [tcl::mathfunc::min $ty {*}[pair_tracks $section $net]]
     draw metal2 [expr {$x - 0.1}] [expr {$reach - $via_end}] [expr {$x + 0.1}] $y
     square via2 $x $ty 0.1 0.1
 }
 
-# Raise the bottom row on Metal4
-# The pads under each via stack are lengthened to the area rule of Metal2 and Metal3.
-foreach terminal $bottom_terminals {
+# Raise the bottom row and the capacitor plates on Metal4
+# The pads under each via stack of the bottom row are lengthened to the area rule of Metal2 and Metal3.
+foreach terminal [concat $bottom_terminals $cap_terminals] {
     lassign $terminal net x y kind section
-    set ty [tcl::mathfunc::min {*}[dict get $track_y [key $section $net]]]
-    draw metal2 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
-    draw metal3 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
-    square via2 $x $y 0.1 0.1
-    square via3 $x $y 0.1 0.1
+    set ty [tcl::mathfunc::min {*}[dict get $track_of "$section $net"]]
     set reach [tcl::mathfunc::max $ty {*}[pair_tracks $section $net]]
-    draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$reach + $via_end}]
-    square via3 $x $ty 0.1 0.1
-}
-
-# Raise the capacitor plates on Metal4
-foreach terminal $cap_terminals {
-    lassign $terminal net x y kind section
-    set ty [tcl::mathfunc::min {*}[dict get $track_y [key $section $net]]]
-    set reach [tcl::mathfunc::max $ty {*}[pair_tracks $section $net]]
-    draw metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$reach + $via_end}]
+    if {$kind eq "plate"} {
+        draw metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$reach + $via_end}]
+    } else {
+        draw metal2 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+        draw metal3 [expr {$x - 0.1}] [expr {$y - 0.26}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+        square via2 $x $y 0.1 0.1
+        square via3 $x $y 0.1 0.1
+        draw metal4 [expr {$x - 0.1}] [expr {$y - $via_end}] [expr {$x + 0.1}] [expr {$reach + $via_end}]
+    }
     square via3 $x $ty 0.1 0.1
 }
 
 # Strap each section's ground tracks together at both ends
+# A section reaches as far as its supply track.
+set sections [dict keys $top_edges]
 foreach name $sections {
+    set ys [dict get $track_of "$name VSSA"]
     lassign [dict get $section_reach $name] low high
-    set ys [dict get $track_y [key $name VSSA]]
     foreach x [list [expr {$low - 1.0}] [expr {$high + 1.0}]] {
-        draw metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] \
-            [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
+        draw metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
         foreach y $ys {square via2 $x $y 0.1 0.1}
     }
 }
 
 # Join the supply tracks of neighbouring sections
-# Each supply track runs on into the gap, where a Metal2 jog between the two
-# straps joins it to the next section's track.
+# Each supply track runs on into the gap, where a Metal2 jog joins it to the next section's track.
 foreach left [lrange $sections 0 end-1] right [lrange $sections 1 end] {
-    set jog_x [expr {([lindex [dict get $section_reach $left] 1] + [lindex [dict get $section_reach $right] 0]) / 2.0}]
-    set left_y [lindex [dict get $track_y [key $left VDDA]] 0]
-    set right_y [lindex [dict get $track_y [key $right VDDA]] 0]
-    draw metal3 [expr {[lindex [dict get $section_reach $left] 1] + 0.2}] [expr {$left_y - 0.1}] [expr {$jog_x + $via_end}] [expr {$left_y + 0.1}]
-    draw metal3 [expr {$jog_x - $via_end}] [expr {$right_y - 0.1}] [expr {[lindex [dict get $section_reach $right] 0] - 0.2}] [expr {$right_y + 0.1}]
+    set left_end [lindex [dict get $section_reach $left] 1]
+    set right_start [lindex [dict get $section_reach $right] 0]
+    set jog_x [expr {($left_end + $right_start) / 2.0}]
+    set left_y [dict get $track_of "$left VDDA"]
+    set right_y [dict get $track_of "$right VDDA"]
+    draw metal3 [expr {$left_end + 0.2}] [expr {$left_y - 0.1}] [expr {$jog_x + $via_end}] [expr {$left_y + 0.1}]
+    draw metal3 [expr {$jog_x - $via_end}] [expr {$right_y - 0.1}] [expr {$right_start - 0.2}] [expr {$right_y + 0.1}]
     draw metal2 [expr {$jog_x - 0.1}] [expr {min($left_y, $right_y) - $via_end}] [expr {$jog_x + 0.1}] [expr {max($left_y, $right_y) + $via_end}]
     square via2 $jog_x $left_y 0.1 0.1
     square via2 $jog_x $right_y 0.1 0.1
 }
 
-# Label the ports on their tracks
+# Label the ports on their first tracks
 set port_index 1
 foreach net $ports {
-    set span_key [lindex [dict keys $spans "* $net"] 0]
-    if {$span_key eq ""} {error "port $net reaches no device"}
-    lassign [dict get $spans $span_key] low high
-    set y [lindex [dict get $track_y $span_key] 0]
+    set row [lsearch -exact -inline -index 0 [lmap {section name indices low high} $tracks {list $name $indices $low}] $net]
+    if {$row eq ""} {error "port $net reaches no track"}
+    lassign $row name indices low
+    set y [track_y [lindex $indices 0]]
     draw metal3 $low [expr {$y - 0.1}] [expr {$low + 0.2}] [expr {$y + 0.1}]
     label $net c metal3
     port make $port_index
@@ -1094,8 +703,7 @@ foreach net $ports {
 
 # Check and write
 select top cell
-set bounds [box values]
-puts "comparator layout: bounds $bounds um"
+puts "comparator layout: bounds [box values] um"
 drc catchup
 puts "comparator layout: Magic DRC count [drc list count total]"
 foreach {why boxes} [drc listall why] {puts "  [llength $boxes] x $why: [lrange $boxes 0 1]"}
