@@ -291,6 +291,29 @@ def test_main_without_warmup_judges_every_word(write_wrdata, tmp_path, capsys):
     assert float(figures["power_uw"]) > 0
 
 
+# Steps across the range
+
+STEP_CODES = [972 - 1 / 3, 51 + 1 / 3, 965 + 1 / 3, 58 - 1 / 3]
+
+
+def held_codes(kept):
+    """Codes that a converter holds when its held charge keeps a fraction of the previous sample."""
+    held, previous = [], 511.5
+    for code in STEP_CODES:
+        held.append(code + kept * (previous - code))
+        previous = held[-1]
+    return held
+
+
+@pytest.mark.parametrize("kept, met", [(0.0, True), (0.004, False)])
+def test_step_bench_fails_a_held_charge_that_keeps_the_previous_sample(write_wrdata, tmp_path, capsys, kept, met):
+    words = [int(round(2 * code)) for code in held_codes(kept)]
+    write_wrdata("conversion.txt", synthetic_run(words, [centre(code) for code in STEP_CODES]))
+    assert conversion.main([str(tmp_path), "--vref", "1.0", "--warmup", "0", "--expect", "4"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (float(figures["error_lsb"]) <= 1.5) == met
+
+
 def test_main_without_reference_fails(write_wrdata, tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     write_wrdata("conversion.txt", synthetic_run([5, 6, 7], [0.0] * 3))
