@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings sine-ss-cold memory moving-drawn clean
+.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings step-crossings sine-ss-cold memory moving-drawn clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl layout
@@ -73,6 +73,10 @@ mode-cases: all
 crossings: all
 	signoff sim benches/blocks/crossings.toml input_path cdac switches comparator bias -j 4 --out build/crossings \
 	  --corner ss_cold,ff_low_hot,ff_high_cold,sf_typical,fs_typical,ss_best_passives
+
+step-crossings: all
+	signoff sim signoff/cluvik.toml convert_step --corner tt,ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=0,70 \
+	  -j 6 --out build/step_crossings
 
 memory: all
 	signoff sim signoff/comparator.toml memory --corner tt,ss_cold,ff_hot -j 3 --out build/memory

@@ -13,9 +13,15 @@ def phase_results(data, reference, warmup, expect):
     lsb = lsb_volts(reference)
     for result in results:
         result["gain"], result["phases"] = conversions(data, result["edge"], period, reference, threshold)
-        codes = [phase["code"] for phase in result["phases"]]
-        if sum(codes) != result["word"]:
-            raise MeasurementError(f"codes {codes[0]} and {codes[1]} do not add up to the word {result['word']}")
+        first, second = result["phases"]
+
+        # Second code from the word
+        # Its last bit either keeps the trial's 1 or clears it, so no other code fits the last trial.
+        second["code"] = result["word"] - first["code"]
+        if second["code"] | 1 != second["trial"]:
+            raise MeasurementError(f"the word {result['word']} less the first code {first['code']} gives "
+                                   f"{second['code']}, which the second conversion's last trial "
+                                   f"{second['trial']} cannot end in")
         for phase in result["phases"]:
             phase["offset"] = (phase["held"] - result["applied"]) / lsb
             phase["code_offset"] = phase["code"] - result["ideal"] / 2

@@ -13,12 +13,12 @@ MID_CODE = 512
 BEFORE_STEP = 1.95
 AFTER_STEP = 2.95
 # Each conversion's held value is read from the DAC and top plates while LATCH is low before its last
-# decision, which in the first conversion comes ahead of the chopper's crossing. Its code is read after
-# the last bit has settled and before the DAC moves again.
+# decision, which in the first conversion comes ahead of the chopper's crossing. The first code is read
+# after its last bit has settled and before the DAC moves again. The second code never stands on the DAC,
+# because the next sample's tracking starts on the edge that takes its last bit.
 HELD1_CYCLES = 10.95
 HELD2_CYCLES = 21.95
 CODE1_CYCLES = 12.4
-CODE2_CYCLES = 22.8
 
 
 def dac_code(data, at, threshold):
@@ -66,15 +66,18 @@ def held_value(code, residue, gain, reference):
 
 
 def conversions(data, edge, period, reference, threshold):
-    """Both chopped conversions of the sample taken at one edge: codes, residues and held values."""
+    """Both chopped conversions of the sample taken at one edge: last trials, residues and held values.
+
+    The first conversion also gives its code.
+    """
     gain = attenuation(data, edge, period, reference)
     phases = []
-    for held_cycles, code_cycles in ((HELD1_CYCLES, CODE1_CYCLES), (HELD2_CYCLES, CODE2_CYCLES)):
+    for held_cycles in (HELD1_CYCLES, HELD2_CYCLES):
         at = edge + held_cycles * period
         trial = dac_code(data, at, threshold)
         residue = top_difference(data, at)
-        phases.append({"code": dac_code(data, edge + code_cycles * period, threshold),
-                       "residue": residue, "held": held_value(trial, residue, gain, reference)})
+        phases.append({"trial": trial, "residue": residue, "held": held_value(trial, residue, gain, reference)})
+    phases[0]["code"] = dac_code(data, edge + CODE1_CYCLES * period, threshold)
     return gain, phases
 
 

@@ -30,6 +30,8 @@ module sar_control (
     logic [4:0] count;
     logic       next_active;
     logic [4:0] next_count;
+    logic       track_lead;
+    logic       track_cycle;
     logic       sample_half;
     logic       latch_enable;
     logic       chop_half;
@@ -65,20 +67,20 @@ module sar_control (
         end
     end
 
-    // Track only in the cycle before each sampling edge
+    // Track in the cycle and a half before each sampling edge
     // The bootstrap capacitors charge only while SAMPLE is low, so SAMPLE stays low under reset
     // and while idle. Otherwise the first sample after reset or after a long idle gets no boost.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active <= 1'b0;
             count <= 5'd0;
-            sample_top <= 1'b0;
+            track_cycle <= 1'b0;
             done <= 1'b0;
             data <= 11'd0;
         end else begin
             active <= next_active;
             count <= next_count;
-            sample_top <= next_active && next_count == 5'd0;
+            track_cycle <= next_active && next_count == 5'd0;
             done <= active && count == LAST_CYCLE;
             if (active && count == LAST_CYCLE)
                 data <= {1'b0, code1} + {1'b0, trial};
@@ -89,6 +91,17 @@ module sar_control (
     // Only a clean 1 on comp_p counts, so an unknown or floating comparator output reads as 0.
     // comp_n is not read. It stays a port so that the flow constrains both comparator outputs alike.
     assign comp_clean = (comp_p === 1'b1);
+
+    // Tracking lead
+    // The last decision is taken as CLK falls in cycle 23, so tracking starts on that edge. The bottom plates
+    // then leave the last code while the top plates are held at VCM, and the top-plate reset has a cycle and a
+    // half to settle that kick before SAMPLE_TOP falls.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            track_lead <= 1'b0;
+        else
+            track_lead <= next_active && next_count == 5'd0;
+    end
 
     // Falling-edge state
     // The LATCH pulse of cycle 2 only runs the comparator's equalizer on the first trial, and its decision is
@@ -104,7 +117,7 @@ module sar_control (
             trial <= FIRST_TRIAL;
             code1 <= 10'd0;
         end else begin
-            sample_half <= sample_top || (active && count == 5'd1 && !fast);
+            sample_half <= track_cycle || (active && count == 5'd1 && !fast);
             latch_enable <= active && ((count >= 5'd1 && count <= 5'd11) || (count >= 5'd13 && count <= 5'd22));
             chop_half <= active && count >= 5'd12;
 
@@ -126,8 +139,10 @@ module sar_control (
     end
 
     // Analog controls
-    // Each gate below joins signals that change on opposite clock edges, so none of them glitches.
-    // latch_enable changes only after clk has fallen.
+    // Where two inputs of a gate below change on the same clock edge, a third input holds its output, so
+    // SAMPLE_TOP, SAMPLE, CHOP and LATCH do not glitch. latch_enable changes only after clk has fallen. The
+    // DAC bits may glitch on the falling edge that starts tracking, where SAMPLE rising disables their drivers.
+    assign sample_top = track_lead | track_cycle;
     assign sample = sample_top | sample_half;
     assign latch = clk & latch_enable;
     assign chop = chop_half & !sample_top;

@@ -42,7 +42,10 @@ def sampling_edges(count, period):
 
 
 def converter_columns(words, period):
-    """Supply, clock, SAMPLE_TOP, DONE and word lines of a run with one conversion per word."""
+    """Supply, clock, SAMPLE_TOP, DONE and word lines of a run with one conversion per word.
+
+    SAMPLE_TOP rises half a cycle before each conversion and falls one cycle into it.
+    """
     starts = conversion_starts(len(words), period)
     done = starts + 24 * period
     time = np.arange(0, done[-1] + 4 * period, period / 20)
@@ -51,7 +54,7 @@ def converter_columns(words, period):
         "v(vdda)": np.full_like(time, VDD),
         "v(clk)": digital(time, [(t, t + period / 2) for t in np.arange(period, time[-1], period)]),
         "v(done)": digital(time, [(t, t + period) for t in done]),
-        "v(xdut.sample_top)": digital(time, [(t, t + period) for t in starts]),
+        "v(xdut.sample_top)": digital(time, [(t - period / 2, t + period) for t in starts]),
     }
     columns.update(word_lines(time, done, words, period / 2))
     return columns
@@ -101,15 +104,14 @@ def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45, c
         second_trial = first_trial + np.copysign(gain * reference / 2, sample["held1"] + sample["offset1"])
         for start, stop, value in ((0.5, 2.5, first_trial), (2.5, 10.5, second_trial), (10.5, 11.5, residues[0]),
                                    (11.5, 12.5, finals[0] + crossing), (12.5, 21.5, BUSY_TOP),
-                                   (21.5, 22.5, residues[1]), (22.5, 23.0, finals[1])):
+                                   (21.5, 22.5, residues[1])):
             top[(time >= edge + start * period) & (time < edge + stop * period)] = value
         segments += [(edge, edge + 10.5 * period, BUSY_CODE),
                      (edge + 10.5 * period, edge + 11.5 * period, trials[0]),
                      (edge + 11.5 * period, edge + 12.5 * period, codes[0]),
                      (edge + 12.5 * period, edge + 21.5 * period, BUSY_CODE),
                      (edge + 21.5 * period, edge + 22.5 * period, trials[1]),
-                     (edge + 22.5 * period, edge + 23 * period, codes[1]),
-                     (edge + 23 * period, after, FIRST_TRIAL)]
+                     (edge + 22.5 * period, after, FIRST_TRIAL)]
     columns = {"v(xdut.x_core.topp)": vcm + top / 2, "v(xdut.x_core.topn)": vcm - top / 2}
     for bit in range(DAC_BITS):
         columns[f"v(xdut.dp{bit})"] = digital(time, [(on, off) for on, off, code in segments if code >> bit & 1])

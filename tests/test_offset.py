@@ -90,10 +90,13 @@ def test_missing_second_trial_step_fails():
         phase_results(columns, 1.0, warmup=1, expect=1)
 
 
-@pytest.mark.parametrize("change", [1, -1, 2])
-def test_codes_that_do_not_add_up_fail(change):
+# The second code's last bit never stands on the DAC, so a word one high on an even second code fits its trial.
+@pytest.mark.parametrize("change", [
+    pytest.param(1, marks=pytest.mark.xfail(strict=True, reason="the second code's last bit is not on the DAC")),
+    -1, 2, -2])
+def test_words_that_the_second_trial_cannot_end_in_fail(change):
     words = [1023, 1023 + change]
-    with pytest.raises(MeasurementError, match="do not add up"):
+    with pytest.raises(MeasurementError, match="cannot end in"):
         phase_results(offset_run([WARMUP, SAMPLE], words=words), 1.0, warmup=1, expect=1)
 
 

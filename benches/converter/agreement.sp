@@ -28,8 +28,8 @@ rinput_path_p vinp_source path_vinp 1k
 rinput_path_n vinn_source path_vinn 1k
 rpath_ref vref_source path_vref 50
 ipath_bias path_ibias 0 pwl(0 0 {tramp} {ibias})
-vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-tclk} {tedge} {tedge} {tclk-tedge} {tsample})
-vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-tclk} {tedge} {tedge} {1.5*tclk-tedge} {tsample})
+vpath_top_source path_top_source 0 pulse(0 {vdd} {first_edge-1.5*tclk} {tedge} {tedge} {1.5*tclk-tedge} {tsample})
+vpath_sample_source path_sample_source 0 pulse(0 {vdd} {first_edge-1.5*tclk} {tedge} {tedge} {2*tclk-tedge} {tsample})
 vpath_step_source path_step_source 0 pulse(0 {vdd} {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
 vpath_step_b_source path_step_b_source 0 pulse({vdd} 0 {first_edge+16n} {tedge} {tedge} {6n-tedge} {tsample})
 xpath_top path_sample_top path_top_source vddd 0 sg13g2_buf_4

@@ -7,7 +7,7 @@
 
 * Reset release and the first sampling edge
 * RST_N stays low for at least 200 ns after the reference has settled, which precharges VCM, and rises
-* between clock edges. START passes two flops and the logic tracks for one cycle, so the first
+* between clock edges. START passes two flops and the logic tracks for a cycle and a half, so the first
 * SAMPLE_TOP edge comes four rising CLK edges after the release.
 .param treset = {tramp + (floor(200n/tclk) + 2.5)*tclk}
 .param first_edge = {(floor(treset/tclk) + 4)*tclk}

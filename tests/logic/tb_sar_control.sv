@@ -70,9 +70,11 @@ module tb_sar_control;
 
     // Sequence check of one sample, entered just after the rising edge of cycle first
     // LATCH in cycle 2 only equalizes the comparator. In slow mode SAMPLE stays high until it falls.
+    // When another sample follows, its tracking starts as CLK falls in cycle 23.
     int slow_samples = 0;
-    task automatic check_sample(input int first, input bit check_word);
+    task automatic check_sample(input int first, input bit check_word, input bit followed = 1);
         bit slow = 0;
+        bit tracking;
         for (int k = first; k < 24; k++) begin
             #(PERIOD / 4);
             if (k == 1) begin
@@ -87,11 +89,12 @@ module tb_sar_control;
             if (k <= 3 || k == 14)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d high: dac_p %b", k, dac_p));
             #(PERIOD / 2);
-            check(sample_top === (k < 1), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
-            check(sample === (k < 1 || (slow && k == 1)), $sformatf("cycle %0d low: sample %b", k, sample));
+            tracking = followed && k == 23;
+            check(sample_top === (k < 1 || tracking), $sformatf("cycle %0d low: sample_top %b", k, sample_top));
+            check(sample === (k < 1 || (slow && k == 1) || tracking), $sformatf("cycle %0d low: sample %b", k, sample));
             check(latch === 1'b0, $sformatf("cycle %0d low: latch %b", k, latch));
-            check(chop === (k >= 12), $sformatf("cycle %0d low: chop %b", k, chop));
-            if (k <= 2 || k == 13)
+            check(chop === (k >= 12 && !tracking), $sformatf("cycle %0d low: chop %b", k, chop));
+            if (k <= 2 || k == 13 || tracking)
                 check(dac_p === 10'b1000000000, $sformatf("cycle %0d low: dac_p %b", k, dac_p));
             #(PERIOD / 4);
         end
@@ -102,13 +105,13 @@ module tb_sar_control;
         #0.01;
     endtask
 
-    task automatic convert(input real vin, input real vos);
+    task automatic convert(input real vin, input real vos, input bit followed = 1);
         int code1, code2;
         real ideal;
         vin_diff = vin;
         offset = vos;
         wait_sampling_edge();
-        check_sample(1, 0);
+        check_sample(1, 0, followed);
         code1 = expected_code(vin - vos);
         code2 = expected_code(vin + vos);
         check(done === 1'b1, "done missing");
@@ -163,7 +166,7 @@ module tb_sar_control;
                 check(sample === 1'b1, "SAMPLE did not rise with SAMPLE_TOP");
                 @(negedge sample_top);
                 #0.01;
-                check($realtime - track_start > 0.99 * PERIOD && $realtime - track_start < 1.01 * PERIOD,
+                check($realtime - track_start > 1.49 * PERIOD && $realtime - track_start < 1.51 * PERIOD,
                       $sformatf("first sample tracked for %0.3f ns", $realtime - track_start - 0.01));
                 check_sample(1, 0);
             end else begin
@@ -266,7 +269,7 @@ module tb_sar_control;
             count_before = word_count;
             #(0.63 * PERIOD) start = 1;
             #(1.2 * PERIOD) start = 0;
-            convert(-0.12345, 2e-3);
+            convert(-0.12345, 2e-3, 0);
             repeat (30) @(posedge clk);
             check(word_count == count_before + 1 && !sample_top && !sample && !done, "a start pulse gave other than one sample");
             $display("one start pulse gave one sample");

@@ -48,14 +48,15 @@ there. Keep the input within 90% of full scale where the offset matters.
 ## Sequence and timing
 
 A conversion takes exactly 24 CLK cycles. You start it by holding START high at a rising CLK edge while the converter
-is idle. START passes two synchronizing flops, so the converter starts tracking two cycles later. If you hold START
-high, samples follow back to back at CLK/24. The input is tracked only in the cycle before each sampling edge.
+is idle. START passes two synchronizing flops, so the converter starts tracking one and a half cycles later. If you
+hold START high, samples follow back to back at CLK/24. The input is tracked only in the cycle and a half before each
+sampling edge.
 In reset and while idle, SAMPLE stays low so that the bootstrap capacitors stay charged, and the first word after
 reset is as accurate as any later one.
 
 | Cycles | What happens |
 |---|---|
-| 0 to 1 | The input is tracked on the bottom plates |
+| -0.5 to 1 | SAMPLE_TOP and SAMPLE are high: the top plates are held at VCM and the input is tracked on the bottom plates. In back-to-back samples this starts on the falling CLK edge of cycle 23 that takes the last decision of the sample before |
 | 1 | SAMPLE_TOP falls, which is the sampling instant |
 | 1.5 in fast mode, 2.5 in slow mode | SAMPLE falls and the bottom plates leave the input for the first trial code |
 | 2 | LATCH rises once, only to run the comparator's equalizer as it falls, and that decision is dropped |
