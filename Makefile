@@ -7,7 +7,7 @@ CELLS := bootstrap_switch cdac comparator bias_bank
 SCHEMATICS := $(wildcard $(CELLS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/design/%.spice)
 
-.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings step-crossings sine-ss-cold memory moving-drawn clean
+.PHONY: all netlists rtl layout test pytest signoff convert flow mode-cases crossings step-crossings sine-ss-cold memory moving-drawn step-drawn clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl layout
@@ -87,6 +87,9 @@ sine-ss-cold: all
 
 moving-drawn: all
 	signoff sim signoff/cluvik_drawn.toml convert_moving --corner tt,ss_cold,ff_hot -j 3 --out build/moving_drawn
+
+step-drawn: all
+	signoff sim signoff/cluvik_drawn.toml convert_step --corner ss_cold --at temp=0,70 -j 2 --out build/step_drawn
 
 # Datasheet records: the model's spectra and code density at tt, and the comparator's decision time
 records: all

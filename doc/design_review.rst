@@ -5,7 +5,7 @@ The plan for Cluvik was reviewed before any design work, by reading and hand cal
 specification and the locked limits. A second reading of the plan added one more case. Each finding below has its
 failing case, its severity, the fix that the design carries, and the test or run that covers it with its present
 result. Results name the run that made them. **dev** is a ``signoff sim`` run of one bench on the schematic, whose
-commit the README's block figures name, and **CI** is the run of ``.ci/run`` recorded in the README.
+commit the README's block figures name, and **CI** is the sign-off run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -266,12 +266,20 @@ commit the README's block figures name, and **CI** is the run of ``.ci/run`` rec
      - SAMPLE was high under reset and while idle, so the first sample after reset met an empty boost capacitor and
        came out 11.7 LSB off at ss_cold.
      - serious
-     - SAMPLE stays low under reset and while idle, and tracks two cycles before each sampling edge.
+     - SAMPLE stays low under reset and while idle, and tracks a cycle and a half before each sampling edge.
      - first_word_fast and first_word_slow at every corner (CI).
    * - R5-4
      - A moving input's excursion before the first trial stayed on the preamp, so words a few LSB past mid-scale
        came out 3.9 LSB off at tt.
      - serious
-     - Tracking takes one cycle, and LATCH rises once on the first trial in the cycle freed, only to run the
-       equalizer; that decision is dropped.
-     - moving_error at every corner: 0.45 to 0.65 LSB (CI), met.
+     - The bottom plates leave the input in cycle 1.5, and LATCH rises once on the first trial in cycle 2, only
+       to run the equalizer; that decision is dropped.
+     - moving_error at every corner: 0.45 to 0.68 LSB (CI), met.
+   * - R5-5
+     - A step of nearly full scale kicked the top plates while their reset had one cycle, so a fast DC word came
+       out 3.7 LSB off at ss_cold.
+     - serious
+     - Tracking starts on the falling edge that takes the sample before's last decision, so the reset has a cycle
+       and a half.
+     - step_error at every corner: 0.67 LSB (CI), and at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V
+       and 0 and 70 C (dev), met.

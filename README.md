@@ -26,8 +26,9 @@ from the pin to each sampled bottom plate is bootstrapped.
 
 ## Results
 
-The rows below come from the run of `.ci/run` on a clean clone of commit 02fcf06, which ended SIGNOFF PASS on
-`signoff/cluvik.toml`, `signoff/comparator.toml` and `signoff/cluvik_drawn.toml`. Every
+The rows below come from `signoff run` of `signoff/cluvik.toml` and `signoff/cluvik_drawn.toml` on commit 649c1d1,
+which ended SIGNOFF PASS on both, and the comparator's own row from `signoff/comparator.toml` in the CI run of
+02fcf06, whose comparator circuits and layout are those of 649c1d1. Every
 transistor row of the converter is judged on the schematic with each comparator net's extracted wiring lumped to
 ground, the comparator's own row on its extracted layout, and trial_level_dc_error on the whole converter with the
 comparator's extracted netlist. The SNDR rows come from the real-number model, whose parameters the model bench
@@ -39,21 +40,22 @@ measures with short block decks at the same corner and mismatch sample.
 | Slow mode DC error, the same inputs | at most 1.5 LSB | 0.67 LSB (tt, ss_cold), 1.17 LSB (ff_hot) | tt, ss_cold, ff_hot | schematic |
 | First word after RST_N rises, fast and slow, DC input near -0.9 of full scale (the project's own rows) | at most 1.5 LSB | 0.33 LSB fast; 0.33 LSB slow (tt, ss_cold), 1.17 LSB slow (ff_hot) | tt, ss_cold, ff_hot | schematic |
 | Fast-mode sine at 1.125 MHz against the ideal at the effective sampling instant, four samples | at most 1.5 LSB | 0.65 LSB | tt | schematic |
-| Fast-mode words of a moving input up to 9 LSB past mid-scale at a 1.2 MHz sine's slope, against their own held charge (the project's own row) | at most 1.5 LSB | 0.45 LSB (tt), 0.65 LSB (ss_cold), 0.45 LSB (ff_hot) | tt, ss_cold, ff_hot | schematic |
+| Fast-mode DC inputs near +0.9 and -0.9 of full scale in turn, each after a step of about 0.9 of full scale (the project's own row) | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
+| Fast-mode words of a moving input up to 9 LSB past mid-scale at a 1.2 MHz sine's slope, against their own held charge (the project's own row) | at most 1.5 LSB | 0.45 LSB (tt), 0.68 LSB (ss_cold), 0.45 LSB (ff_hot) | tt, ss_cold, ff_hot | schematic |
 | Fast-mode DC inputs beside the second trial level (the project's own row) | at most 1.5 LSB | 0.83 LSB (tt), 0.67 LSB (ss_cold), 1.33 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator |
 | Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | within +-2 LSB | -0.76 to +0.71 LSB | tt | schematic |
 | Comparator decision time at 1 mV, fast bias | at most 3 ns | 2.24 ns (0 C), 1.56 ns (70 C) | ss_cold | extracted layout |
 | Slow-mode analog power, VDDA and VREF, 100 kS/s | at most 15 uW (stretch 8) | 7.64 uW | tt | schematic |
-| Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 138.8 uW | tt | schematic |
+| Fast-mode analog power, VDDA and VREF, 2.4 MS/s | at most 400 uW | 138.7 uW | tt | schematic |
 | Third fast word after a slow-to-fast change against the settled word | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot | schematic |
 | Settled fast word against the ideal word (the project's own row) | at most 1.5 LSB | 0.67 LSB | tt, ss_cold, ff_hot | schematic |
 | Fast-mode SNDR at 1.199 MHz, -0.5 dBFS, worst of 8 mismatch samples | at least 55 dB | 61.0 dB | tt | model |
 | Slow-mode SNDR at 49.98 kHz, worst of 8 mismatch samples (stretch) | at least 59 dB | 61.0 dB | tt | model |
 | Model with its noise off against the transistors, four sine samples | at most 1 LSB | 0 LSB | tt | model and schematic |
-| Failed checks of the logic bench (2082 words, random MODE, START and RST_N) | 0 | 0 | none | Icarus |
+| Failed checks of the logic bench (2059 words, random MODE, START and RST_N) | 0 | 0 | none | Icarus |
 | Unknown outputs after reset (15894 checks) | 0 | 0 | none | Icarus |
-| Worst setup slack, slow corner, 5% derate, routed | at least 0 | 3.04 ns | flow's slow corner | OpenROAD |
-| Worst hold slack, fast corner, 5% derate, routed | at least 0 | 0.125 ns | flow's fast corner | OpenROAD |
+| Worst setup slack, slow corner, 5% derate, routed | at least 0 | 2.88 ns | flow's slow corner | OpenROAD |
+| Worst hold slack, fast corner, 5% derate, routed | at least 0 | 0.124 ns | flow's fast corner | OpenROAD |
 | Routing and antenna violations | 0 | 0 | none | OpenROAD |
 
 The moving-input row judges each word against the word that its own held charge gives, so it leaves out the
@@ -69,7 +71,7 @@ Budget the words' figure, not the held charge's, when you budget the offset.
 
 Power counts VDDA and VREF over whole samples from the first DONE. The IBIAS pin hands 0.89 uW (slow) and 0.75 uW
 (fast) to the bench's sink at tt, which is printed apart because VDDA already carries that current. Across the
-corners the fast mode draws 118.4 uW at ss_cold to 160.9 uW at ff_hot, and the slow mode 6.65 to 9.15 uW.
+corners the fast mode draws 118.3 uW at ss_cold to 160.8 uW at ff_hot, and the slow mode 6.65 to 9.15 uW.
 
 `doc/datasheet.md` is the user guide: pins, operating conditions, the sequence, the mode change, start-up and the
 electrical characteristics over the corners, with the model's spectra, DNL and INL. `doc/design_notes.md` keeps each
@@ -150,7 +152,8 @@ ss_cold against 3 ns, and the cell covers 8,682 um2. The converter's locked rows
 with each net's extracted wiring lumped to ground. `signoff/cluvik_drawn.toml` runs the whole converter on the
 extracted netlist for the DC inputs beside the second trial level (trial_level_dc_error), and `make moving-drawn`
 runs the moving-input bench on it as a record: on the circuits and logic of 0172131 it gave 0.37 LSB at tt, with both
-phases' held charge within 1.02 LSB of each other.
+phases' held charge within 1.02 LSB of each other. `make step-drawn` runs the step bench on it, as the corner
+crossings below say.
 
 ![Comparator layout](doc/plots/comparator_layout.png)
 
@@ -174,6 +177,12 @@ The C-DAC bench gives the same picture at every crossing: 511 to 512 within 0.00
 short. The comparator ran at 0 and 70 C at every crossing. Every miss is on the pending list: leakage over 20 pA,
 device voltages over 1.32 V, and the input-path bench's VCM, which leaves its band at two crossings, so that their
 device voltages are not given. The comparator and switch columns are not yet rerun on the present circuits.
+
+`make step-crossings` runs the whole converter's `convert_step` bench at the twelve crossings of tt, ss and ff
+(with their corners' passives) with 1.08 and 1.32 V and 0 and 70 C. On the circuits and logic of 649c1d1 every
+crossing gave 0.67 LSB, the floor that inputs a third of an LSB off the code centres leave, and the fast-mode power
+ranged from 119.3 uW (ss, 1.08 V, 0 C) to 161.7 uW (ff, 1.32 V, 70 C). `make step-drawn` runs the same bench on the
+comparator's extracted netlist at ss_cold and at ss, 1.08 V, 70 C: 0.67 LSB at both, on the same circuits and logic.
 
 ## Further records
 
@@ -211,6 +220,7 @@ script in `measure/` turns the waveforms into figures.
 |---|---|---|---|
 | convert_fast | DC inputs a third of an LSB off the code centres near -0.9, -0.3, +0.3 and +0.9 of full scale, fast mode, the first straight after reset | fast_dc_error, first_word_fast, power_fast | 283 to 302 s |
 | convert_slow | the same inputs in slow mode | slow_dc_error, first_word_slow, power_slow | 287 to 321 s |
+| convert_step | fast DC inputs a third of an LSB off the code centres near +0.9, -0.9, +0.9 and -0.9 of full scale, each after a step of about 0.9 of full scale, the first straight after reset | step_error | 425 to 451 s in the signoff run of 649c1d1, where convert_fast took 339 to 350 s |
 | convert_moving | eight fast words of a sine just above half the sample rate, each up to about 9 LSB past alternate zero crossings | moving_error | 542 to 562 s |
 | convert_trial_level | in `signoff/cluvik_drawn.toml`, with the comparator's extracted netlist: fast DC inputs beside the second trial level, 250 to 256 LSB from the MSB trial | trial_level_dc_error | 428 to 462 s |
 | agreement | two samples at zero crossings and four samples of a 1.125 MHz sine at 0.9 of full scale, beside a second analog core that samples alone; then the model's block decks and the model on the same four samples | sine_error, model_agreement | 890 s |
@@ -233,7 +243,9 @@ script in `measure/` turns the waveforms into figures.
 The wall times are those of the single-thread runs in the CI run of 02fcf06, eight at a time on eight cores. The
 converter runs on the comparator's extracted netlist take about 1.5 times as long as the same length of run on the
 schematic. `/usr/bin/time` gave 191 CPU minutes (user and system) and 38.5 minutes of wall time for the whole of
-`.ci/run`, against the budget of 180 CPU minutes, so the budget stays on the pending list.
+`.ci/run`, against the budget of 180 CPU minutes, so the budget stays on the pending list. The signoff run of
+649c1d1, which adds convert_step's three corners, took 239 CPU minutes for `signoff/cluvik.toml` and 31 for
+`signoff/cluvik_drawn.toml`, with other runs beside it on the same eight cores.
 
 `signoff run` leaves out the benches that no row uses. You run them with, for example,
 `signoff sim signoff/cluvik.toml cdac --corner ff_hot`.

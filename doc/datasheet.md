@@ -7,7 +7,8 @@ conversion, and the output word is the sum of the two codes. The comparator's of
 while the signal adds.
 
 Each figure below names where it comes from (the model, the schematic with estimated wire loads, or the extracted
-layout) and the run that made it. "CI run" means `.ci/run` on a clean clone of the named commit.
+layout) and the run that made it. "CI run" means `.ci/run` on a clean clone of the named commit, and "signoff run"
+means `signoff run` of `signoff/cluvik.toml` and `signoff/cluvik_drawn.toml` on the named commit.
 
 ## Pins
 
@@ -66,7 +67,7 @@ reset is as accurate as any later one.
 | 24 | D is loaded with the sum of both codes and DONE is high for one cycle |
 
 D stays valid from DONE until the next DONE. The effective sampling instant lies before the SAMPLE_TOP edge by the
-aperture delay, which the agreement bench measures at 1.90 ns at tt (schematic, CI run of 02fcf06).
+aperture delay, which the agreement bench measures at 1.90 ns at tt (schematic, signoff run of 649c1d1).
 
 ## Mode change
 
@@ -89,33 +90,34 @@ best-case passives). Where a figure is given at one corner, the other columns ar
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
-| DC error, slow mode, the same inputs | | 0.67 LSB | 1.17 LSB (ff_hot) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
-| Error of the first word after RST_N rises, fast and slow | | 0.33 LSB | 1.17 LSB (slow, ff_hot) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
-| Error on a 1.125 MHz sine, four samples | | 0.65 LSB | | 1.5 LSB | schematic, CI run of 02fcf06 |
-| Error of fast words up to 9 LSB past mid-scale on a moving input, against their held charge | | 0.45 LSB | 0.65 LSB (ss_cold) | 1.5 LSB | schematic, CI run of 02fcf06, all corners |
-| DC error beside the second trial level, fast mode | | 0.83 LSB | 1.33 LSB (ff_hot) | 1.5 LSB | extracted comparator, CI run of 02fcf06, all corners |
-| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | -0.76 LSB | -0.02 LSB (mean) | 0.71 LSB | +-2 LSB | schematic, CI run of 02fcf06 |
-| Offset of the output words, one input 0.3 LSB above zero, mean +-3 sigma of 30 mismatch samples | -0.98 LSB | -0.03 LSB (mean) | 0.91 LSB | | schematic, offset bench in the CI run of 02fcf06 |
-| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 63.9 dB | at least 55 dB | model, CI run of 02fcf06 |
-| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 64.1 dB | at least 59 dB (stretch) | model, CI run of 02fcf06 |
+| DC error, fast mode, four inputs across 90% of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, signoff run of 649c1d1, all corners |
+| DC error, slow mode, the same inputs | | 0.67 LSB | 1.17 LSB (ff_hot) | 1.5 LSB | schematic, signoff run of 649c1d1, all corners |
+| Error of the first word after RST_N rises, fast and slow | | 0.33 LSB | 1.17 LSB (slow, ff_hot) | 1.5 LSB | schematic, signoff run of 649c1d1, all corners |
+| Error on a 1.125 MHz sine, four samples | | 0.65 LSB | | 1.5 LSB | schematic, signoff run of 649c1d1 |
+| DC error, fast mode, inputs near +0.9 and -0.9 of full scale in turn, each after a step of about 0.9 of full scale | | 0.67 LSB | 0.67 LSB | 1.5 LSB | schematic, signoff run of 649c1d1, all corners; 0.67 LSB at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and 0 and 70 C, `make step-crossings` on 649c1d1 |
+| Error of fast words up to 9 LSB past mid-scale on a moving input, against their held charge | | 0.45 LSB | 0.68 LSB (ss_cold) | 1.5 LSB | schematic, signoff run of 649c1d1, all corners |
+| DC error beside the second trial level, fast mode | | 0.83 LSB | 1.33 LSB (ff_hot) | 1.5 LSB | extracted comparator, signoff run of 649c1d1, all corners |
+| Front-end offset of the held charge (trial code and top-plate residue of the first sample after reset, without the comparator's decisions), 3 sigma of 30 mismatch samples | -0.76 LSB | -0.02 LSB (mean) | 0.71 LSB | +-2 LSB | schematic, signoff run of 649c1d1 |
+| Offset of the output words, one input 0.3 LSB above zero, mean +-3 sigma of 30 mismatch samples | -0.98 LSB | -0.03 LSB (mean) | 0.91 LSB | | schematic, offset bench, signoff run of 649c1d1 |
+| SNDR, fast mode, 1.199 MHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 63.9 dB | at least 55 dB | model, signoff run of 649c1d1 |
+| SNDR, slow mode, 49.98 kHz, -0.5 dBFS, 8 mismatch samples | 61.0 dB | | 64.1 dB | at least 59 dB (stretch) | model, signoff run of 649c1d1 |
 | SFDR, fast mode, mismatch samples 1 and 2 | 76.7 dB | | 76.9 dB | | model, records of 0172131 |
 | DNL, mismatch samples 1 and 2 | -0.23 LSB | | 0.15 LSB | | model, records of 0172131 |
 | INL, mismatch samples 1 and 2 | -0.25 LSB | | 0.26 LSB | | model, records of 0172131 |
-| Model against transistors, four sine samples | | 0 LSB | | 1 LSB | model and schematic, CI run of 02fcf06 |
-| Analog power, slow mode, 100 kS/s | 6.65 uW | 7.64 uW | 9.15 uW | 15 uW (8 stretch) at tt | schematic, CI run of 02fcf06 |
-| Analog power, fast mode, 2.4 MS/s | 118.4 uW | 138.8 uW | 160.9 uW | 400 uW at tt | schematic, CI run of 02fcf06 |
-| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, CI run of 02fcf06 |
-| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, CI run of 02fcf06, all corners |
+| Model against transistors, four sine samples | | 0 LSB | | 1 LSB | model and schematic, signoff run of 649c1d1 |
+| Analog power, slow mode, 100 kS/s | 6.65 uW | 7.64 uW | 9.15 uW | 15 uW (8 stretch) at tt | schematic, signoff run of 649c1d1 |
+| Analog power, fast mode, 2.4 MS/s | 118.3 uW | 138.7 uW | 160.8 uW | 400 uW at tt | schematic, signoff run of 649c1d1 |
+| Power handed to the IBIAS sink, slow and fast, tt | | 0.89 and 0.75 uW | | | schematic, signoff run of 649c1d1 |
+| Third fast word after a slow-to-fast change against its settled word | | 0 LSB | 0 LSB | 1 LSB | schematic, signoff run of 649c1d1, all corners |
 | Comparator decision time at 1 mV, fast bias, VCM +-100 mV, schematic | 0.29 ns (ff_hot, 70 C) | 0.54 ns (0 C), 0.50 ns (70 C) | 2.08 ns (ss_cold, 0 C) | | schematic, `comparator` bench on the circuits of b2f88c0 |
 | Comparator decision time at 1 mV, fast bias, VCM +-100 mV, extracted | 1.56 ns (ss_cold, 70 C) | | 2.24 ns (ss_cold, 0 C) | 3 ns at ss_cold | extracted layout, CI run of 02fcf06 |
 | Comparator threshold shift after a decision 256 LSB the other way, extracted | -0.047 LSB (ff_hot) | -0.016 LSB | 0.016 LSB (ss_cold, 0 C) | | `memory` bench on the circuits of 269df43 |
-| Comparator noise per decision, at the comparator's pins | | 0.14 mV fast, 0.13 mV slow | | | estimate from .noise, model bench, CI run of 02fcf06 |
+| Comparator noise per decision, at the comparator's pins | | 0.14 mV fast, 0.13 mV slow | | | estimate from .noise, model bench, signoff run of 649c1d1 |
 | Comparator noise per decision, referred to the input pins | | 0.246 mV fast, 0.218 mV slow | | 0.4 and 0.3 mV | estimate from .noise, comparator_noise bench, circuits of 269df43 |
-| Aperture delay | | 1.90 ns | | | schematic, CI run of 02fcf06 |
-| Sampled capacitance on each side | | 0.61 pF | | | schematic, model bench, CI run of 02fcf06 |
+| Aperture delay | | 1.90 ns | | | schematic, signoff run of 649c1d1 |
+| Sampled capacitance on each side | | 0.61 pF | | | schematic, model bench, signoff run of 649c1d1 |
 | Path R_on from the pin to a bottom plate, 0 to 1 V | 137.8 ohm | 141.7 to 147.6 ohm | 185.7 ohm | 300 ohm, +-10% | schematic, input_path bench, circuits of 56b16ca |
-| VREF deviation at a LATCH edge | | 0.21 mV | 1.41 mV (ss_cold) | | schematic, CI run of 02fcf06 |
+| VREF deviation at a LATCH edge | | 0.21 mV | 1.41 mV (ss_cold) | | schematic, signoff run of 649c1d1 |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an
 estimate from .noise of the comparator held at its balance point. The model adds that noise to every decision, with
@@ -129,12 +131,12 @@ beside the second trial level, which comes from the whole converter with the com
 
 | Figure | Result | Source and run |
 |---|---|---|
-| Failed checks of the logic bench, 2082 words with random MODE, START and RST_N | 0 | Icarus, CI run of 02fcf06 |
-| Unknown outputs after reset, comparator outputs x and then z, 15894 checks | 0 | Icarus, CI run of 02fcf06 |
-| Worst setup slack, slow corner, 5% derate, routed | 3.04 ns | OpenROAD flow, CI run of 02fcf06 |
-| Worst hold slack, fast corner, 5% derate, routed | 0.125 ns | OpenROAD flow, CI run of 02fcf06 |
-| Routing and antenna violations | 0 | OpenROAD flow, CI run of 02fcf06 |
-| Standard cells, core area | 429, 12260 um2 | OpenROAD flow, CI run of 02fcf06 |
+| Failed checks of the logic bench, 2059 words with random MODE, START and RST_N | 0 | Icarus, signoff run of 649c1d1 |
+| Unknown outputs after reset, comparator outputs x and then z, 15894 checks | 0 | Icarus, signoff run of 649c1d1 |
+| Worst setup slack, slow corner, 5% derate, routed | 2.88 ns | OpenROAD flow, signoff run of 649c1d1 |
+| Worst hold slack, fast corner, 5% derate, routed | 0.124 ns | OpenROAD flow, signoff run of 649c1d1 |
+| Routing and antenna violations | 0 | OpenROAD flow, signoff run of 649c1d1 |
+| Standard cells, core area | 424, 12260 um2 | OpenROAD flow, signoff run of 649c1d1 |
 
 ## Plots
 

@@ -76,6 +76,23 @@ as before. The cycle of tracking that it gives up leaves 17.4 ns in fast mode, a
 of 1.90 ns that the agreement bench measures at tt, and 417 ns in slow mode. The benches' first sampling edge and
 stop time, and the residue reader's instants, moved with it.
 
+**One cycle of top-plate reset did not settle a step of nearly full scale.** In the map above SAMPLE_TOP and SAMPLE
+rose together on the rising edge of cycle 0, so the bottom plates left the previous sample's last code for the new
+input while the top-plate reset held the top plates at VCM. After a step of about 0.9 of full scale that kicks the top
+plates by about 550 mV differential, and the reset, two stacked NMOS at VCM with about 0.6 V of gate drive at 1.08 V,
+is slowest on the plate kicked upward. In its one cycle (17.4 ns) it left up to 5.0 mV between the top plates 0.3 ns
+before the sampling edge at ss_cold, about 4 LSB of held input. The DC benches step by at most 0.6 of full scale and
+the moving-input bench by a few LSB, so none showed it. `convert_step` (fast DC inputs near +0.9 and -0.9 of full
+scale in turn) gave 3.67 LSB at ss_cold, 2.33 LSB at ss, 1.08 V, 70 C and 0.67 LSB at tt and ff_hot (schematic, logic
+of 25c2bf6). The last decision of a sample is taken as CLK falls in cycle 23 and the DAC is not needed after it, so a
+falling-edge flop now raises SAMPLE_TOP and SAMPLE on that edge, and the reset has a cycle and a half (26 ns). The
+sampling edge and the rest of the map stay. 0.3 ns before the sampling edge the top plates then differ by at most 0.07
+mV at ss_cold and 0.03 mV at ss, 1.08 V, 70 C (probe copies of the bench's runs), and `make step-crossings` gave 0.67
+LSB at all twelve crossings of tt, ss and ff with 1.08 and 1.32 V and 0 and 70 C (logic of 649c1d1). A wider reset
+pair was not tried: it already leaks 180.8 pA at ff_hot against 20 pA, and slow_dc_error at ff_hot carries that
+leakage. The second code's last bit now never stands on the DAC, so the offset measurement takes the second code from
+the word.
+
 ## Bootstrapped switch
 
 **Load capacitors without a DC path stopped the operating point.** Their top plates on BUS left 32 internal series
