@@ -50,7 +50,7 @@ doc/plots/comparator_layout.png: layout/plot.py build/layout/comparator.gds
 test: pytest signoff
 
 pytest:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rx tests
 
 signoff: all
 	signoff run signoff/cluvik.toml

@@ -273,4 +273,5 @@ schematic. `/usr/bin/time` gave 191 CPU minutes (user and system) and 38.5 minut
 `signoff/pending` lists what is not met, with its figure: the leakage of the reset and chopper switches at ff_hot,
 device voltages over 1.32 V on switching edges at ff_hot, the converter's locked rows still judged on the
 comparator's schematic rather than its extracted netlist, the input-path bench's VCM at two crossings, the memory
-bench outside CI, and the CI run's CPU time.
+bench outside CI, the CI run's CPU time, and the offset measurement's check of the second code, which the DAC no
+longer shows.
