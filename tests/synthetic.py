@@ -91,19 +91,19 @@ def chopped_lines(time, edges, samples, period, gain, reference=1.0, vcm=0.45, c
     following = list(edges[1:]) + [np.inf]
     words = []
     for edge, after, sample in zip(edges, following, samples):
-        codes, trials, residues, finals = [], [], [], []
+        codes, trials, residues = [], [], []
         for held, offset in ((sample["held1"], sample["offset1"]), (sample["held2"], sample["offset2"])):
             code = sar_code(held + offset, lsb)
             trial = code | 1
             codes.append(code)
             trials.append(trial)
             residues.append(-gain * (held - (trial - FIRST_TRIAL) * lsb))
-            finals.append(-gain * (held - (code - FIRST_TRIAL) * lsb))
         words.append(sum(codes))
+        first_final = -gain * (sample["held1"] - (codes[0] - FIRST_TRIAL) * lsb)
         first_trial = -gain * sample["held1"]
         second_trial = first_trial + np.copysign(gain * reference / 2, sample["held1"] + sample["offset1"])
         for start, stop, value in ((0.5, 2.5, first_trial), (2.5, 10.5, second_trial), (10.5, 11.5, residues[0]),
-                                   (11.5, 12.5, finals[0] + crossing), (12.5, 21.5, BUSY_TOP),
+                                   (11.5, 12.5, first_final + crossing), (12.5, 21.5, BUSY_TOP),
                                    (21.5, 22.5, residues[1])):
             top[(time >= edge + start * period) & (time < edge + stop * period)] = value
         segments += [(edge, edge + 10.5 * period, BUSY_CODE),
